@@ -1,0 +1,63 @@
+"""Command line: shwind cells [--solver z3] [CELL ...]."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import rules as rule_table
+from .generate import directions, generate, save_summary, summary, write_atomic
+from .lef import LefError, write_lef
+from .netlist import NetlistError
+from .rules import KitError
+from .solve import SolveError
+
+RLIMIT = 200_000_000   # z3 steps for each solver call
+SEED = 1
+
+
+def _cells(args):
+    folder = Path(args.schematics)
+    names = args.cells or sorted(path.stem for path in folder.glob("*.spice"))
+    if not names:
+        raise NetlistError(f"no schematics in {folder}")
+    return [(name, folder / f"{name}.spice") for name in names]
+
+
+def cells(args):
+    if args.solver != "z3":
+        raise SolveError(f"solver back end '{args.solver}' is not built; only z3 is")
+    rules = rule_table.table(args.kit)
+    out = Path(args.out)
+    for name, schematic in _cells(args):
+        generated, cell = generate(schematic, rules, args.rlimit, args.seed)
+        gds = out / "gds" / f"{name}.gds"
+        write_atomic(gds, generated.layout.write)
+        write_lef(gds, name, out / "lef" / f"{name}.lef", rules, directions(cell))
+        data = summary(generated, rules)
+        save_summary(out / "cells" / f"{name}.json", data)
+        print(f"{name}: {data['width_um']:.2f} um wide, {data['columns']} columns, "
+              f"{data['solver_calls']} z3 calls, {data['rlimit_spent']} steps, {data['cpu_seconds']} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="shwind")
+    commands = parser.add_subparsers(dest="command", required=True)
+    generate_cells = commands.add_parser("cells", help="generate GDS and LEF from cells/NAME.spice")
+    generate_cells.add_argument("cells", nargs="*")
+    generate_cells.add_argument("--solver", default="z3", choices=["z3", "cpsat"])
+    generate_cells.add_argument("--kit", default="ihp-sg13g2")
+    generate_cells.add_argument("--rlimit", type=int, default=RLIMIT)
+    generate_cells.add_argument("--seed", type=int, default=SEED)
+    generate_cells.add_argument("--schematics", default="cells")
+    generate_cells.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        cells(args)
+    except (KitError, NetlistError, SolveError, LefError, ValueError, OSError) as error:
+        print(f"shwind: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,357 @@
+"""Rule table: every number that the layout generator uses."""
+
+import json
+import math
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+RULE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*$")
+
+# kit files, relative to $PDK_ROOT/<kit>
+RULE_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+LAYER_MAP = "libs.tech/klayout/tech/sg13g2.lyp"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+TEMPLATE_CELL = "sg13g2_fill_1"   # wells and taps only, read for the row edges
+
+
+class KitError(Exception):
+    """A kit file is missing or unreadable, or a rule is unknown."""
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+@dataclass(frozen=True)
+class Span:
+    lo: int
+    hi: int
+
+    @property
+    def size(self):
+        return self.hi - self.lo
+
+
+class RuleTable:
+    """Kit rules by name, the kit's layers, and the values derived from them, in nm."""
+
+    def __init__(self, kit="ihp-sg13g2", pdk_root=None, overrides=None):
+        if kit not in KITS:
+            raise KitError(f"unknown kit '{kit}': this library is drawn for {', '.join(KITS)} only")
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.kit = kit
+        self.root = Path(root) / kit
+        if not self.root.is_dir():
+            raise KitError(f"kit folder missing: {self.root}")
+        self._values = self._read_rule_values()
+        self._overrides = dict(overrides or {})
+
+    # KIT FILES
+
+    def _path(self, relative):
+        path = self.root / relative
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+        return path
+
+    def _read_rule_values(self):
+        path = self._path(RULE_VALUES)
+        try:
+            values = json.loads(path.read_text())["drc_rules"]
+        except (ValueError, KeyError) as error:
+            raise KitError(f"cannot read rule values in {path}: {error}") from None
+        if not isinstance(values, dict):
+            raise KitError(f"cannot read rule values in {path}: no rule table")
+        return values
+
+    def rule(self, name):
+        """A kit rule by its deck name, such as 'Cnt.f', in nm."""
+        if not RULE_NAME.match(name):
+            raise KitError(f"not a rule name: '{name}'")
+        if name in self._overrides:
+            return self._overrides[name]
+        key = name.replace(".", "_")
+        if key not in self._values:
+            raise KitError(f"unknown rule '{name}' in {self.root / RULE_VALUES}")
+        value = self._values[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise KitError(f"rule '{name}' has no usable value: {value!r}")
+        result = nm(value)
+        if result % self.grid:
+            raise KitError(f"rule '{name}' = {value} is off the {self.grid} nm grid")
+        return result
+
+    @cached_property
+    def grid(self):
+        value = self._values.get("grid")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise KitError(f"rule value 'grid' is missing or garbled: {value!r}")
+        return nm(value)
+
+    @cached_property
+    def _layers(self):
+        path = self._path(LAYER_MAP)
+        try:
+            tree = ElementTree.parse(path).getroot()
+        except ElementTree.ParseError as error:
+            raise KitError(f"cannot read layer map {path}: {error}") from None
+        layers = {}
+        for entry in tree.iter("properties"):
+            name, source = entry.findtext("name"), entry.findtext("source")
+            if not name or not source:
+                continue
+            match = re.match(r"^(\d+)/(\d+)", source.strip())
+            if match:
+                layers[name] = (int(match.group(1)), int(match.group(2)))
+        if not layers:
+            raise KitError(f"no layers in {path}")
+        return layers
+
+    def layer(self, name):
+        """GDS layer and datatype of a kit layer, such as 'Activ.drawing'."""
+        if name not in self._layers:
+            raise KitError(f"unknown layer '{name}' in {self.root / LAYER_MAP}")
+        return self._layers[name]
+
+    @cached_property
+    def _tech_lef(self):
+        return self._path(TECH_LEF).read_text()
+
+    @cached_property
+    def _cell_lef(self):
+        return self._path(CELL_LEF).read_text()
+
+    def _lef_number(self, text, pattern, what):
+        match = re.search(pattern, text, re.S)
+        if not match:
+            raise KitError(f"cannot find {what} in the kit's LEF")
+        try:
+            return nm(float(match.group(1))), (nm(float(match.group(2))) if match.lastindex > 1 else None)
+        except ValueError:
+            raise KitError(f"garbled {what} in the kit's LEF") from None
+
+    # ROW TEMPLATE
+
+    @cached_property
+    def site(self):
+        width, height = self._lef_number(self._cell_lef, r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", "CoreSite")
+        return width, height
+
+    @property
+    def site_width(self):
+        return self.site[0]
+
+    @property
+    def row_height(self):
+        return self.site[1]
+
+    @cached_property
+    def track_pitch(self):
+        pitch, _ = self._lef_number(self._tech_lef, r"LAYER\s+Metal1\b.*?PITCH\s+([\d.]+)", "Metal1 pitch")
+        if self.row_height % pitch:
+            raise KitError(f"row height {self.row_height} nm is not a whole number of {pitch} nm tracks")
+        return pitch
+
+    @property
+    def track_count(self):
+        return self.row_height // self.track_pitch
+
+    @cached_property
+    def _template(self):
+        import klayout.db as kdb
+
+        layout = kdb.Layout()
+        layout.read(str(self._path(CELL_GDS)))
+        cell = layout.cell(TEMPLATE_CELL)
+        if cell is None:
+            raise KitError(f"kit cell {TEMPLATE_CELL} missing from {self.root / CELL_GDS}")
+        boxes = {}
+        for name in ("NWell.drawing", "pSD.drawing", "Activ.drawing", "Metal1.drawing", "Cont.drawing"):
+            index = layout.find_layer(*self.layer(name))
+            found = []
+            if index is not None:
+                for shape in cell.shapes(index).each():
+                    box = shape.bbox()
+                    found.append((box.left, box.bottom, box.right, box.top))
+            boxes[name] = sorted(found, key=lambda b: (b[1], b[0]))
+        width = cell.bbox_per_layer(layout.find_layer(*self.layer("prBoundary.boundary"))).width()
+        return width, boxes
+
+    def _template_boxes(self, name, count):
+        width, boxes = self._template
+        found = boxes[name]
+        if len(found) < count:
+            raise KitError(f"kit cell {TEMPLATE_CELL} has no {name} row edges")
+        return width, found
+
+    @cached_property
+    def nwell(self):
+        """NWell edges of a row cell: overhang past the cell sides, and its vertical span."""
+        width, (box, *_) = self._template_boxes("NWell.drawing", 1)
+        return -box[0], Span(box[1], box[3])
+
+    @cached_property
+    def psd(self):
+        """pSD edges: overhang past the sides, the substrate-tap span and the PMOS span."""
+        width, found = self._template_boxes("pSD.drawing", 2)
+        tap, pmos = found[0], found[-1]
+        return -tap[0], Span(tap[1], tap[3]), Span(pmos[1], pmos[3])
+
+    @cached_property
+    def tap_activ(self):
+        """Activ strips of the substrate and well ties under the rails."""
+        width, found = self._template_boxes("Activ.drawing", 2)
+        strips = [b for b in found if b[0] == 0 and b[2] == width]
+        if len(strips) != 2:
+            raise KitError(f"kit cell {TEMPLATE_CELL} has no tie strips")
+        return Span(strips[0][1], strips[0][3]), Span(strips[1][1], strips[1][3])
+
+    @cached_property
+    def rail_width(self):
+        width, found = self._template_boxes("Metal1.drawing", 2)
+        rails = {b[3] - b[1] for b in found}
+        if len(rails) != 1:
+            raise KitError(f"kit cell {TEMPLATE_CELL} has rails of unequal width")
+        return rails.pop()
+
+    @cached_property
+    def tap_contact_offset(self):
+        """Left edge of the tie contact within each site."""
+        width, found = self._template_boxes("Cont.drawing", 1)
+        return found[0][0] % self.site_width
+
+    # DERIVED VALUES
+
+    @cached_property
+    def poly_pitch(self):
+        """Contacted poly pitch: gate, contact and the two contact-to-gate spaces."""
+        return self.rule("Gat.a") + self.rule("Cnt.a") + 2 * self.rule("Cnt.f")
+
+    @cached_property
+    def half_pitch(self):
+        half = self.poly_pitch // 2
+        if self.poly_pitch % 2 or half % self.grid:
+            raise KitError(f"contacted poly pitch {self.poly_pitch} nm does not halve on the grid")
+        return half
+
+    @cached_property
+    def edge_margin(self):
+        """First column centre to the cell side."""
+        cont = self.rule("Cnt.a") // 2
+        need = max(
+            cont + self.rule("Cnt.c") + self.rule("Act.b") // 2,
+            self.via_pad[0] // 2 + self.rule("M1.b") // 2,
+            cont + self.rule("Cnt.d") + self.rule("Gat.b") // 2,
+        )
+        return self.snap_up(need)
+
+    @cached_property
+    def via_pad(self):
+        """Metal1 under a Via1: width along x and along y."""
+        via = self.rule("V1.a")
+        return via + 2 * self.rule("V1.c1"), via + 2 * self.rule("V1.c")
+
+    @cached_property
+    def tracks(self):
+        """Usable Metal1 track centres between the rails."""
+        pitch = self.track_pitch
+        clearance = self.rail_width // 2 + self.rule("M1.b") + self.rule("Cnt.a") // 2 + self.rule("M1.c1")
+        centres = [pitch // 2 + k * pitch for k in range(self.track_count)]
+        usable = [y for y in centres if y - clearance >= 0 and y + clearance <= self.row_height]
+        if len(usable) < 5:
+            raise KitError(f"only {len(usable)} usable Metal1 tracks in a {self.row_height} nm row")
+        return usable
+
+    def _band_limits(self):
+        tap_psd, pmos_psd = self.psd[1], self.psd[2]
+        n_lo = tap_psd.hi + self.rule("pSD.j")
+        n_cap = min(pmos_psd.lo - self.rule("pSD.j"), self.nwell[1].lo - self.rule("NW.e"))
+        p_hi = min(pmos_psd.hi - self.rule("pSD.i"), self.tap_activ[1].lo - self.rule("Gat.c") - self.rule("Gat.d"))
+        p_floor = max(self.nwell[1].lo + self.rule("NW.c"), pmos_psd.lo + self.rule("pSD.c"))
+        n_lo = max(n_lo, self.tap_activ[0].hi + self.rule("Gat.c") + self.rule("Gat.d"))
+        return n_lo, n_cap, p_floor, p_hi
+
+    @cached_property
+    def _split(self):
+        """Two middle tracks for gate contacts, chosen for the widest diffusion bands."""
+        n_lo, n_cap, p_floor, p_hi = self._band_limits()
+        head = self.rule("Cnt.a") // 2 + self.rule("Cnt.e")
+        best = None
+        for k in range(1, len(self.tracks) - 2):
+            low, high = self.tracks[k], self.tracks[k + 1]
+            n_hi = min(n_cap, low - head)
+            p_lo = max(p_floor, high + head)
+            if n_hi - n_lo < self.min_finger or p_hi - p_lo < self.min_finger:
+                continue
+            score = (n_hi - n_lo) + (p_hi - p_lo)
+            if best is None or score > best[0]:
+                best = (score, k, Span(n_lo, n_hi), Span(p_lo, p_hi))
+        if best is None:
+            raise KitError("no pair of middle tracks leaves room for both diffusion bands")
+        return best[1:]
+
+    @property
+    def min_finger(self):
+        return self.rule("Cnt.a") + 2 * self.rule("Cnt.c")
+
+    @property
+    def middle_tracks(self):
+        k = self._split[0]
+        return self.tracks[k], self.tracks[k + 1]
+
+    @property
+    def n_band(self):
+        return self._split[1]
+
+    @property
+    def p_band(self):
+        return self._split[2]
+
+    @property
+    def n_tracks(self):
+        return [y for y in self.tracks if y < self.middle_tracks[0]]
+
+    @property
+    def p_tracks(self):
+        return [y for y in self.tracks if y > self.middle_tracks[1]]
+
+    def contact_tracks(self, band, lo, hi):
+        """Tracks on which a contact fits inside diffusion from lo to hi."""
+        reach = self.rule("Cnt.a") // 2 + self.rule("Cnt.c")
+        tracks = self.n_tracks if band == "n" else self.p_tracks
+        return [y for y in tracks if y - reach >= lo and y + reach <= hi]
+
+    def snap_up(self, value):
+        return -(-value // self.grid) * self.grid
+
+    def check_row(self):
+        """Values that the template assumes of the kit, checked once."""
+        head = self.rule("Cnt.a") // 2 + self.rule("Cnt.d")
+        low, high = self.middle_tracks
+        if low - head - self.n_band.hi < self.rule("Gat.d") or self.p_band.lo - (high + head) < self.rule("Gat.d"):
+            raise KitError("gate contact heads come too close to the diffusion bands")
+        if self.track_pitch - 2 * head < 0:
+            raise KitError("gate contact heads overlap on adjacent tracks")
+        if self.site_width % self.grid or self.half_pitch % self.grid:
+            raise KitError("row template is off the manufacturing grid")
+        return True
+
+
+_TABLES = {}
+
+
+def table(kit="ihp-sg13g2"):
+    if kit not in _TABLES:
+        rules = RuleTable(kit)
+        rules.check_row()
+        _TABLES[kit] = rules
+    return _TABLES[kit]
