@@ -13,6 +13,7 @@ from .solve import SolveError
 
 RLIMIT = 200_000_000   # z3 steps for each solver call
 SEED = 1
+ROUTING_CALLS = 20     # cost steps before an unproven routing is accepted
 
 
 def _cells(args):
@@ -29,13 +30,14 @@ def cells(args):
     rules = rule_table.table(args.kit)
     out = Path(args.out)
     for name, schematic in _cells(args):
-        generated, cell = generate(schematic, rules, args.rlimit, args.seed)
+        generated, cell = generate(schematic, rules, args.rlimit, args.seed, args.routing_calls)
         gds = out / "gds" / f"{name}.gds"
         write_atomic(gds, generated.layout.write)
         write_lef(gds, name, out / "lef" / f"{name}.lef", rules, directions(cell))
         data = summary(generated, rules)
         save_summary(out / "cells" / f"{name}.json", data)
         print(f"{name}: {data['width_um']:.2f} um wide, {data['columns']} columns, "
+              f"routing cost {data['routing_cost']} ({'least' if data['routing_proven_least'] else 'not proven least'}), "
               f"{data['solver_calls']} z3 calls, {data['rlimit_spent']} steps, {data['cpu_seconds']} s")
 
 
@@ -48,6 +50,7 @@ def main(argv=None):
     generate_cells.add_argument("--kit", default="ihp-sg13g2")
     generate_cells.add_argument("--rlimit", type=int, default=RLIMIT)
     generate_cells.add_argument("--seed", type=int, default=SEED)
+    generate_cells.add_argument("--routing-calls", type=int, default=ROUTING_CALLS)
     generate_cells.add_argument("--schematics", default="cells")
     generate_cells.add_argument("--out", default="build")
     args = parser.parse_args(argv)

@@ -32,7 +32,7 @@ class Frame:
 
 def draw(cell, placement, grid, routing, rules):
     layout = kdb.Layout()
-    layout.dbu = rules.grid / 1000 if False else 0.001
+    layout.dbu = 0.001
     top = layout.create_cell(cell.name)
     layer = {key: layout.layer(*rules.layer(name)) for key, name in LAYERS.items()}
     frame = Frame(rules, grid.positions)
@@ -168,12 +168,14 @@ def draw(cell, placement, grid, routing, rules):
             raise ValueError(f"{cell.name}: port {net} has no Metal1")
         if net in ("VSS", "VDD"):
             y = 0 if net == "VSS" else height
-            pin = kdb.Region(box(0, y - rail, width, y + rail))
             label = kdb.Point(width // 2, y)
         else:
-            pin = region
             i, t = routing.pads[net]
             label = kdb.Point(frame.x(i), ys[t])
+
+        # Pin only the piece under the label: a gate net's other pieces join it through poly,
+        # and a router must not take them for the pin.
+        pin = region.interacting(kdb.Region(kdb.Box(label, label).enlarged(1)))
         top.shapes(layer["pin"]).insert(pin)
         top.shapes(layer["text"]).insert(kdb.Text(net, kdb.Trans(label)))
     top.shapes(layer["boundary"]).insert(box(0, 0, width, height))

@@ -33,13 +33,13 @@ def directions(cell):
     return result
 
 
-def generate(schematic, rules, rlimit, seed=1):
+def generate(schematic, rules, rlimit, seed=1, routing_calls=20):
     cell = netlist.read_cell(schematic)
     budget = Budget(rlimit, seed)
     start = time.process_time()
     fingers = place.fold(cell, rules)
     placement = place.place(cell, fingers, budget)
-    grid, routing = route.route(cell, placement, rules, budget)
+    grid, routing = route.route(cell, placement, rules, budget, routing_calls)
     layout, frame = draw.draw(cell, placement, grid, routing, rules)
     seconds = time.process_time() - start
     return Generated(cell.name, layout, frame.width, placement, routing, budget, seconds), cell
@@ -49,7 +49,7 @@ def write_atomic(path, write):
     """Write through a temporary file beside the target, so that a failure leaves nothing half-written."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.part")
+    temporary = path.with_name(f".{path.stem}.part{path.suffix}")
     try:
         write(str(temporary))
         os.replace(temporary, path)
@@ -65,6 +65,8 @@ def summary(generated, rules):
         "area_um2": round(generated.width * rules.row_height / 1e6, 4),
         "columns": generated.placement.columns,
         "routing_cost": generated.routing.cost,
+        "routing_calls": generated.routing.calls,
+        "routing_proven_least": generated.routing.proven,
         "solver_calls": generated.budget.calls,
         "rlimit_per_call": generated.budget.rlimit,
         "rlimit_spent": generated.budget.steps,

@@ -54,6 +54,7 @@ def write_lef(gds_path, cell_name, out_path, rules, directions):
 
     # WRITE BESIDE, THEN RENAME
     out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{out_path.name}.", suffix=".tmp", dir=out_path.parent)
     try:
         with os.fdopen(handle, "w") as stream:

@@ -22,7 +22,7 @@ class Routing:
     pads: dict = field(default_factory=dict)        # net -> (i, t)
     cost: int = 0
     calls: int = 0
-    cuts: int = 0
+    proven: bool = False
 
 
 class Grid:
@@ -93,34 +93,32 @@ class Grid:
         return places
 
 
-def route(cell, placement, rules, budget, calls=400):
-    """Least-cost routing, proven least: every solver call is bounded by rlimit, and the calls by count.
+def route(cell, placement, rules, budget, calls=20):
+    """Descend on cost from the first connected answer, for at most `calls` solver calls.
 
-    Connectivity is added lazily: each answer is searched for islands, and each island
-    gets a cut that some wire must cross. The cost bound then tightens until z3 proves
-    that nothing cheaper exists. Running out of calls or steps is an error, never an answer.
+    An unsat answer proves the last routing least. When the calls run out first, the best
+    answer stands and is marked unproven; an undecided call is an error, never an answer.
     """
     grid = Grid(cell, placement, rules)
     model = _model(grid)
     solver = model["solver"]
-    best, cut_count = None, 0
+    best = None
     for call in range(calls):
         result = budget.check(solver, cell.name, "routing")
         if result is None:
             if best is None:
                 raise SolveError(f"{cell.name}: routing model unsat in {placement.columns} columns")
-            best.calls = call + 1
-            best.cuts = cut_count
-            return grid, best
-        cuts = _islands(grid, model, result)
-        if cuts:
-            cut_count += 1
-            for cut in cuts:
-                solver.add(cut)
-            continue
+            best.proven = True
+            break
+        broken = _islands(grid, model, result)
+        if broken:
+            raise SolveError(f"{cell.name}: routing model left {', '.join(broken)} in pieces")
         best = _read(grid, model, result)
+        best.calls = call + 1
         solver.add(z3.PbLe(model["terms"], best.cost - 1 + model["offset"]))
-    raise SolveError(f"{cell.name}: routing not proven least within {calls} solver calls")
+    if best is None:
+        raise SolveError(f"{cell.name}: no routing found in {calls} solver calls")
+    return grid, best
 
 
 def _model(grid, solver=None):
@@ -209,9 +207,13 @@ def _model(grid, solver=None):
             touching.setdefault((n, a), []).append(var)
             touching.setdefault((n, b), []).append(var)
     for (n, i, t), var in occ.items():
-        solver.add(z3.Implies(var, z3.Or(touching.get((n, ("node", i, t)), [z3.BoolVal(False)]))))
+        incident = touching.get((n, ("node", i, t)), [])
+        if len(incident) < 2:
+            solver.add(z3.Not(var))
+            continue
+        solver.add(z3.Implies(var, z3.Or(incident)))
     for n, vertices in required.items():
-        for vertex in vertices:
+        for vertex in sorted(vertices):
             solver.add(z3.Or(touching[n, vertex]))
 
     # ROOTS: the rail for a supply, else the first gate or diffusion of the net
@@ -224,6 +226,35 @@ def _model(grid, solver=None):
         else:
             raise SolveError(f"net {n} reaches no gate or diffusion")
 
+    # TREE ORDER: every used vertex has a used edge toward a vertex nearer its root, so no island survives
+    bits = max(len(node) + 8, 16).bit_length()
+    level = {}
+
+    def depth(n, vertex):
+        key = vertex if vertex[0] == "node" else (n,) + vertex
+        if key not in level:
+            level[key] = z3.BitVec("d_" + "_".join(map(str, key)), bits)
+        return level[key]
+
+    for n, listed in edges.items():
+        solver.add(depth(n, root[n]) == 0)
+        vertices = {v for _, a, b in listed for v in (a, b)}
+        for vertex in sorted(vertices):
+            if vertex == root[n]:
+                continue
+            if vertex[0] == "node":
+                used = occ[n, vertex[1], vertex[2]]
+            elif vertex in required[n]:
+                used = z3.BoolVal(True)
+            else:
+                continue
+            toward = []
+            for var, a, b in listed:
+                if vertex in (a, b):
+                    far = b if a == vertex else a
+                    toward.append(z3.And(var, z3.ULT(depth(n, far), depth(n, vertex))))
+            solver.add(z3.Implies(used, z3.Or(toward)))
+
     # PIN PADS AND METAL AREA
     pad = {}
     for n in nets:
@@ -234,9 +265,16 @@ def _model(grid, solver=None):
                 side = [other(n, j, t) for j in (i - 1, i + 1) if 0 <= j < P]
                 solver.add(z3.Implies(var, z3.And(occ[n, i, t], z3.Not(z3.Or(side)) if side else True)))
                 options.append(var)
-            solver.add(z3.Or(options))
+            solver.add(z3.PbEq([(v, 1) for v in options], 1))
         wires = [v for (m, _, _), v in ver.items() if m == n] + [v for (m, _), v in stub.items() if m == n]
         solver.add(z3.Or(z3.PbGe([(occ[n, i, t], 1) for (i, t) in node], 3), z3.Or(wires)))
+
+    # LEAVES: only the pad may end a wire, so that an answer holds no dangling stubs
+    for (n, i, t), var in occ.items():
+        incident = touching.get((n, ("node", i, t)), [])
+        if len(incident) >= 2:
+            leaf_ok = pad.get((n, i, t), z3.BoolVal(False))
+            solver.add(z3.Implies(z3.And(var, z3.Not(leaf_ok)), z3.AtLeast(*incident, 2)))
 
     # COST: wire, fewer pads, more contacts, as a pseudo-Boolean sum with an offset
     terms = [(v, 1) for v in occ.values()] + [(v, 1) for v in pad.values()] \
@@ -247,34 +285,21 @@ def _model(grid, solver=None):
 
 
 def _islands(grid, model, result):
-    """One cut for every island that does not reach its net's root."""
+    """Nets whose used metal, gates and diffusion do not all reach the net's root."""
     def on(var):
         return z3.is_true(result.eval(var, model_completion=True))
 
-    cuts = []
+    broken = []
     for n, edges in model["edges"].items():
-        live = [(a, b) for var, a, b in edges if on(var)]
+        neighbours = {}
+        for var, a, b in edges:
+            if on(var):
+                neighbours.setdefault(a, set()).add(b)
+                neighbours.setdefault(b, set()).add(a)
         used = {("node", i, t) for (m, i, t), var in model["occ"].items() if m == n and on(var)}
-        vertices = used | model["required"][n] | {model["root"][n]}
-        neighbours = {v: set() for v in vertices}
-        for a, b in live:
-            neighbours.setdefault(a, set()).add(b)
-            neighbours.setdefault(b, set()).add(a)
-        seen = _reach(neighbours, model["root"][n])
-        left = set(neighbours) - seen
-        if left & model["required"][n]:
-            cuts.append(z3.Or([var for var, a, b in edges if (a in seen) != (b in seen)]))
-        while left:
-            island = _reach(neighbours, min(left))
-            left -= island
-            crossing = [var for var, a, b in edges if (a in island) != (b in island)]
-            must = island & model["required"][n]
-            nodes = [model["occ"][n, v[1], v[2]] for v in island if v[0] == "node"]
-            if must:
-                cuts.append(z3.Or(crossing))
-            else:
-                cuts.append(z3.Implies(z3.Or(nodes), z3.Or(crossing)))
-    return cuts
+        if (used | model["required"][n]) - _reach(neighbours, model["root"][n]):
+            broken.append(n)
+    return broken
 
 
 def _reach(neighbours, start):
