@@ -134,7 +134,7 @@ def draw(cell, placement, grid, routing, rules):
     for (i, t) in routing.vertical:
         net = routing.nodes[i, t]
         add(metal, net, box(frame.x(i) - half_wire, ys[t] - half_wire, frame.x(i) + half_wire, ys[t + 1] + half_wire))
-    for i, net in routing.stubs.items():
+    for net, i in sorted(routing.stubs):
         y = 0 if net == "VSS" else height
         t = 0 if net == "VSS" else len(ys) - 1
         add(metal, net, box(frame.x(i) - half_wire, y, frame.x(i) + half_wire, ys[t]))

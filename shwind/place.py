@@ -93,7 +93,7 @@ def place(cell, fingers, budget, columns=None, exclude=()):
     """Fewest columns; complementary gates share a column wherever the solver can."""
     rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
     least = max(len(rows["n"]), len(rows["p"]))
-    for count in ([columns] if columns else range(least, len(fingers) + 2)):
+    for count in ([columns] if columns is not None else range(least, len(fingers) + 2)):
         model = _model(cell, rows, count, exclude)
         result = budget.check(model["solver"], cell.name, f"placement in {count} columns")
         if result is not None:

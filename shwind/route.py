@@ -18,7 +18,7 @@ class Routing:
     contacts: set = field(default_factory=set)      # (row, i, t)
     heads: dict = field(default_factory=dict)       # (p, t) -> gate position
     links: set = field(default_factory=set)         # gate position i joined to i + 2
-    stubs: dict = field(default_factory=dict)       # i -> supply net
+    stubs: set = field(default_factory=set)         # (supply net, i)
     pads: dict = field(default_factory=dict)        # net -> (i, t)
     cost: int = 0
     calls: int = 0
@@ -325,7 +325,7 @@ def _read(grid, model, result):
     routing.contacts = {key for key, var in model["contact"].items() if on(var)}
     routing.heads = {(p, t): g for (g, p, t), var in model["head"].items() if on(var)}
     routing.links = {g for g, var in model["link"].items() if on(var)}
-    routing.stubs = {i: n for (n, i), var in model["stub"].items() if on(var)}
+    routing.stubs = {key for key, var in model["stub"].items() if on(var)}
     for (n, i, t), var in model["pad"].items():
         if on(var) and n not in routing.pads:
             routing.pads[n] = (i, t)

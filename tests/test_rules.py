@@ -1,0 +1,73 @@
+import json
+import os
+import shutil
+
+import pytest
+
+from shwind import rules
+from shwind.rules import KitError, RuleTable
+
+KIT = "ihp-sg13g2"
+
+
+def fake_kit(tmp_path, values):
+    folder = tmp_path / KIT / os.path.dirname(rules.RULE_VALUES)
+    folder.mkdir(parents=True)
+    (tmp_path / KIT / rules.RULE_VALUES).write_text(values)
+    return tmp_path
+
+
+def real_values():
+    return json.loads((rules.table().root / rules.RULE_VALUES).read_text())
+
+
+def test_derived_values_of_the_kit():
+    table = rules.table()
+    assert table.track_pitch == 420
+    assert table.site_width == 480
+    assert table.row_height == 3780
+    assert table.rail_width == 440
+
+
+def test_nokit_stops():
+    with pytest.raises(KitError, match="nokit"):
+        RuleTable("nokit")
+
+
+def test_missing_rule_file_stops(tmp_path):
+    (tmp_path / KIT).mkdir()
+    with pytest.raises(KitError, match="missing"):
+        RuleTable(KIT, pdk_root=tmp_path)
+
+
+def test_garbled_rule_file_stops(tmp_path):
+    root = fake_kit(tmp_path, '{"drc_rules": {"grid": 0.005, "M1_a": ')
+    with pytest.raises(KitError, match="cannot read"):
+        RuleTable(KIT, pdk_root=root)
+
+
+def test_garbled_value_stops(tmp_path):
+    values = real_values()
+    values["drc_rules"]["M1_a"] = "wide"
+    root = fake_kit(tmp_path, json.dumps(values))
+    with pytest.raises(KitError, match="M1.a"):
+        RuleTable(KIT, pdk_root=root).rule("M1.a")
+
+
+def test_value_off_grid_stops(tmp_path):
+    values = real_values()
+    values["drc_rules"]["M1_a"] = 0.161
+    root = fake_kit(tmp_path, json.dumps(values))
+    with pytest.raises(KitError, match="grid"):
+        RuleTable(KIT, pdk_root=root).rule("M1.a")
+
+
+def test_unknown_rule_stops():
+    with pytest.raises(KitError, match="unknown rule"):
+        rules.table().rule("M1.zz")
+
+
+def test_error_is_one_line(tmp_path):
+    with pytest.raises(KitError) as caught:
+        RuleTable("nokit")
+    assert "\n" not in str(caught.value)
