@@ -1,0 +1,63 @@
+First cells: generation and sign-off figures
+============================================
+
+The two NOR2 cells are generated from cells/NAME.spice by ``make cells`` and judged by
+``signoff run signoff/shwind.toml``. The figures below come from one CI run of ``.ci/run`` on a
+clean clone with an empty HOME, on 2026-12-22, on this project's two-core machine. The whole
+job took 67 s. A second ``signoff run`` in the same clone took 11.2 s of wall time and ended in
+SIGNOFF OPEN, with drc, abutment, lvs, pex, lef, original and logic passing for both cells.
+
+Solver effort
+-------------
+
+z3 runs with seed 1 and an rlimit of 200,000,000 steps for every call. Routing descends on cost
+from the first connected answer for at most 20 calls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - z3 calls
+     - steps spent
+     - most in one call
+     - CPU time (s)
+     - routing cost
+   * - cmos_nor2_x1
+     - 9
+     - 1,695,243
+     - 1,123,767
+     - 1.1
+     - 4, proven least
+   * - cmos_nor2_x4
+     - 21
+     - 96,723,928
+     - 39,876,319
+     - 44.0
+     - 23, not proven least
+
+The x4 routing is not proven least. With an earlier constraint order, 24 calls reached cost 15
+after 12 minutes without a proof, so the descent is capped by count and the gap stands as the
+pending row shwind_plan:generator:x4_routing.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - kit cell
+     - kit area (um2)
+   * - cmos_nor2_x1
+     - 7.26
+     - sg13g2_nor2_1
+     - 7.26
+   * - cmos_nor2_x4
+     - 18.14
+     - sg13g2_nor2_2
+     - 10.89
+
+Areas are signoff's figures from the same run. cmos_nor2_x4 has twice the transistor width of
+sg13g2_nor2_2 and uses eight gate columns, so it is wider. Its delay and energy beside the kit's
+cells come with the Liberty files.
