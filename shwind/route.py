@@ -226,8 +226,10 @@ def _model(grid, solver=None):
         else:
             raise SolveError(f"net {n} reaches no gate or diffusion")
 
-    # TREE ORDER: every used vertex has a used edge toward a vertex nearer its root, so no island survives
-    bits = max(len(node) + 8, 16).bit_length()
+    # TREE ORDER: every used vertex has a used edge toward a vertex nearer its root, so no island survives.
+    # Depths are sized by the vertex count, because a falling chain visits each vertex at most once.
+    everything = {v for listed in edges.values() for _, a, b in listed for v in (a, b)}
+    bits = len(everything).bit_length()
     level = {}
 
     def depth(n, vertex):
