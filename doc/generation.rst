@@ -11,7 +11,9 @@ Solver effort
 -------------
 
 z3 runs with seed 1 and an rlimit of 200,000,000 steps for every call. Routing descends on cost
-from the first connected answer for at most 20 calls.
+from the first connected answer for at most 12 calls. Each cell is solved in a fresh process,
+because z3 shares one term table per process and its answers for a cell would otherwise depend
+on the cells solved before it.
 
 .. list-table::
    :header-rows: 1
@@ -24,20 +26,21 @@ from the first connected answer for at most 20 calls.
      - routing cost
    * - cmos_nor2_x1
      - 9
-     - 1,695,243
-     - 1,123,767
-     - 1.1
+     - 1,541,010
+     - 915,942
+     - 1.0
      - 4, proven least
    * - cmos_nor2_x4
-     - 21
-     - 96,723,928
-     - 39,876,319
-     - 44.0
-     - 23, not proven least
+     - 13
+     - 51,194,554
+     - 28,811,168
+     - 24.5
+     - 22, not proven least
 
-The x4 routing is not proven least. With an earlier constraint order, 24 calls reached cost 15
-after 12 minutes without a proof, so the descent is capped by count and the gap stands as the
-pending row shwind_plan:generator:x4_routing.
+The x4 routing is not proven least. The routing model requires every used Metal1 node to carry a
+wire, so that no piece falls under the M1.d area rule. With that rule the 14th routing call of x4
+took 114 million steps and the 16th exceeded the limit, so the descent is capped at 12 calls and
+the gap stands as the pending row shwind_plan:generator:x4_routing.
 
 Area
 ----

@@ -1,6 +1,7 @@
 """Command line: shwind cells [--solver z3] [CELL ...]."""
 
 import argparse
+import multiprocessing
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from .solve import SolveError
 
 RLIMIT = 200_000_000   # z3 steps for each solver call
 SEED = 1
-ROUTING_CALLS = 20     # cost steps before an unproven routing is accepted
+ROUTING_CALLS = 12     # cost steps before an unproven routing is accepted
 
 
 def _cells(args):
@@ -24,18 +25,29 @@ def _cells(args):
     return [(name, folder / f"{name}.spice") for name in names]
 
 
+def _build(name, schematic, args):
+    rules = rule_table.table(args.kit)
+    out = Path(args.out)
+    generated, cell = generate(schematic, rules, args.rlimit, args.seed, args.routing_calls)
+    gds = out / "gds" / f"{name}.gds"
+    write_atomic(gds, generated.layout.write)
+    write_lef(gds, name, out / "lef" / f"{name}.lef", rules, directions(cell))
+    data = summary(generated, rules)
+    save_summary(out / "cells" / f"{name}.json", data)
+    return data
+
+
 def cells(args):
     if args.solver != "z3":
         raise SolveError(f"solver back end '{args.solver}' is not built; only z3 is")
-    rules = rule_table.table(args.kit)
-    out = Path(args.out)
+    rule_table.table(args.kit)
+
+    # Each cell is solved in a fresh process. z3 shares one term table per process, so its
+    # answers for a cell would otherwise depend on which cells were solved before it.
+    spawn = multiprocessing.get_context("spawn")
     for name, schematic in _cells(args):
-        generated, cell = generate(schematic, rules, args.rlimit, args.seed, args.routing_calls)
-        gds = out / "gds" / f"{name}.gds"
-        write_atomic(gds, generated.layout.write)
-        write_lef(gds, name, out / "lef" / f"{name}.lef", rules, directions(cell))
-        data = summary(generated, rules)
-        save_summary(out / "cells" / f"{name}.json", data)
+        with spawn.Pool(1) as pool:
+            data = pool.apply(_build, (name, schematic, args))
         print(f"{name}: {data['width_um']:.2f} um wide, {data['columns']} columns, "
               f"routing cost {data['routing_cost']} ({'least' if data['routing_proven_least'] else 'not proven least'}), "
               f"{data['solver_calls']} z3 calls, {data['rlimit_spent']} steps, {data['cpu_seconds']} s")

@@ -107,7 +107,7 @@ def draw(cell, placement, grid, routing, rules):
             if finger:
                 lo, hi = extent(row, finger.width)
                 spans += [lo - rule("Gat.c"), hi + rule("Gat.c")]
-        for (p, t), owner in routing.heads.items():
+        for owner, p, t in routing.heads:
             if owner == g:
                 spans += [ys[t] - head_half, ys[t] + head_half]
         if g in routing.links or g - 2 in routing.links:
@@ -115,7 +115,7 @@ def draw(cell, placement, grid, routing, rules):
         add(poly, net, box(x - half_gate, min(spans), x + half_gate, max(spans)))
         if g in routing.links:
             add(poly, net, box(x - half_gate, link_y - head_half, frame.x(g + 2) + half_gate, link_y + head_half))
-    for (p, t), g in routing.heads.items():
+    for g, p, t in sorted(routing.heads):
         net = grid.gates[g]
         x, y = frame.x(p), ys[t]
         add(poly, net, box(x - head_half, y - head_half, x + head_half, y + head_half))

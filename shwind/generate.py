@@ -33,7 +33,7 @@ def directions(cell):
     return result
 
 
-def generate(schematic, rules, rlimit, seed=1, routing_calls=20):
+def generate(schematic, rules, rlimit, seed=1, routing_calls=12):
     cell = netlist.read_cell(schematic)
     budget = Budget(rlimit, seed)
     start = time.process_time()

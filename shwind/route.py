@@ -16,7 +16,7 @@ class Routing:
     horizontal: set = field(default_factory=set)    # (i, t): wire from i to i + 1
     vertical: set = field(default_factory=set)      # (i, t): wire from t to t + 1
     contacts: set = field(default_factory=set)      # (row, i, t)
-    heads: dict = field(default_factory=dict)       # (p, t) -> gate position
+    heads: set = field(default_factory=set)         # (gate position, p, t)
     links: set = field(default_factory=set)         # gate position i joined to i + 2
     stubs: set = field(default_factory=set)         # (supply net, i)
     pads: dict = field(default_factory=dict)        # net -> (i, t)
@@ -93,7 +93,7 @@ class Grid:
         return places
 
 
-def route(cell, placement, rules, budget, calls=20):
+def route(cell, placement, rules, budget, calls=12):
     """Descend on cost from the first connected answer, for at most `calls` solver calls.
 
     An unsat answer proves the last routing least. When the calls run out first, the best
@@ -206,12 +206,22 @@ def _model(grid, solver=None):
         for var, a, b in listed:
             touching.setdefault((n, a), []).append(var)
             touching.setdefault((n, b), []).append(var)
+    # Every used node also carries a wire, so that no Metal1 piece is a bare contact cap under M1.d.
+    wired = {}
+    for (n, i, t), var in hor.items():
+        for end in ((n, i, t), (n, i + 1, t)):
+            wired.setdefault(end, []).append(var)
+    for (n, i, t), var in ver.items():
+        for end in ((n, i, t), (n, i, t + 1)):
+            wired.setdefault(end, []).append(var)
+    for (n, i), var in stub.items():
+        wired.setdefault((n, i, SUPPLY_TRACK[n] % T), []).append(var)
     for (n, i, t), var in occ.items():
         incident = touching.get((n, ("node", i, t)), [])
-        if len(incident) < 2:
+        if len(incident) < 2 or (n, i, t) not in wired:
             solver.add(z3.Not(var))
             continue
-        solver.add(z3.Implies(var, z3.Or(incident)))
+        solver.add(z3.Implies(var, z3.Or(wired[n, i, t])))
     for n, vertices in required.items():
         for vertex in sorted(vertices):
             solver.add(z3.Or(touching[n, vertex]))
@@ -325,7 +335,7 @@ def _read(grid, model, result):
     routing.horizontal = {(i, t) for (n, i, t), var in model["hor"].items() if on(var)}
     routing.vertical = {(i, t) for (n, i, t), var in model["ver"].items() if on(var)}
     routing.contacts = {key for key, var in model["contact"].items() if on(var)}
-    routing.heads = {(p, t): g for (g, p, t), var in model["head"].items() if on(var)}
+    routing.heads = {key for key, var in model["head"].items() if on(var)}
     routing.links = {g for g, var in model["link"].items() if on(var)}
     routing.stubs = {key for key, var in model["stub"].items() if on(var)}
     for (n, i, t), var in model["pad"].items():

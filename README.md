@@ -32,4 +32,4 @@ its back end stands as a pending row.
 | cmos_nor2_x4 | Y = !(A + B) | 4.80 | 18.14 | sg13g2_nor2_2 | 10.89 |
 
 Widths are from `make cells` on 2026-12-22 (build/cells/NAME.json). The x4 routing is the best of
-20 z3 cost steps and is not proven least. See doc/generation.rst.
+12 z3 cost steps and is not proven least. See doc/generation.rst.
