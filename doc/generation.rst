@@ -4,7 +4,7 @@ First cells: generation and sign-off figures
 The two NOR2 cells are generated from cells/NAME.spice by ``make cells`` and judged by
 ``signoff run signoff/shwind.toml``. The figures below come from one CI run of ``.ci/run`` on a
 clean clone with an empty HOME, on 2026-12-22, on this project's two-core machine. The whole
-job took 67 s. A second ``signoff run`` in the same clone took 11.2 s of wall time and ended in
+job took 39 s. A second ``signoff run`` in the same clone took 9.5 s of wall time and ended in
 SIGNOFF OPEN, with drc, abutment, lvs, pex, lef, original and logic passing for both cells.
 
 Solver effort
@@ -28,13 +28,13 @@ on the cells solved before it.
      - 9
      - 1,541,010
      - 915,942
-     - 1.0
+     - 0.9
      - 4, proven least
    * - cmos_nor2_x4
      - 13
      - 51,194,554
      - 28,811,168
-     - 24.5
+     - 19.1
      - 22, not proven least
 
 The x4 routing is not proven least. The routing model requires every used Metal1 node to carry a
