@@ -1,7 +1,11 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in two reviews. R1 to R12 are the findings of the design review of the plan, and the architecture plan was changed for each of them (sections The windmill divider, Sizing studies, Benches and figures, fmax criterion and Sign-off and CI). S1 to S5 come from a second review and are not yet in the architecture plan. A case is closed when the testbench or run in the last column exists and passes. Where that run is not built yet, the column names its row in the pending list.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. The architecture plan now holds the fix for every one of them (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI).
+
+The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
+
+A case is closed when the testbench or run in the last column exists and passes. Where that run is not built yet, the column names its row in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +24,7 @@ The windmill divider, its cells and their test structures were searched for fail
    * - R2
      - Forcing E high from the EN side loses to a live R input. While unit 0 still fires during reset, Q1 pulses for about two gate delays after every LOP fall. At the slow corner and 1 GHz LO, a release 250 to 300 ps after a LOP fall left the divider dead even when it started from the correct state.
      - serious
-     - The two LO input gates of the lead slice hold both internal LO lines high while RST is asserted, so no phase can fire. The startup testbench releases RST at eight points across one LO period for each of the 16 states (128 runs a corner).
+     - The two LO input gates of the lead slice hold both internal LO lines high while RST is asserted, so no phase can fire. The startup testbench also releases RST at eight phases across one LO period, as set out under T3.
      - Startup testbench. Not built yet (``shwind:spec:cmos_start``, ``shwind:spec:scl_start``).
    * - R3
      - The gap between phases is the output NOR's rise delay minus its fall delay. Balanced sizing leaves it near zero (-0.2 ps typical, +0.2 ps slow), and a PMOS ratio of four times the mobility ratio makes it -25 ps typical and -48 ps slow. A gap that is positive at VDD/2 still left two adjacent phases above 0.45 V for 20 to 27 ps, which would turn on two mixer switches at once.
@@ -73,27 +77,54 @@ The windmill divider, its cells and their test structures were searched for fail
      - The bar is restated at 2.2 and 1.5 GHz, and the kit-cell windmill is a testbench of its own, run by the same bench code as our dividers.
      - Kit windmill testbench. Not built yet (``shwind_plan:bench:kit_windmill``).
    * - S1
-     - A reset release shortly before LOM rises gives a runt on Q0 and then on Q1, and the divider can end dead (1111) or with two opposite units armed. The window is a few ps wide. Eight release points 62.5 ps apart at 2 GHz LO step over it, so bad_starts can read 0 on a divider that sometimes fails to start.
+     - A reset release shortly before LOM rises gives a runt on Q0, which pulls E1 part way low, so Q1 also gives a runt that must both set E0 and reset E2 through different gates. If only one of the two happens, the divider ends dead (1111) or with two opposite units armed. The window is a few ps wide. Eight release points 62.5 ps apart at 2 GHz LO can step over it, so bad_starts can read 0 on a divider that sometimes fails to start.
      - serious
-     - The RST release is retimed in the lead slice by a synchroniser clocked from the LO. The latches are then freed only while LOM is high, and the first Q0 pulse has its full width.
-     - Startup rows with the synchroniser in place. Not built yet (``shwind_plan:review2:1``, with ``shwind:spec:cmos_start`` and ``shwind:spec:scl_start``).
+     - The lead slice retimes the release in two steps. A two-stage synchroniser of flip-flops clocked by the LO only arms the release (ARM) and has a whole LO period per stage. A fast gate of our own then releases RSTI, and with it the LO lines and the latches, on a rising edge of LOM while ARM is set. ARM reaches that gate through a latch of ours that is open only while LOM is low, so it cannot change while LOM is high. RSTI falls one or two gate delays after LOM rises, and Q0 gives a full first pulse on the next fall of LOM. Until the retimer exists, a testbench that releases RSTI directly must release it just after a rising edge of LOM. This replaces the retimer first proposed for this case, which fails with kit cells as T1 describes.
+     - Lead slice testbench with its margin row (see T1), and the startup rows. Not built yet (``shwind_plan:slice:retimer``, ``shwind_plan:bench:lead_margin``, ``shwind:spec:cmos_start``, ``shwind:spec:scl_start``).
    * - S2
-     - Nothing on the test tile switches a mux select or a tri-state enable at speed. The mux2 ring has its select tied, the tinv ring uses the enable only as a gate, and the array is reached through a slow scan path.
+     - Nothing on the test tile switches a mux select or a tri-state enable at speed. The mux2 ring has its select tied, the tinv ring uses the enable only as a gate, the array is reached through a slow scan path and the divider phases go only to pads. The tile could be signed off and still give no silicon figure for the paths that the phases steer.
      - serious
-     - The tile gains a cmos_mux4_x1 and a group of four tri-state drivers on one node, both steered by the phases of the CMOS divider. Their data patterns are fixed and their outputs are buffered.
-     - Not built yet (``shwind_plan:review2:2``).
+     - The tile gains a phase-steered block. The four phases of the CMOS divider drive the selects of a cmos_mux4_x1 and the enables of four cmos_tinv_x2 on one node, and each output is buffered and divided by 256 to a pad. The data patterns are the two given under T4.
+     - The block's testbench, and the tile plan with the review that it gets. Not built yet (``shwind_plan:tile:phase_steered``).
    * - S3
-     - At the stretch points (4.8 GHz LO, and 3 GHz LO at the slow corner) a divider stuck in the stable wrong mode fires opposite phases together at 50% duty. duty_min is then about 50%, above the 20% limit, and the gap stays positive. Those points have no ratio_error or duty_max rows, so the stretch rows report a pass.
+     - At 4.8 GHz LO the divider can fall into its stable wrong mode, in which opposite phases fire together at 50% duty. The least duty (duty_min_pct) is then about 50%, above its limit of 20%, and the gap can still be positive. The stretch points (3 GHz LO at the slow corner and 4.8 GHz LO) had no rate or greatest-duty row, so both stretch rows would pass on a divider that does not divide.
      - serious
-     - The post script fails duty and gap unless every phase runs at half the LO rate and the phases fire one at a time in order. Rate and greatest duty are also measured at the stretch points, as rows of the project, because the locked limits cannot be changed.
-     - Not built yet (``shwind_plan:review2:3``).
+     - The post script prints duty_min_pct, duty_max_pct and gap_ps only when every phase runs at half the LO rate and the phases fire singly and in order (Q0, Q1, Q2, Q3). Otherwise it prints ratio_error_pct alone, and a row whose figure is missing fails. The locked limits now hold a rate row and a greatest-duty row at each stretch point for both dividers, beside the least-duty and gap rows.
+     - Divider testbenches, post script tests with a wrong-mode waveform, and the stretch rows. Not built yet (``shwind_plan:bench:post_script``, ``shwind:spec:cmos_rate_*``, ``shwind:spec:cmos_duty_*``, ``shwind:spec:scl_rate_*``, ``shwind:spec:scl_duty_*``).
    * - S4
-     - The mux fmax is measured through a data input, while in the mixer the phases drive the select.
+     - The mux fmax fixture switched A0 with S and A1 tied low, so the select inverter and the hand-over between the branches never switched. A mux with a weak select path could then beat sg13g2_mux2_1 in the table and fail once a phase drives S. cmos_mux4_x1 had no fixture.
      - serious
-     - The fixture drives S from the LO with A0 = VSS and A1 = VDD, for cmos_mux2_x2 and the kit's mux alike. A cmos_mux4_x1 fixture is added whose selects are four 25% phases and whose data inputs alternate.
-     - Not built yet (``shwind_plan:review2:4``).
+     - A mux is measured through its select. The mux2 fixture drives S from the LO with A0 = VSS and A1 = VDD, for cmos_mux2_x2 and sg13g2_mux2_1 alike, so the select inverter and the hand-over switch in every cycle. cmos_mux4_x1 gets a fixture whose four selects are ideal 25% phases, beside sg13g2_mux4_1 with S0 and S1 driven by the binary count of the same phases. Its data patterns are given under T5.
+     - fmax fixtures. Not built yet (``shwind_plan:bench:fmax_cmos_mux2_x2``, ``shwind_plan:bench:fmax_cmos_mux4_x1``).
    * - S5
-     - The SCL bias IB has no source and no definition. The swing rows can then pass with an ideal bias tuned at each corner.
+     - The SCL bias IB had no definition and no source. A testbench could set a different ideal IB at each corner and pass both swing rows, though nothing on silicon could supply it.
      - serious
-     - IB is a gate voltage from a mirror cell fed by one stated reference current. That cell and a bias pin on the SCL divider are added, and every SCL testbench uses the same reference current at every corner.
-     - Not built yet (``shwind_plan:review2:5``).
+     - IB is a gate voltage, the gate of the tail device, made by scl_bias_x1 (a diode-connected mirror device) from one reference current IREF. IREF is the same at every corner in every testbench and on the tile, and no testbench sets IREF or IB per corner. The SCL divider holds its own scl_bias_x1 and takes IREF on Metal3, and on the tile IREF comes from a pad.
+     - Bias cell and swing testbench at one IREF. Not built yet (``shwind_plan:cell:scl_bias_x1``, ``shwind_plan:bench:scl_swing``).
+   * - T1
+     - The retimer first proposed for S1 (a two-stage synchroniser, then a latch open only while LOM is high) cannot release inside a LOM high half period when built from kit cells. At the slow corner sg13g2_dlhq_1 takes 233 ps from GATE to Q against a 250 ps half period at 2 GHz LO, and the CLK to Q of sg13g2_dfrbp_1 (270 to 337 ps) reaches the latch while it is open. RSTI fell 34 ps before LOM rose at 2 GHz LO slow, inside the runt window that S1 was meant to close.
+     - serious
+     - The retimer is the one now given under S1. The flip-flops only arm the release and have a whole LO period per stage, and the release itself is made on a rising edge of LOM by a fast gate and a latch of our own. The lead slice's testbench sweeps the arrival of ARM across one LO period in fine steps. Its margin row, a row of the project's own configuration, requires the least time from the release of RSTI to the fall of LOM to be at least a third of the LO half period, at 2 GHz LO slow and 3 GHz LO typical.
+     - Lead slice testbench and its margin row, and the startup rows. Not built yet (``shwind_plan:slice:retimer``, ``shwind_plan:bench:lead_margin``, ``shwind:spec:cmos_start``, ``shwind:spec:scl_start``).
+   * - T2
+     - The retimer takes 2.2 to 3.8 LO periods to release RSTI and up to 5.2 periods to the first Q0. A startup run of six periods after release shows less than one rotation. A 20-period divider testbench that measures its last 16 periods starts measuring before Q0 first fires, so rate fails and duty and gap are withheld.
+     - serious
+     - The divider testbench runs 24 LO periods, releases RST after two and measures the last 16. It fails when Q0 has not fired by the eighth LO period. Each startup run lasts 12 LO periods after release and is judged on the last four.
+     - Divider and startup testbenches. Not built yet (``shwind_plan:bench:divider_cmos``, ``shwind_plan:bench:divider_scl``, ``shwind_plan:bench:startup_cmos``, ``shwind_plan:bench:startup_scl``).
+   * - T3
+     - With the retimer, 128 startup runs a corner took 27 to 45 minutes on two cores for both dividers and tested only about two distinct starts. The forced reset erases the .ic state (0000, 1010, 1111 and 1000 gave the same phase times within 0.01 period), and releases at 0.1 and 0.5 of the LO period gave the same RSTI phase. The points 1 ps either side of each LO edge sat 120 to 200 ps away from the real decision point of the flip-flop.
+     - serious
+     - The startup testbench makes 24 runs a corner. Each of the 16 states is released at one phase, and RST is released at eight phases across one LO period from the state 0000. The picosecond windows around the LO edges are swept at ARM in the lead slice's testbench. The locked description of the startup rows states this, and their limit of 0 is unchanged. Both dividers at both corners then take about 8 minutes on two cores.
+     - Startup testbenches and the lead slice testbench. Not built yet (``shwind_plan:bench:startup_cmos``, ``shwind_plan:bench:startup_scl``, ``shwind_plan:bench:lead_margin``).
+   * - T4
+     - The phase-steered block of S2 toggled at the LO rate into a divide-by-256 of kit flip-flops, and a toggle stage of sg13g2_dfrbp_1 divides correctly only to 3.2 GHz typical and 2.0 GHz slow. That left no margin at 2 GHz slow and none at the stretch rates, so a failure on silicon could not be told from a counter failure.
+     - serious
+     - The scan path selects one of two data patterns, (1, 1, 0, 0) and (0, 1, 1, 0). Each makes the outputs toggle at half the LO rate, and the two together cover all four hand-overs.
+     - The block's testbench, and the tile plan with the review that it gets. Not built yet (``shwind_plan:tile:phase_steered``).
+   * - T5
+     - With data 1, 0, 1, 0 the kit's sg13g2_mux4_1 reduces to X = !S0, so its S1 path is never timed and it is measured as a mux2.
+     - minor
+     - The mux4 fixture runs the data patterns 1, 0, 1, 0 and 1, 1, 0, 0 on A0 to A3 for both cells and reports the lower fmax.
+     - fmax fixtures. Not built yet (``shwind_plan:bench:fmax_cmos_mux2_x2``, ``shwind_plan:bench:fmax_cmos_mux4_x1``).
+
+The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.
