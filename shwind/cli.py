@@ -1,4 +1,4 @@
-"""Command line: shwind cells [--solver z3] [CELL ...]."""
+"""Command line: shwind cells [--solver z3|cpsat] [CELL ...]."""
 
 import argparse
 import multiprocessing
@@ -6,15 +6,16 @@ import sys
 from pathlib import Path
 
 from . import rules as rule_table
-from .generate import directions, generate, save_summary, summary, write_atomic
-from .lef import LefError, write_lef
+from .generate import directions, generate, staged, summary, summary_text
+from .lef import LefError, lef_text
+from .model import ModelError
 from .netlist import NetlistError
 from .rules import KitError
-from .solve import SolveError
+from .solve import BACKENDS, STEP_UNITS, Limits, SolveError
 
-RLIMIT = 200_000_000   # z3 steps for each solver call
 SEED = 1
-ROUTING_CALLS = 12     # cost steps before an unproven routing is accepted
+STEPS = {"z3": 200_000_000, "cpsat": 10.0}   # a model's limit: rlimit steps, or deterministic seconds
+OUT = {"z3": "build", "cpsat": "build/cpsat"}
 
 
 def _cells(args):
@@ -27,20 +28,30 @@ def _cells(args):
 
 def _build(name, schematic, args):
     rules = rule_table.table(args.kit)
-    out = Path(args.out)
-    generated, cell = generate(schematic, rules, args.rlimit, args.seed, args.routing_calls)
-    gds = out / "gds" / f"{name}.gds"
-    write_atomic(gds, generated.layout.write)
-    write_lef(gds, name, out / "lef" / f"{name}.lef", rules, directions(cell))
+    limits = Limits(args.solver, args.steps, args.seed)
+    generated, cell = generate(schematic, rules, limits)
     data = summary(generated, rules)
-    save_summary(out / "cells" / f"{name}.json", data)
+    out = Path(args.out)
+    gds, lef, record = out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef", out / "cells" / f"{name}.json"
+
+    # GDS, LEF and summary land together or not at all
+    with staged([gds, lef, record]) as part:
+        generated.layout.write(str(part[gds]))
+        part[lef].write_text(lef_text(part[gds], name, rules, directions(cell)))
+        part[record].write_text(summary_text(data))
     return data
 
 
+def line(data):
+    proven = "least" if data["routing_proven_least"] else "not proven least"
+    return (f"{data['cell']} ({data['solver']}): {data['width_um']:.2f} um wide, {data['columns']} columns, "
+            f"routing cost {data['routing_cost']} ({proven}), {data['solver_calls']} calls, "
+            f"{data['steps']:g} {data['step_unit']}, {data['cpu_seconds']} s")
+
+
 def cells(args):
-    if args.solver != "z3":
-        raise SolveError(f"solver back end '{args.solver}' is not built; only z3 is")
     rule_table.table(args.kit)
+    Limits(args.solver, args.steps, args.seed)
 
     # Each cell is solved in a fresh process. z3 shares one term table per process, so its
     # answers for a cell would otherwise depend on which cells were solved before it.
@@ -48,9 +59,7 @@ def cells(args):
     for name, schematic in _cells(args):
         with spawn.Pool(1) as pool:
             data = pool.apply(_build, (name, schematic, args))
-        print(f"{name}: {data['width_um']:.2f} um wide, {data['columns']} columns, "
-              f"routing cost {data['routing_cost']} ({'least' if data['routing_proven_least'] else 'not proven least'}), "
-              f"{data['solver_calls']} z3 calls, {data['rlimit_spent']} steps, {data['cpu_seconds']} s")
+        print(line(data), flush=True)
 
 
 def main(argv=None):
@@ -58,17 +67,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     generate_cells = commands.add_parser("cells", help="generate GDS and LEF from cells/NAME.spice")
     generate_cells.add_argument("cells", nargs="*")
-    generate_cells.add_argument("--solver", default="z3", choices=["z3", "cpsat"])
+    generate_cells.add_argument("--solver", default="z3", choices=BACKENDS)
+    generate_cells.add_argument("--steps", type=float,
+                                help="limit for each model: " + ", ".join(
+                                    f"{STEPS[name]:g} {STEP_UNITS[name]} for {name}" for name in BACKENDS))
     generate_cells.add_argument("--kit", default="ihp-sg13g2")
-    generate_cells.add_argument("--rlimit", type=int, default=RLIMIT)
     generate_cells.add_argument("--seed", type=int, default=SEED)
-    generate_cells.add_argument("--routing-calls", type=int, default=ROUTING_CALLS)
     generate_cells.add_argument("--schematics", default="cells")
-    generate_cells.add_argument("--out", default="build")
+    generate_cells.add_argument("--out", help="build folder: " + ", ".join(f"{OUT[name]} for {name}" for name in BACKENDS))
     args = parser.parse_args(argv)
+    args.steps = args.steps if args.steps is not None else STEPS[args.solver]
+    args.out = args.out or OUT[args.solver]
     try:
         cells(args)
-    except (KitError, NetlistError, SolveError, LefError, ValueError, OSError) as error:
+    except (KitError, NetlistError, SolveError, ModelError, LefError, ValueError, OSError) as error:
         print(f"shwind: {error}", file=sys.stderr)
         return 1
     return 0

@@ -48,13 +48,13 @@ def draw(cell, placement, grid, routing, rules):
         store.setdefault(net, kdb.Region()).insert(item)
 
     rule = rules.rule
-    half_cont = rule("Cnt.a") // 2
-    reach = half_cont + rule("Cnt.c")
-    head_half = half_cont + rule("Cnt.d")
-    half_gate = rule("Gat.a") // 2
-    half_wire = rule("M1.a") // 2
-    cap = half_cont + rule("M1.c1")
-    channel = rules.half_pitch - reach
+    half_cont = rules.half_contact
+    reach = rules.contact_reach
+    head_half = rules.head_half
+    half_gate = rules.half_gate
+    half_wire = rules.half_wire
+    cap = rules.contact_cap
+    channel = rules.channel
     width = frame.width
     height = rules.row_height
     ys = rules.tracks

@@ -1,5 +1,6 @@
 """One cell from schematic to GDS: fold, place, route, draw."""
 
+import contextlib
 import json
 import os
 import time
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import draw, netlist, place, route
-from .solve import Budget
+from .solve import STEP_UNITS, Effort
 
 
 @dataclass
@@ -17,7 +18,8 @@ class Generated:
     width: int
     placement: object
     routing: object
-    budget: Budget
+    limits: object
+    effort: Effort
     seconds: float
 
 
@@ -33,48 +35,57 @@ def directions(cell):
     return result
 
 
-def generate(schematic, rules, rlimit, seed=1, routing_calls=12):
-    cell = netlist.read_cell(schematic)
-    budget = Budget(rlimit, seed)
+def generate(schematic, rules, limits):
+    cell = netlist.read_cell(schematic, rules.gate_length)
+    effort = Effort()
     start = time.process_time()
     fingers = place.fold(cell, rules)
-    placement = place.place(cell, fingers, budget)
-    grid, routing = route.route(cell, placement, rules, budget, routing_calls)
+    placement = place.place(cell, fingers, limits, effort)
+    grid, routing = route.route(cell, placement, rules, limits, effort)
     layout, frame = draw.draw(cell, placement, grid, routing, rules)
     seconds = time.process_time() - start
-    return Generated(cell.name, layout, frame.width, placement, routing, budget, seconds), cell
+    return Generated(cell.name, layout, frame.width, placement, routing, limits, effort, seconds), cell
 
 
-def write_atomic(path, write):
-    """Write through a temporary file beside the target, so that a failure leaves nothing half-written."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.stem}.part{path.suffix}")
+@contextlib.contextmanager
+def staged(paths):
+    """Temporary files beside each target, renamed together only when every one was written."""
+    paths = [Path(path) for path in paths]
+    temporary = {path: path.with_name(f".{path.stem}.part{path.suffix}") for path in paths}
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
     try:
-        write(str(temporary))
-        os.replace(temporary, path)
+        yield temporary
+        for path in paths:
+            if not temporary[path].is_file():
+                raise OSError(f"{path} was not written")
+        for path in paths:
+            os.replace(temporary[path], path)
     finally:
-        if temporary.exists():
-            temporary.unlink()
+        for part in temporary.values():
+            part.unlink(missing_ok=True)
 
 
 def summary(generated, rules):
+    effort, limits = generated.effort, generated.limits
     return {
         "cell": generated.name,
+        "solver": limits.backend,
         "width_um": generated.width / 1000,
         "area_um2": round(generated.width * rules.row_height / 1e6, 4),
         "columns": generated.placement.columns,
         "routing_cost": generated.routing.cost,
-        "routing_calls": generated.routing.calls,
         "routing_proven_least": generated.routing.proven,
-        "solver_calls": generated.budget.calls,
-        "rlimit_per_call": generated.budget.rlimit,
-        "rlimit_spent": generated.budget.steps,
-        "rlimit_most_in_one_call": generated.budget.most,
-        "seed": generated.budget.seed,
+        "unproven_models": effort.unproven,
+        "solver_calls": effort.calls,
+        "step_unit": STEP_UNITS[limits.backend],
+        "step_limit_per_model": limits.steps,
+        "steps": round(effort.steps, 3),
+        "steps_most_in_one_model": round(effort.most, 3),
+        "seed": limits.seed,
         "cpu_seconds": round(generated.seconds, 2),
     }
 
 
-def save_summary(path, data):
-    write_atomic(path, lambda name: Path(name).write_text(json.dumps(data, indent=2, sort_keys=True) + "\n"))
+def summary_text(data):
+    return json.dumps(data, indent=2, sort_keys=True) + "\n"

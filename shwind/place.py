@@ -3,9 +3,9 @@
 import math
 from dataclasses import dataclass
 
-import z3
-
-from .solve import SolveError
+from .model import Model
+from .netlist import SUPPLIES, NetlistError
+from .solve import SolveError, solve
 
 
 @dataclass(frozen=True)
@@ -52,6 +52,8 @@ def fold(cell, rules):
     least = {"n": _least_finger(rules, "n"), "p": _least_finger(rules, "p")}
     counts = {}
     for device in cell.devices:
+        if device.width % rules.grid:
+            raise NetlistError(f"{cell.name}: {device.name} is {device.width} nm wide, off the {rules.grid} nm grid")
         if device.width < least[device.kind]:
             raise SolveError(f"{cell.name}: {device.name} is {device.width} nm wide, "
                              f"under the {least[device.kind]} nm that a contacted finger needs")
@@ -75,102 +77,136 @@ def _least_finger(rules, row):
     """Narrowest finger that still takes a contact on a track."""
     band = rules.n_band if row == "n" else rules.p_band
     tracks = rules.n_tracks if row == "n" else rules.p_tracks
-    reach = rules.rule("Cnt.a") // 2 + rules.rule("Cnt.c")
+    reach = rules.contact_reach
     if row == "n":
         return min(band.hi - (y - reach) for y in tracks if y + reach <= band.hi)
     return min((y + reach) - band.lo for y in tracks if y - reach >= band.lo)
 
 
 def _split_width(width, count, grid):
-    steps = width // grid
-    base, extra = divmod(steps, count)
-    if width % grid:
-        raise SolveError(f"width {width} nm is off the {grid} nm grid")
+    base, extra = divmod(width // grid, count)
     return [(base + (1 if k < extra else 0)) * grid for k in range(count)]
 
 
-def place(cell, fingers, budget, columns=None, exclude=()):
+def place(cell, fingers, limits, effort=None, columns=None):
     """Fewest columns; complementary gates share a column wherever the solver can."""
     rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
     least = max(len(rows["n"]), len(rows["p"]))
     for count in ([columns] if columns is not None else range(least, len(fingers) + 2)):
-        model = _model(cell, rows, count, exclude)
-        result = budget.check(model["solver"], cell.name, f"placement in {count} columns")
-        if result is not None:
-            return _read(model, result, count)
-    raise SolveError(f"{cell.name}: placement model unsat up to {count} columns")
+        model, slots = placement_model(cell.name, rows, count)
+        answer = solve(model, limits, effort)
+        if answer is not None:
+            return read_placement(rows, slots, answer, count)
+    raise SolveError(f"{cell.name}: placement in {count} columns: unsat with {limits.backend}")
 
 
-def _model(cell, rows, count, exclude):
-    nets = sorted({n for f in rows["n"] + rows["p"] for n in (f.left, f.right, f.gate)})
-    code = {net: k for k, net in enumerate(nets)}
-    solver = z3.Optimize()
-    slot, flip = {}, {}
+def placement_model(name, rows, count):
+    """One-hot columns a finger; sharing, one gate net a column, and the objective, all from the nets."""
+    model = Model(name, f"placement in {count} columns")
+    at, flip, slot = {}, {}, {}
+
+    # COLUMNS AND ORIENTATION
     for row, fingers in rows.items():
-        for k, finger in enumerate(fingers):
-            slot[row, k] = z3.Int(f"slot_{row}{k}")
-            flip[row, k] = z3.Bool(f"flip_{row}{k}")
-            solver.add(slot[row, k] >= 0, slot[row, k] < count)
-        solver.add(z3.Distinct(*[slot[row, k] for k in range(len(fingers))]) if len(fingers) > 1 else True)
+        for k in range(len(fingers)):
+            flip[row, k] = model.boolean(f"flip_{row}{k}")
+            for column in range(count):
+                at[row, k, column] = model.boolean(f"at_{row}{k}_{column}")
+            model.linear([(1, at[row, k, column]) for column in range(count)], 1, 1)
+            slot[row, k] = model.integer(f"slot_{row}{k}", 0, count - 1)
+            model.linear([(1, slot[row, k])] + [(-column, at[row, k, column]) for column in range(count)], 0, 0)
+        for column in range(count):
+            model.linear([(1, at[row, k, column]) for k in range(len(fingers))], hi=1)
 
-    def side(row, k, which):
-        finger = rows[row][k]
-        left, right = code[finger.left], code[finger.right]
-        if which == "left":
-            return z3.If(flip[row, k], right, left)
-        return z3.If(flip[row, k], left, right)
-
-    # DIFFUSION SHARING
+    # DIFFUSION SHARING: neighbours in a row meet on one net
     for row, fingers in rows.items():
-        for a in range(len(fingers)):
-            for b in range(len(fingers)):
-                if a != b:
-                    solver.add(z3.Implies(slot[row, b] == slot[row, a] + 1,
-                                          side(row, a, "right") == side(row, b, "left")))
+        for a, left in enumerate(fingers):
+            for b, right in enumerate(fingers):
+                if a == b:
+                    continue
+                clashes = [(flip_a, flip_b)
+                           for flip_a in (False, True) for flip_b in (False, True)
+                           if _side(left, flip_a, "right") != _side(right, flip_b, "left")]
+                if not clashes:
+                    continue
+                beside = model.boolean(f"beside_{row}{a}_{b}")
+                for column in range(count - 1):
+                    model.clause([~at[row, a, column], ~at[row, b, column + 1], beside])
+                for flip_a, flip_b in clashes:
+                    model.forbid(beside, flip[row, a] if flip_a else ~flip[row, a],
+                                 flip[row, b] if flip_b else ~flip[row, b])
 
     # ONE GATE NET A COLUMN
-    shared = []
-    for a, nf in enumerate(rows["n"]):
-        for b, pf in enumerate(rows["p"]):
-            if nf.gate != pf.gate:
-                solver.add(slot["n", a] != slot["p", b])
-            else:
-                shared.append(slot["n", a] == slot["p", b])
+    gates = sorted({f.gate for fingers in rows.values() for f in fingers})
+    holds = {}
+    for row, fingers in rows.items():
+        for net in gates:
+            members = [k for k, f in enumerate(fingers) if f.gate == net]
+            for column in range(count):
+                holds[row, net, column] = variable = model.boolean(f"gate_{row}_{net}_{column}")
+                model.linear([(1, variable)] + [(-1, at[row, k, column]) for k in members], 0, 0)
+    for column in range(count):
+        for net_n in gates:
+            for net_p in gates:
+                if net_n != net_p:
+                    model.forbid(holds["n", net_n, column], holds["p", net_p, column])
 
-    # SYMMETRY AND EARLIER PLACEMENTS
+    # SYMMETRY: equal fingers in order, and the first N finger in the left half
     for row, fingers in rows.items():
         for k in range(1, len(fingers)):
             if fingers[k] == fingers[k - 1]:
-                solver.add(slot[row, k - 1] < slot[row, k])
+                model.linear([(1, slot[row, k - 1]), (-1, slot[row, k])], hi=-1)
     if rows["n"]:
-        first = rows["n"][0]
-        mirror = [k for k, f in enumerate(rows["n"]) if f == first]
-        solver.add(slot["n", mirror[0]] <= count - 1 - slot["n", mirror[0]])
-    for earlier in exclude:
-        solver.add(z3.Not(z3.And(*[slot[key] == value for key, value in earlier.items()])))
+        model.linear([(2, slot["n", 0])], hi=count - 1)
 
-    # RUNS OF ONE GATE NET, JOINED IN POLY
-    runs = []
+    # OBJECTIVE: shared columns, then runs of one gate net, then fewest signal regions, then fewest flips
+    shared, runs = [], []
+    for column in range(count):
+        both = model.boolean(f"shared_{column}")
+        for row, fingers in rows.items():
+            model.linear([(1, both)] + [(-1, at[row, k, column]) for k in range(len(fingers))], hi=0)
+        shared.append(both)
+    for row in rows:
+        for net in gates:
+            for column in range(count - 1):
+                run = model.boolean(f"run_{row}_{net}_{column}")
+                model.linear([(1, run), (-1, holds[row, net, column])], hi=0)
+                model.linear([(1, run), (-1, holds[row, net, column + 1])], hi=0)
+                runs.append(run)
+
+    # Each diffusion region of a signal net is one more contact that the router must reach.
+    regions = []
     for row, fingers in rows.items():
-        for a in range(len(fingers)):
-            for b in range(len(fingers)):
-                if a != b and fingers[a].gate == fingers[b].gate:
-                    runs.append(slot[row, b] == slot[row, a] + 1)
+        signals = sorted({net for f in fingers for net in (f.left, f.right) if net not in SUPPLIES})
+        for position in range(0, 2 * count + 1, 2):
+            for net in signals:
+                region = model.boolean(f"region_{row}_{net}_{position}")
+                for column, side in ((position // 2 - 1, "right"), (position // 2, "left")):
+                    if not 0 <= column < count:
+                        continue
+                    for k, f in enumerate(fingers):
+                        for flipped in (False, True):
+                            if _side(f, flipped, side) == net:
+                                model.clause([~at[row, k, column], flip[row, k] if not flipped else ~flip[row, k],
+                                              region])
+                regions.append(region)
+    flips = list(flip.values())
+    region_weight = len(flips) + 1
+    run_weight = region_weight * (len(regions) + 1)
+    shared_weight = run_weight * (len(runs) + 1)
+    model.minimize([(-shared_weight, v) for v in shared] + [(region_weight, v) for v in regions]
+                   + [(-run_weight, v) for v in runs] + [(1, v) for v in flips])
+    return model, {"at": at, "flip": flip}
 
-    solver.maximize(z3.Sum([z3.If(s, 1, 0) for s in shared]) if shared else z3.IntVal(0))
-    solver.maximize(z3.Sum([z3.If(s, 1, 0) for s in runs]) if runs else z3.IntVal(0))
-    solver.minimize(z3.Sum([z3.If(flip[key], 1, 0) for key in flip]))
-    return {"solver": solver, "slot": slot, "flip": flip, "rows": rows}
+
+def _side(finger, flipped, which):
+    if which == "left":
+        return finger.right if flipped else finger.left
+    return finger.left if flipped else finger.right
 
 
-def _read(model, result, count):
+def read_placement(rows, slots, answer, count):
     layout = {"n": [None] * count, "p": [None] * count}
-    slots = {}
-    for (row, k), variable in model["slot"].items():
-        column = result.eval(variable).as_long()
-        flipped = z3.is_true(result.eval(model["flip"][row, k], model_completion=True))
-        layout[row][column] = (model["rows"][row][k], flipped)
-        slots[row, k] = column
-    placement = Placement(count, layout)
-    placement.slots = slots
-    return placement
+    for (row, k, column), variable in slots["at"].items():
+        if answer.values[variable.index]:
+            layout[row][column] = (rows[row][k], bool(answer.values[slots["flip"][row, k].index]))
+    return Placement(count, layout)

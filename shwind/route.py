@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass, field
 
-import z3
-
-from .solve import SolveError
+from .model import Model
+from .solve import SolveError, solve
 
 SUPPLY_TRACK = {"VSS": 0, "VDD": -1}
 
@@ -21,7 +20,6 @@ class Routing:
     stubs: set = field(default_factory=set)         # (supply net, i)
     pads: dict = field(default_factory=dict)        # net -> (i, t)
     cost: int = 0
-    calls: int = 0
     proven: bool = False
 
 
@@ -29,6 +27,7 @@ class Grid:
     """What the placement leaves for the router to connect."""
 
     def __init__(self, cell, placement, rules):
+        self.name = cell.name
         self.rules = rules
         self.positions = 2 * placement.columns + 1
         self.tracks = rules.tracks
@@ -64,12 +63,8 @@ class Grid:
         nets = [n for n in sorted(count) if n in ("VDD", "VSS") or n in self.ports or count[n] > 1]
         missing = self.ports - set(count)
         if missing:
-            raise SolveError(f"ports {sorted(missing)} reach no device")
+            raise SolveError(f"{self.name}: ports {sorted(missing)} reach no device")
         return nets
-
-    def contacted(self, row, i):
-        net, tracks = self.regions[row, i]
-        return net in self.nets
 
     def reach(self, net):
         """Positions that a net's Metal1 may use."""
@@ -93,66 +88,52 @@ class Grid:
         return places
 
 
-def route(cell, placement, rules, budget, calls=12):
-    """Descend on cost from the first connected answer, for at most `calls` solver calls.
-
-    An unsat answer proves the last routing least. When the calls run out first, the best
-    answer stands and is marked unproven; an undecided call is an error, never an answer.
-    """
+def route(cell, placement, rules, limits, effort=None):
+    """Least-cost routing where the back end proves it within its steps; the answer says whether it did."""
     grid = Grid(cell, placement, rules)
-    model = _model(grid)
-    solver = model["solver"]
-    best = None
-    for call in range(calls):
-        result = budget.check(solver, cell.name, "routing")
-        if result is None:
-            if best is None:
-                raise SolveError(f"{cell.name}: routing model unsat in {placement.columns} columns")
-            best.proven = True
-            break
-        broken = _islands(grid, model, result)
-        if broken:
-            raise SolveError(f"{cell.name}: routing model left {', '.join(broken)} in pieces")
-        best = _read(grid, model, result)
-        best.calls = call + 1
-        solver.add(z3.PbLe(model["terms"], best.cost - 1 + model["offset"]))
-    if best is None:
-        raise SolveError(f"{cell.name}: no routing found in {calls} solver calls")
-    return grid, best
+    model, parts = routing_model(cell.name, grid)
+    answer = solve(model, limits, effort)
+    if answer is None:
+        raise SolveError(f"{cell.name}: routing in {placement.columns} columns: unsat with {limits.backend}")
+    broken = islands(parts, answer.values)
+    if broken:
+        raise SolveError(f"{cell.name}: routing with {limits.backend} left {', '.join(broken)} in pieces")
+    return grid, read_routing(grid, parts, answer)
 
 
-def _model(grid, solver=None):
-    solver = solver if solver is not None else z3.SolverFor("QF_FD")
+def routing_model(name, grid):
+    model = Model(name, "routing")
     P, T = grid.positions, len(grid.tracks)
     nets = grid.nets
     node = [(i, t) for i in range(P) for t in range(T)]
-    occ = {(n, i, t): z3.Bool(f"occ_{n}_{i}_{t}") for n in nets for (i, t) in node}
-    hor = {(n, i, t): z3.Bool(f"h_{n}_{i}_{t}") for n in nets for i in range(P - 1) for t in range(T)}
-    ver = {(n, i, t): z3.Bool(f"v_{n}_{i}_{t}") for n in nets for i in range(P) for t in range(T - 1)}
+    occ = {(n, i, t): model.boolean(f"occ_{n}_{i}_{t}") for n in nets for (i, t) in node}
+    hor = {(n, i, t): model.boolean(f"h_{n}_{i}_{t}") for n in nets for i in range(P - 1) for t in range(T)}
+    ver = {(n, i, t): model.boolean(f"v_{n}_{i}_{t}") for n in nets for i in range(P) for t in range(T - 1)}
     edges = {n: [] for n in nets}     # net -> (variable, vertex, vertex)
     required = {n: set() for n in nets}
-
-    def other(n, i, t):
-        return z3.Or([occ[m, i, t] for m in nets if m != n])
 
     # REACH: a supply stays on the positions of its own diffusion, a signal within its terminals
     for n in nets:
         allowed = grid.reach(n)
         for (i, t) in node:
             if i not in allowed:
-                solver.add(z3.Not(occ[n, i, t]))
+                model.linear([(1, occ[n, i, t])], hi=0)
 
-    # EXCLUSION
+    # EXCLUSION: one net a node, and no other net on the next node of a track (M1.b)
     for (i, t) in node:
-        solver.add(z3.AtMost(*[occ[n, i, t] for n in nets], 1))
+        model.linear([(1, occ[n, i, t]) for n in nets], hi=1)
         if i + 1 < P:
             for n in nets:
-                solver.add(z3.Implies(occ[n, i, t], z3.Not(other(n, i + 1, t))))
+                for m in nets:
+                    if m != n:
+                        model.forbid(occ[n, i, t], occ[m, i + 1, t])
     for (n, i, t), var in hor.items():
-        solver.add(z3.Implies(var, z3.And(occ[n, i, t], occ[n, i + 1, t])))
+        model.implies(var, occ[n, i, t])
+        model.implies(var, occ[n, i + 1, t])
         edges[n].append((var, ("node", i, t), ("node", i + 1, t)))
     for (n, i, t), var in ver.items():
-        solver.add(z3.Implies(var, z3.And(occ[n, i, t], occ[n, i, t + 1])))
+        model.implies(var, occ[n, i, t])
+        model.implies(var, occ[n, i, t + 1])
         edges[n].append((var, ("node", i, t), ("node", i, t + 1)))
 
     # DIFFUSION CONTACTS
@@ -163,11 +144,11 @@ def _model(grid, solver=None):
         required[net].add(("region", row, i))
         options = []
         for t in tracks:
-            contact[row, i, t] = var = z3.Bool(f"c_{row}_{i}_{t}")
-            solver.add(z3.Implies(var, occ[net, i, t]))
+            contact[row, i, t] = var = model.boolean(f"c_{row}_{i}_{t}")
+            model.implies(var, occ[net, i, t])
             edges[net].append((var, ("region", row, i), ("node", i, t)))
             options.append(var)
-        solver.add(z3.Or(options))
+        model.clause(options)
 
     # GATE HEADS AND POLY LINKS
     head = {}
@@ -175,19 +156,19 @@ def _model(grid, solver=None):
         required[net].add(("gate", g))
         for p in grid.head_places(g):
             for t in grid.middle:
-                head[g, p, t] = var = z3.Bool(f"head_{g}_{p}_{t}")
-                solver.add(z3.Implies(var, occ[net, p, t]))
+                head[g, p, t] = var = model.boolean(f"head_{g}_{p}_{t}")
+                model.implies(var, occ[net, p, t])
                 edges[net].append((var, ("gate", g), ("node", p, t)))
-    for (g, p, t), var in head.items():
-        for (h, q, u), other_var in head.items():
-            if (h, q, u) <= (g, p, t) or grid.gates[h] == grid.gates[g]:
-                continue
-            if abs(p - q) <= 1:
-                solver.add(z3.Not(z3.And(var, other_var)))
+    places = sorted(head.items())
+    for k, ((g, p, t), var) in enumerate(places):
+        for (h, q, u), other in places[k + 1:]:
+            same_net = grid.gates[g] == grid.gates[h]
+            if grid.rules.heads_clash(abs(p - q), grid.tracks[t], grid.tracks[u], same_net):
+                model.forbid(var, other)
     link = {}
     for g, net in grid.gates.items():
         if grid.gates.get(g + 2) == net:
-            link[g] = var = z3.Bool(f"link_{g}")
+            link[g] = var = model.boolean(f"link_{g}")
             edges[net].append((var, ("gate", g), ("gate", g + 2)))
 
     # SUPPLY STUBS
@@ -196,8 +177,8 @@ def _model(grid, solver=None):
         if n in SUPPLY_TRACK:
             t = SUPPLY_TRACK[n] % T
             for i in range(P):
-                stub[n, i] = var = z3.Bool(f"stub_{n}_{i}")
-                solver.add(z3.Implies(var, occ[n, i, t]))
+                stub[n, i] = var = model.boolean(f"stub_{n}_{i}")
+                model.implies(var, occ[n, i, t])
                 edges[n].append((var, ("node", i, t), ("rail", n)))
 
     # DEGREE: whatever is used touches something else of its net
@@ -206,6 +187,7 @@ def _model(grid, solver=None):
         for var, a, b in listed:
             touching.setdefault((n, a), []).append(var)
             touching.setdefault((n, b), []).append(var)
+
     # Every used node also carries a wire, so that no Metal1 piece is a bare contact cap under M1.d.
     wired = {}
     for (n, i, t), var in hor.items():
@@ -219,12 +201,12 @@ def _model(grid, solver=None):
     for (n, i, t), var in occ.items():
         incident = touching.get((n, ("node", i, t)), [])
         if len(incident) < 2 or (n, i, t) not in wired:
-            solver.add(z3.Not(var))
+            model.linear([(1, var)], hi=0)
             continue
-        solver.add(z3.Implies(var, z3.Or(wired[n, i, t])))
+        model.clause([~var] + wired[n, i, t])
     for n, vertices in required.items():
         for vertex in sorted(vertices):
-            solver.add(z3.Or(touching[n, vertex]))
+            model.clause(touching[n, vertex])
 
     # ROOTS: the rail for a supply, else the first gate or diffusion of the net
     root = {}
@@ -234,38 +216,36 @@ def _model(grid, solver=None):
         elif required[n]:
             root[n] = min(required[n])
         else:
-            raise SolveError(f"net {n} reaches no gate or diffusion")
+            raise SolveError(f"{name}: net {n} reaches no gate or diffusion")
 
     # TREE ORDER: every used vertex has a used edge toward a vertex nearer its root, so no island survives.
-    # Depths are sized by the vertex count, because a falling chain visits each vertex at most once.
-    everything = {v for listed in edges.values() for _, a, b in listed for v in (a, b)}
-    bits = len(everything).bit_length()
-    level = {}
-
-    def depth(n, vertex):
-        key = vertex if vertex[0] == "node" else (n,) + vertex
-        if key not in level:
-            level[key] = z3.BitVec("d_" + "_".join(map(str, key)), bits)
-        return level[key]
-
+    # A node belongs to one net at most, so nets share node depths. A falling chain visits each vertex
+    # at most once, so the vertex count bounds the depth.
+    everything = sorted({(n,) + v if v[0] != "node" else v for n, listed in edges.items()
+                         for _, a, b in listed for v in (a, b)})
+    level = {key: model.integer("d_" + "_".join(map(str, key)), 0, len(everything)) for key in everything}
     for n, listed in edges.items():
-        solver.add(depth(n, root[n]) == 0)
-        vertices = {v for _, a, b in listed for v in (a, b)}
-        for vertex in sorted(vertices):
+        vertices = sorted({v for _, a, b in listed for v in (a, b)})
+        depth = {v: level[v if v[0] == "node" else (n,) + v] for v in vertices}
+        model.linear([(1, depth[root[n]])], 0, 0)
+        for vertex in vertices:
             if vertex == root[n]:
                 continue
             if vertex[0] == "node":
                 used = occ[n, vertex[1], vertex[2]]
             elif vertex in required[n]:
-                used = z3.BoolVal(True)
+                used = None
             else:
                 continue
-            toward = []
-            for var, a, b in listed:
+            parents = []
+            for k, (var, a, b) in enumerate(listed):
                 if vertex in (a, b):
                     far = b if a == vertex else a
-                    toward.append(z3.And(var, z3.ULT(depth(n, far), depth(n, vertex))))
-            solver.add(z3.Implies(used, z3.Or(toward)))
+                    parent = model.boolean(f"up_{n}_{k}_{'_'.join(map(str, vertex))}")
+                    model.implies(parent, var)
+                    model.linear([(1, depth[far]), (-1, depth[vertex])], hi=-1, when=[parent])
+                    parents.append(parent)
+            model.clause(parents, when=[used] if used is not None else [])
 
     # PIN PADS AND METAL AREA
     pad = {}
@@ -273,43 +253,49 @@ def _model(grid, solver=None):
         if n in grid.ports:
             options = []
             for (i, t) in node:
-                pad[n, i, t] = var = z3.Bool(f"pad_{n}_{i}_{t}")
-                side = [other(n, j, t) for j in (i - 1, i + 1) if 0 <= j < P]
-                solver.add(z3.Implies(var, z3.And(occ[n, i, t], z3.Not(z3.Or(side)) if side else True)))
+                pad[n, i, t] = var = model.boolean(f"pad_{n}_{i}_{t}")
+                model.implies(var, occ[n, i, t])
+                for j in (i - 1, i + 1):
+                    if 0 <= j < P:
+                        for m in nets:
+                            if m != n:
+                                model.forbid(var, occ[m, j, t])
                 options.append(var)
-            solver.add(z3.PbEq([(v, 1) for v in options], 1))
+            model.linear([(1, v) for v in options], 1, 1)
         wires = [v for (m, _, _), v in ver.items() if m == n] + [v for (m, _), v in stub.items() if m == n]
-        solver.add(z3.Or(z3.PbGe([(occ[n, i, t], 1) for (i, t) in node], 3), z3.Or(wires)))
+        spread = model.boolean(f"spread_{n}")
+        model.linear([(1, occ[n, i, t]) for (i, t) in node], lo=3, when=[spread])
+        model.clause([spread] + wires)
 
     # LEAVES: only the pad may end a wire, so that an answer holds no dangling stubs
     for (n, i, t), var in occ.items():
         incident = touching.get((n, ("node", i, t)), [])
         if len(incident) >= 2:
-            leaf_ok = pad.get((n, i, t), z3.BoolVal(False))
-            solver.add(z3.Implies(z3.And(var, z3.Not(leaf_ok)), z3.AtLeast(*incident, 2)))
+            when = [var] + ([~pad[n, i, t]] if (n, i, t) in pad else [])
+            model.linear([(1, v) for v in incident], lo=2, when=when)
 
-    # COST: wire, fewer pads, more contacts, as a pseudo-Boolean sum with an offset
-    terms = [(v, 1) for v in occ.values()] + [(v, 1) for v in pad.values()] \
-        + [(z3.Not(v), 2) for v in contact.values()]
-    return {"solver": solver, "occ": occ, "hor": hor, "ver": ver, "contact": contact, "head": head,
-            "link": link, "stub": stub, "pad": pad, "edges": edges, "required": required,
-            "root": root, "terms": terms, "offset": 2 * len(contact)}
+    # COST: wire, fewer pads, more contacts
+    model.minimize([(1, v) for v in occ.values()] + [(1, v) for v in pad.values()]
+                   + [(-2, v) for v in contact.values()])
+    parts = {"occ": occ, "hor": hor, "ver": ver, "contact": contact, "head": head, "link": link,
+             "stub": stub, "pad": pad, "edges": edges, "required": required, "root": root}
+    return model, parts
 
 
-def _islands(grid, model, result):
+def islands(parts, values):
     """Nets whose used metal, gates and diffusion do not all reach the net's root."""
     def on(var):
-        return z3.is_true(result.eval(var, model_completion=True))
+        return values[var.index] == 1
 
     broken = []
-    for n, edges in model["edges"].items():
+    for n, edges in parts["edges"].items():
         neighbours = {}
         for var, a, b in edges:
             if on(var):
                 neighbours.setdefault(a, set()).add(b)
                 neighbours.setdefault(b, set()).add(a)
-        used = {("node", i, t) for (m, i, t), var in model["occ"].items() if m == n and on(var)}
-        if (used | model["required"][n]) - _reach(neighbours, model["root"][n]):
+        used = {("node", i, t) for (m, i, t), var in parts["occ"].items() if m == n and on(var)}
+        if (used | parts["required"][n]) - _reach(neighbours, parts["root"][n]):
             broken.append(n)
     return broken
 
@@ -324,22 +310,23 @@ def _reach(neighbours, start):
     return seen
 
 
-def _read(grid, model, result):
+def read_routing(grid, parts, answer):
     def on(var):
-        return z3.is_true(result.eval(var, model_completion=True))
+        return answer.values[var.index] == 1
 
     routing = Routing(grid.positions)
-    for (n, i, t), var in model["occ"].items():
+    for (n, i, t), var in parts["occ"].items():
         if on(var):
             routing.nodes[i, t] = n
-    routing.horizontal = {(i, t) for (n, i, t), var in model["hor"].items() if on(var)}
-    routing.vertical = {(i, t) for (n, i, t), var in model["ver"].items() if on(var)}
-    routing.contacts = {key for key, var in model["contact"].items() if on(var)}
-    routing.heads = {key for key, var in model["head"].items() if on(var)}
-    routing.links = {g for g, var in model["link"].items() if on(var)}
-    routing.stubs = {key for key, var in model["stub"].items() if on(var)}
-    for (n, i, t), var in model["pad"].items():
+    routing.horizontal = {(i, t) for (n, i, t), var in parts["hor"].items() if on(var)}
+    routing.vertical = {(i, t) for (n, i, t), var in parts["ver"].items() if on(var)}
+    routing.contacts = {key for key, var in parts["contact"].items() if on(var)}
+    routing.heads = {key for key, var in parts["head"].items() if on(var)}
+    routing.links = {g for g, var in parts["link"].items() if on(var)}
+    routing.stubs = {key for key, var in parts["stub"].items() if on(var)}
+    for (n, i, t), var in parts["pad"].items():
         if on(var) and n not in routing.pads:
             routing.pads[n] = (i, t)
-    routing.cost = sum(weight for var, weight in model["terms"] if on(var)) - model["offset"]
+    routing.cost = answer.cost
+    routing.proven = answer.proven
     return routing

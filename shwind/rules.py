@@ -42,7 +42,7 @@ class Span:
 class RuleTable:
     """Kit rules by name, the kit's layers, and the values derived from them, in nm."""
 
-    def __init__(self, kit="ihp-sg13g2", pdk_root=None, overrides=None):
+    def __init__(self, kit="ihp-sg13g2", pdk_root=None):
         if kit not in KITS:
             raise KitError(f"unknown kit '{kit}': this library is drawn for {', '.join(KITS)} only")
         root = pdk_root or os.environ.get("PDK_ROOT")
@@ -53,7 +53,6 @@ class RuleTable:
         if not self.root.is_dir():
             raise KitError(f"kit folder missing: {self.root}")
         self._values = self._read_rule_values()
-        self._overrides = dict(overrides or {})
 
     # KIT FILES
 
@@ -77,8 +76,6 @@ class RuleTable:
         """A kit rule by its deck name, such as 'Cnt.f', in nm."""
         if not RULE_NAME.match(name):
             raise KitError(f"not a rule name: '{name}'")
-        if name in self._overrides:
-            return self._overrides[name]
         key = name.replace(".", "_")
         if key not in self._values:
             raise KitError(f"unknown rule '{name}' in {self.root / RULE_VALUES}")
@@ -183,8 +180,10 @@ class RuleTable:
                     box = shape.bbox()
                     found.append((box.left, box.bottom, box.right, box.top))
             boxes[name] = sorted(found, key=lambda b: (b[1], b[0]))
-        width = cell.bbox_per_layer(layout.find_layer(*self.layer("prBoundary.boundary"))).width()
-        return width, boxes
+        boundary = layout.find_layer(*self.layer("prBoundary.boundary"))
+        if boundary is None or cell.bbox_per_layer(boundary).empty():
+            raise KitError(f"kit cell {TEMPLATE_CELL} in {self.root / CELL_GDS} has no prBoundary")
+        return cell.bbox_per_layer(boundary).width(), boxes
 
     def _template_boxes(self, name, count):
         width, boxes = self._template
@@ -246,11 +245,10 @@ class RuleTable:
     @cached_property
     def edge_margin(self):
         """First column centre to the cell side."""
-        cont = self.rule("Cnt.a") // 2
         need = max(
-            cont + self.rule("Cnt.c") + self.rule("Act.b") // 2,
+            self.contact_reach + self.rule("Act.b") // 2,
             self.via_pad[0] // 2 + self.rule("M1.b") // 2,
-            cont + self.rule("Cnt.d") + self.rule("Gat.b") // 2,
+            self.head_half + self.rule("Gat.b") // 2,
         )
         return self.snap_up(need)
 
@@ -264,7 +262,7 @@ class RuleTable:
     def tracks(self):
         """Usable Metal1 track centres between the rails."""
         pitch = self.track_pitch
-        clearance = self.rail_width // 2 + self.rule("M1.b") + self.rule("Cnt.a") // 2 + self.rule("M1.c1")
+        clearance = self.rail_width // 2 + self.rule("M1.b") + self.contact_cap
         centres = [pitch // 2 + k * pitch for k in range(self.track_count)]
         usable = [y for y in centres if y - clearance >= 0 and y + clearance <= self.row_height]
         if len(usable) < 5:
@@ -284,7 +282,7 @@ class RuleTable:
     def _split(self):
         """Two middle tracks for gate contacts, chosen for the widest diffusion bands."""
         n_lo, n_cap, p_floor, p_hi = self._band_limits()
-        head = self.rule("Cnt.a") // 2 + self.rule("Cnt.e")
+        head = self.half_contact + self.rule("Cnt.e")
         best = None
         for k in range(1, len(self.tracks) - 2):
             low, high = self.tracks[k], self.tracks[k + 1]
@@ -301,7 +299,7 @@ class RuleTable:
 
     @property
     def min_finger(self):
-        return self.rule("Cnt.a") + 2 * self.rule("Cnt.c")
+        return 2 * self.contact_reach
 
     @property
     def middle_tracks(self):
@@ -326,16 +324,71 @@ class RuleTable:
 
     def contact_tracks(self, band, lo, hi):
         """Tracks on which a contact fits inside diffusion from lo to hi."""
-        reach = self.rule("Cnt.a") // 2 + self.rule("Cnt.c")
+        reach = self.contact_reach
         tracks = self.n_tracks if band == "n" else self.p_tracks
         return [y for y in tracks if y - reach >= lo and y + reach <= hi]
+
+    # DRAWN SIZES
+
+    @property
+    def gate_length(self):
+        return self.rule("Gat.a")
+
+    @property
+    def half_gate(self):
+        return self.rule("Gat.a") // 2
+
+    @property
+    def half_contact(self):
+        return self.rule("Cnt.a") // 2
+
+    @property
+    def contact_reach(self):
+        """Contact centre to the diffusion edge that encloses it."""
+        return self.half_contact + self.rule("Cnt.c")
+
+    @property
+    def head_half(self):
+        """Half side of the poly square under a gate contact."""
+        return self.half_contact + self.rule("Cnt.d")
+
+    @property
+    def half_wire(self):
+        return self.rule("M1.a") // 2
+
+    @property
+    def contact_cap(self):
+        """Metal1 reach past a contact centre along the wire that ends on it."""
+        return self.half_contact + self.rule("M1.c1")
+
+    @property
+    def channel(self):
+        """Half width of the diffusion under a gate, out to its source and drain reach."""
+        return self.half_pitch - self.contact_reach
+
+    def heads_clash(self, positions_apart, y_one, y_two, same_net):
+        """Whether two gate contacts, given grid positions apart and track heights, break Cnt.b or Gat.b."""
+        def gap(size):
+            dx = max(positions_apart * self.half_pitch - size, 0)
+            dy = max(abs(y_one - y_two) - size, 0)
+            return dx, dy
+
+        def closer(size, least):
+            dx, dy = gap(size)
+            return dx * dx + dy * dy < least * least
+
+        if positions_apart == 0 and y_one == y_two:
+            return not same_net
+        if closer(self.rule("Cnt.a"), self.rule("Cnt.b")):
+            return True
+        return not same_net and closer(2 * self.head_half, self.rule("Gat.b"))
 
     def snap_up(self, value):
         return -(-value // self.grid) * self.grid
 
     def check_row(self):
         """Values that the template assumes of the kit, checked once."""
-        head = self.rule("Cnt.a") // 2 + self.rule("Cnt.d")
+        head = self.head_half
         low, high = self.middle_tracks
         if low - head - self.n_band.hi < self.rule("Gat.d") or self.p_band.lo - (high + head) < self.rule("Gat.d"):
             raise KitError("gate contact heads come too close to the diffusion bands")

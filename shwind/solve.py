@@ -1,44 +1,273 @@
-"""z3 set-up shared by the placement and routing models."""
+"""Solver back ends. Each only translates a constraint list from shwind.model."""
 
-import z3
+from dataclasses import dataclass, field
+
+from .model import Clause, Linear, ModelError
+
+BACKENDS = ("z3", "cpsat")
+STEP_UNITS = {"z3": "rlimit steps", "cpsat": "deterministic seconds"}
 
 
 class SolveError(Exception):
-    """unsat, unknown or an exhausted step limit, naming the cell and the model."""
+    """unsat, unknown or an exhausted step limit, naming the cell, the model and the back end."""
 
 
-class Budget:
-    """Fixed seed, one thread and a step limit (z3's rlimit) for each solver call; never a time-out."""
+@dataclass
+class Limits:
+    backend: str
+    steps: float      # for one model: z3 rlimit summed over its calls, or CP-SAT deterministic time
+    seed: int = 1
 
-    def __init__(self, rlimit, seed=1):
-        if rlimit <= 0:
-            raise ValueError("rlimit must be positive")
-        self.rlimit = rlimit
-        self.seed = seed
-        self.steps = 0       # rlimit spent, summed over calls
-        self.calls = 0
-        self.most = 0        # largest spend of one call
-
-    def check(self, solver, cell, model):
-        """Model, or None when unsat; an undecided answer is an error."""
-        z3.set_param("parallel.enable", False)
-        z3.set_param("smt.random_seed", self.seed)
-        z3.set_param("sat.random_seed", self.seed)
-        solver.set("rlimit", self.rlimit)
-        before = _spent(solver)
-        answer = solver.check()
-        spent = _spent(solver) - before
-        self.steps += spent
-        self.calls += 1
-        self.most = max(self.most, spent)
-        if answer == z3.sat:
-            return solver.model()
-        if answer == z3.unsat:
-            return None
-        raise SolveError(f"{cell}: {model} undecided by z3 ({solver.reason_unknown()}) "
-                         f"within rlimit {self.rlimit}")
+    def __post_init__(self):
+        if self.backend not in BACKENDS:
+            raise SolveError(f"unknown solver back end '{self.backend}': use one of {', '.join(BACKENDS)}")
+        if not self.steps > 0:
+            raise SolveError(f"the step limit of the {self.backend} back end must be positive, not {self.steps}")
 
 
-def _spent(solver):
+@dataclass
+class Effort:
+    """Solver calls and steps spent on one cell."""
+    calls: int = 0
+    steps: float = 0
+    most: float = 0       # largest spend of one model
+    unproven: list = field(default_factory=list)
+
+    def add(self, calls, steps):
+        self.calls += calls
+        self.steps += steps
+        self.most = max(self.most, steps)
+
+
+@dataclass
+class Answer:
+    values: list
+    cost: int
+    proven: bool      # least cost proven, or no objective
+
+
+def solve(model, limits, effort=None):
+    """Least-cost answer, or None when the model is infeasible. An undecided model is an error."""
+    model.check()
+    run = _z3 if limits.backend == "z3" else _cpsat
+    answer, calls, steps = run(model, limits)
+    if effort is not None:
+        effort.add(calls, steps)
+        if answer is not None and not answer.proven:
+            effort.unproven.append(model.purpose)
+    if answer is not None and not model.holds(answer.values):
+        raise SolveError(f"{model.title}: the {limits.backend} answer breaks the constraint list")
+    return answer
+
+
+def _undecided(model, limits, reason):
+    return SolveError(f"{model.title}: undecided by {limits.backend} ({reason}) within {limits.steps:g} "
+                      f"{STEP_UNITS[limits.backend]}")
+
+
+def _spread(terms):
+    """Sum bound of a linear form, for open sides of a range."""
+    return sum(abs(coefficient) * max(abs(variable.lo), abs(variable.hi)) for coefficient, variable in terms) + 1
+
+
+# Z3
+
+def _z3(model, limits):
+    """z3 proves the least cost by descent: each sat answer tightens the cost until unsat or the steps run out."""
+    import z3
+
+    z3.set_param("parallel.enable", False)
+    z3.set_param("smt.random_seed", int(limits.seed))
+    z3.set_param("sat.random_seed", int(limits.seed))
+    solver = z3.SolverFor("QF_FD")
+
+    # Integers become unsigned bit-vectors holding value - lo, which z3 blasts into compact comparators.
+    terms = []
+    for variable in model.variables:
+        if variable.boolean:
+            terms.append(z3.Bool(variable.name))
+        else:
+            width = max((variable.hi - variable.lo).bit_length(), 1)
+            term = z3.BitVec(variable.name, width)
+            terms.append(term)
+            if variable.hi - variable.lo < 2 ** width - 1:
+                solver.add(z3.ULE(term, variable.hi - variable.lo))
+
+    def literal(item):
+        term = terms[item.variable.index]
+        return term if item.positive else z3.Not(term)
+
+    def bounded(pairs, lo, hi):
+        if all(variable.boolean for _, variable in pairs):
+            weighted, constant = [], 0
+            for coefficient, variable in pairs:
+                if coefficient > 0:
+                    weighted.append((terms[variable.index], coefficient))
+                elif coefficient < 0:
+                    weighted.append((z3.Not(terms[variable.index]), -coefficient))
+                    constant += coefficient
+            if not weighted:
+                return z3.BoolVal((lo is None or constant >= lo) and (hi is None or constant <= hi))
+            lo = None if lo is None else lo - constant
+            hi = None if hi is None else hi - constant
+            if lo == hi:
+                return z3.PbEq(weighted, lo)
+            parts = []
+            units = all(weight == 1 for _, weight in weighted)
+            literals = [item for item, _ in weighted]
+            if lo is not None and lo > 0:
+                parts.append(z3.Or(literals) if units and lo == 1 else z3.PbGe(weighted, lo))
+            if hi is not None:
+                if hi == 0:
+                    parts.append(z3.And([z3.Not(item) for item in literals]))
+                else:
+                    parts.append(z3.AtMost(*literals, hi) if units else z3.PbLe(weighted, hi))
+            if not parts:
+                return z3.BoolVal(True)
+            return z3.And(parts) if len(parts) > 1 else parts[0]
+
+        # Positive and negative terms go to opposite sides, so both sides are unsigned sums without a
+        # multiplier for a unit coefficient, and the width leaves no room to wrap.
+        constant = sum(coefficient * variable.lo for coefficient, variable in pairs if not variable.boolean)
+        width = (2 * _spread(pairs) + abs(constant) + abs(lo or 0) + abs(hi or 0)).bit_length() + 1
+
+        def side(sign):
+            total = z3.BitVecVal(0, width)
+            for coefficient, variable in pairs:
+                if coefficient * sign <= 0:
+                    continue
+                term = terms[variable.index]
+                if variable.boolean:
+                    value = z3.If(term, z3.BitVecVal(1, width), z3.BitVecVal(0, width))
+                else:
+                    value = z3.ZeroExt(width - term.size(), term)
+                total = total + (value if abs(coefficient) == 1 else z3.BitVecVal(abs(coefficient), width) * value)
+            return total
+
+        def at_most(small, large, gap):
+            """small <= large + gap, for any whole gap."""
+            if gap >= 0:
+                return z3.ULE(small, large + z3.BitVecVal(gap, width)) if gap else z3.ULE(small, large)
+            return z3.ULE(small + z3.BitVecVal(-gap, width), large)
+
+        # A difference of two integers against 0 or -1 is a plain comparator, as blasted for depth labels.
+        signs = [(coefficient, variable) for coefficient, variable in pairs]
+        if len(signs) == 2 and sorted(c for c, _ in signs) == [-1, 1] and not any(v.boolean for _, v in signs):
+            (_, first), (_, second) = sorted(signs, key=lambda item: -item[0])
+            size = max(terms[first.index].size(), terms[second.index].size())
+            plus = z3.ZeroExt(size - terms[first.index].size(), terms[first.index])
+            minus = z3.ZeroExt(size - terms[second.index].size(), terms[second.index])
+            gaps = [] if hi is None else [hi - constant]
+            if lo is None and gaps and gaps[0] in (0, -1):
+                return z3.ULE(plus, minus) if gaps[0] == 0 else z3.ULT(plus, minus)
+
+        plus, minus = side(1), side(-1)
+        parts = []
+        if lo is not None:
+            parts.append(at_most(minus, plus, -(lo - constant)))
+        if hi is not None:
+            parts.append(at_most(plus, minus, hi - constant))
+        return z3.And(parts) if len(parts) > 1 else parts[0]
+
+    for constraint in model.constraints:
+        if isinstance(constraint, Linear):
+            body = bounded(constraint.terms, constraint.lo, constraint.hi)
+        elif isinstance(constraint, Clause):
+            body = z3.Or([literal(item) for item in constraint.literals]) if constraint.literals else z3.BoolVal(False)
+        else:
+            raise ModelError(f"{model.title}: constraint of no known kind")
+        if constraint.when:
+            body = z3.Implies(z3.And([literal(item) for item in constraint.when]), body)
+        solver.add(body)
+
+    best, calls, spent = None, 0, 0
+    while True:
+        remaining = int(limits.steps) - spent
+        if remaining <= 0:
+            break
+        solver.set("rlimit", remaining)
+        result = solver.check()
+        calls += 1
+        spent = _z3_count(solver, model)
+        if result == z3.sat:
+            found = solver.model()
+            values = [_z3_value(z3, found, term, variable) for term, variable in zip(terms, model.variables)]
+            best = Answer(values, model.cost(values), not model.objective)
+            if not model.objective:
+                break
+            solver.add(bounded(model.objective, None, best.cost - 1))
+        elif result == z3.unsat:
+            if best is None:
+                return None, calls, spent
+            best.proven = True
+            break
+        else:
+            # z3 names an exhausted rlimit in more than one way, so the count decides.
+            if best is None or spent < int(limits.steps):
+                raise _undecided(model, limits, solver.reason_unknown())
+            break
+    if best is None:
+        raise _undecided(model, limits, "no steps left")
+    return best, calls, spent
+
+
+def _z3_count(solver, model):
+    """Steps spent by this solver so far; z3 counts them over the solver's life."""
     statistics = solver.statistics()
-    return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
+    if "rlimit count" not in statistics.keys():
+        raise SolveError(f"{model.title}: z3 statistics give no rlimit count, so the steps cannot be counted")
+    return statistics.get_key_value("rlimit count")
+
+
+def _z3_value(z3, found, term, variable):
+    value = found.eval(term, model_completion=True)
+    if variable.boolean:
+        return 1 if z3.is_true(value) else 0
+    return value.as_long() + variable.lo
+
+
+# CP-SAT
+
+def _cpsat(model, limits):
+    """CP-SAT proves the least cost in one call where its deterministic time allows."""
+    from ortools.sat.python import cp_model
+
+    program = cp_model.CpModel()
+    terms = [program.NewBoolVar(v.name) if v.boolean else program.NewIntVar(v.lo, v.hi, v.name)
+             for v in model.variables]
+
+    def literal(item):
+        term = terms[item.variable.index]
+        return term if item.positive else term.Not()
+
+    for constraint in model.constraints:
+        if isinstance(constraint, Linear):
+            spread = _spread(constraint.terms)
+            lo = constraint.lo if constraint.lo is not None else -spread
+            hi = constraint.hi if constraint.hi is not None else spread
+            expression = sum(coefficient * terms[v.index] for coefficient, v in constraint.terms)
+            added = program.AddLinearConstraint(expression, lo, hi)
+        elif isinstance(constraint, Clause):
+            added = program.AddBoolOr([literal(item) for item in constraint.literals])
+        else:
+            raise ModelError(f"{model.title}: constraint of no known kind")
+        if constraint.when:
+            added.OnlyEnforceIf([literal(item) for item in constraint.when])
+    if model.objective:
+        program.Minimize(sum(coefficient * terms[v.index] for coefficient, v in model.objective))
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = int(limits.seed)
+    solver.parameters.max_deterministic_time = float(limits.steps)
+    solver.parameters.log_search_progress = False
+    status = solver.Solve(program)
+    steps = solver.ResponseProto().deterministic_time
+    if status == cp_model.MODEL_INVALID:
+        raise ModelError(f"{model.title}: CP-SAT refuses the model: {program.Validate()}")
+    if status == cp_model.INFEASIBLE:
+        return None, 1, steps
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise _undecided(model, limits, solver.StatusName(status))
+    values = [int(solver.Value(term)) for term in terms]
+    return Answer(values, model.cost(values), status == cp_model.OPTIMAL), 1, steps

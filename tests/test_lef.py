@@ -16,7 +16,7 @@ def kit():
     return rules.table()
 
 
-def make_gds(path, kit, skip=(), labels=(("A", 550, 1650),)):
+def make_gds(path, kit, skip=(), labels=(("A", 550, 1650),), rails_pinned=False):
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("cell")
@@ -26,7 +26,7 @@ def make_gds(path, kit, skip=(), labels=(("A", 550, 1650),)):
     metal = [kdb.Box(0, -RAIL, WIDTH, RAIL), kdb.Box(0, HEIGHT - RAIL, WIDTH, HEIGHT + RAIL), PIN_A, STRAP]
     shapes = {
         "Metal1.drawing": metal,
-        "Metal1.pin": [PIN_A],
+        "Metal1.pin": [PIN_A] + (metal[:2] if rails_pinned else []),
         "prBoundary.boundary": [kdb.Box(0, 0, WIDTH, HEIGHT)],
     }
     for name, boxes in shapes.items():
@@ -53,12 +53,24 @@ def test_good_cell(tmp_path, kit):
 
     pin = re.search(r"PIN A\n(.*?)END A\n", text, re.S).group(1)
     assert "DIRECTION INPUT ;" in pin and "USE SIGNAL ;" in pin
+    assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal1"]
     assert rects(pin) == [(0.4, 1.5, 0.7, 1.85)]
 
     obstruction = re.search(r"  OBS\n(.*?)  END\n", text, re.S).group(1)
     found = rects(obstruction)
     assert (1.2, 1.0, 1.4, 2.5) in found
     assert not any(x1 < 0.7 and x2 > 0.4 and y1 < 1.85 and y2 > 1.5 for x1, y1, x2, y2 in found)
+
+
+def test_supplies_are_power_and_ground_on_the_rails(tmp_path, kit):
+    labels = (("A", 550, 1650), ("VDD", WIDTH // 2, HEIGHT), ("VSS", WIDTH // 2, 0))
+    gds = make_gds(tmp_path / "cell.gds", kit, labels=labels, rails_pinned=True)
+    text = write_lef(gds, "cell", tmp_path / "cell.lef", kit, {"A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    for net, use, rail in (("VDD", "POWER", HEIGHT), ("VSS", "GROUND", 0)):
+        pin = re.search(rf"PIN {net}\n(.*?)END {net}\n", text, re.S).group(1)
+        assert f"USE {use} ;" in pin and "SHAPE ABUTMENT ;" in pin and "DIRECTION INOUT ;" in pin
+        assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal1"]
+        assert rects(pin) == [(0.0, (rail - RAIL) / 1000, WIDTH / 1000, (rail + RAIL) / 1000)]
 
 
 def test_output_is_repeatable(tmp_path, kit):

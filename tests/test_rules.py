@@ -71,3 +71,42 @@ def test_error_is_one_line(tmp_path):
     with pytest.raises(KitError) as caught:
         RuleTable("nokit")
     assert "\n" not in str(caught.value)
+
+
+def test_template_without_boundary_stops(tmp_path):
+    import klayout.db as kdb
+
+    real = rules.table()
+    for relative in (rules.RULE_VALUES, rules.LAYER_MAP, rules.TECH_LEF, rules.CELL_LEF):
+        target = tmp_path / KIT / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(real.root / relative, target)
+
+    # The kit's template cell, less its prBoundary
+    layout = kdb.Layout()
+    layout.read(str(real.root / rules.CELL_GDS))
+    source = layout.cell(rules.TEMPLATE_CELL)
+    copy = kdb.Layout()
+    copy.dbu = layout.dbu
+    cell = copy.create_cell(rules.TEMPLATE_CELL)
+    cell.copy_tree(source)
+    boundary = copy.find_layer(*real.layer("prBoundary.boundary"))
+    if boundary is not None:
+        cell.shapes(boundary).clear()
+    target = tmp_path / KIT / rules.CELL_GDS
+    target.parent.mkdir(parents=True, exist_ok=True)
+    copy.write(str(target))
+
+    table = RuleTable(KIT, pdk_root=tmp_path)
+    with pytest.raises(KitError, match="prBoundary") as caught:
+        table.nwell
+    assert "\n" not in str(caught.value)
+
+
+def test_drawn_sizes_come_from_the_rules():
+    table = rules.table()
+    assert table.contact_reach == table.rule("Cnt.a") // 2 + table.rule("Cnt.c")
+    assert table.contact_cap == table.rule("Cnt.a") // 2 + table.rule("M1.c1")
+    assert table.head_half == table.rule("Cnt.a") // 2 + table.rule("Cnt.d")
+    assert table.channel + table.contact_reach == table.half_pitch
+    assert table.gate_length == 130

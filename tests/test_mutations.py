@@ -1,0 +1,59 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+MUTATIONS = ROOT / "tests" / "mutations"
+
+CAUGHT_BY = {
+    "gate_net_per_column": ["tests/test_generate.py::test_placement_refuses_two_gate_nets_in_one_column"],
+    "diffusion_sharing": ["tests/test_generate.py::test_placement_refuses_neighbours_that_do_not_share_a_net"],
+    "route_adjacency": ["tests/test_generate.py::test_routing_refuses_another_net_on_the_next_node"],
+    "head_rule": ["tests/test_generate.py::test_routing_refuses_gate_heads_side_by_side_on_one_track"],
+    "contact_cap_m1c1": ["tests/test_generate.py::test_contacts_have_metal_end_caps"],
+    "lef_pin_metal2": ["tests/test_lef.py::test_good_cell"],
+    "supplies_swapped": ["tests/test_lef.py::test_supplies_are_power_and_ground_on_the_rails"],
+    "netlist_m_ng": ["tests/test_netlist.py::test_bad_nmos_is_refused[m2]",
+                     "tests/test_netlist.py::test_bad_nmos_is_refused[ng2]"],
+    "netlist_w_l": ["tests/test_netlist.py::test_bad_nmos_is_refused[missing_w]",
+                    "tests/test_netlist.py::test_bad_nmos_is_refused[missing_l]"],
+}
+
+
+def test_every_patch_is_listed():
+    assert sorted(path.stem for path in MUTATIONS.glob("*.patch")) == sorted(CAUGHT_BY)
+
+
+def run_tests(folder, tests):
+    environment = {**os.environ, "PYTHONPATH": str(folder), "PYTHONDONTWRITEBYTECODE": "1"}
+    found = subprocess.run([sys.executable, "-c", "import shwind; print(shwind.__file__)"], cwd=folder,
+                           env=environment, capture_output=True, text=True, check=True).stdout
+    assert Path(found.strip()).is_relative_to(folder)
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *tests],
+                          cwd=folder, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", sorted(CAUGHT_BY))
+def test_mutation_is_caught(tmp_path, name):
+    folder = tmp_path / "copy"
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", "*.egg-info"))
+    patched = subprocess.run(["git", "apply", str(MUTATIONS / f"{name}.patch")], cwd=folder,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # pytest exits 1 when tests ran and failed; 2 and up mean it could not run them.
+    result = run_tests(folder, CAUGHT_BY[name])
+    assert result.returncode == 1, result.stdout[-2000:]
+    assert all(f"FAILED {test}" in result.stdout or f"FAILED {test.split('::')[0]}" in result.stdout
+               for test in CAUGHT_BY[name][:1]), result.stdout[-2000:]
+
+
+def test_listed_tests_pass_without_a_patch(tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", "*.egg-info"))
+    result = run_tests(folder, sorted({test for tests in CAUGHT_BY.values() for test in tests}))
+    assert result.returncode == 0, result.stdout[-2000:]
