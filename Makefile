@@ -1,20 +1,34 @@
 PYTHON ?= python3
 
-.PHONY: install cells test signoff check clean
+.PHONY: install cells cells-z3 cells-cpsat test signoff check benchmark clean
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
 
+# The two back ends solve in parallel, one core each.
 cells: install
-	shwind cells --solver z3
+	$(MAKE) -j2 cells-z3 cells-cpsat
+
+cells-z3:
+	shwind cells --solver z3 --out build
+
+cells-cpsat:
+	shwind cells --solver cpsat --out build/cpsat
 
 test: install
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and either failing fails the target.
 signoff: cells
-	signoff run signoff/shwind.toml
+	status=0; \
+	signoff run signoff/shwind.toml || status=1; \
+	signoff run signoff/shwind_cpsat.toml || status=1; \
+	exit $$status
 
 check: cells test signoff
+
+benchmark: install
+	$(PYTHON) -m shwind.benchmark --out build/benchmark --table doc/generation_figures.rst
 
 clean:
 	rm -rf build

@@ -1,28 +1,33 @@
 # shwind
 
 Windmill-divider and switch-driver test structures for an IHP SG13G2 shuttle tile. The cells are
-generated from schematic netlists (cells/NAME.spice) by a z3 placer and router and drawn with
-klayout.db in the kit's layers. GDS and LEF go to build/ and are never committed.
+generated from schematic netlists (cells/NAME.spice). A placement and a routing model are built
+once as a constraint list and solved by either of two back ends, z3 or OR-Tools CP-SAT, and the
+result is drawn with klayout.db in the kit's layers. GDS and LEF go to build/ (z3) and
+build/cpsat/ (CP-SAT) and are never committed.
 
 ## Commands
 
 On a fresh machine these two commands do all the set-up:
 
-    make cells     # installs the package, then runs `shwind cells --solver z3`
-    make check     # installs, rebuilds, runs pytest, then `signoff run signoff/shwind.toml`
+    make cells     # installs the package, then runs `shwind cells` with each back end
+    make check     # installs, rebuilds, runs pytest, then `signoff run` on both configurations
 
-CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
+CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
+`make benchmark` generates every cell with both back ends, one after the other, and writes the
+table in doc/generation_figures.rst.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, extraction, LEF,
-abutment and originality with the kit's decks. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every
-unmet figure and every cell, bench, fault and study of the plan that is not built yet.
+abutment, originality and logic with the kit's decks. signoff/shwind.toml judges the z3 cells and
+signoff/shwind_cpsat.toml the CP-SAT cells, both against the same locked limits. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
+signoff/pending, which lists every unmet figure and every cell, bench, fault and study of the
+plan that is not built yet.
 
-It also needs Python 3.11 with klayout and z3-solver (installed by `make`), and the ihp-sg13g2
-kit under $PDK_ROOT. OR-Tools CP-SAT is not used yet: `--solver cpsat` stops with an error, and
-its back end stands as a pending row.
+It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI), and
+the ihp-sg13g2 kit under $PDK_ROOT.
 
 ## Cells
 
@@ -31,5 +36,6 @@ its back end stands as a pending row.
 | cmos_nor2_x1 | Y = !(A + B) | 1.92 | 7.26 | sg13g2_nor2_1 | 7.26 |
 | cmos_nor2_x4 | Y = !(A + B) | 4.80 | 18.14 | sg13g2_nor2_2 | 10.89 |
 
-Widths are from `make cells` on 2026-12-22 (build/cells/NAME.json). The x4 routing is the best of
-12 z3 cost steps and is not proven least. See doc/generation.rst.
+Both back ends give the same widths. The areas are signoff's figures from the run named in
+doc/generation.rst, which also gives the solver effort of each cell. The x4 routing is not proven
+least by either back end within its step limit.
