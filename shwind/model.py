@@ -121,28 +121,26 @@ class Model:
                 whole(item[0], where)
                 own(item[1], where)
 
+        def literals(items, where):
+            for item in items:
+                if not isinstance(item, Literal):
+                    raise ModelError(f"{self.title}: {where} has a literal of the wrong kind: {item!r}")
+                own(item.variable, where)
+                if not item.variable.boolean:
+                    raise ModelError(f"{self.title}: {where} uses the integer {item.variable.name} as a literal")
+
         for number, constraint in enumerate(self.constraints):
             where = f"constraint {number}"
             if not isinstance(constraint, (Linear, Clause)):
                 raise ModelError(f"{self.title}: {where} is of no known kind: {constraint!r}")
-            for item in constraint.when:
-                if not isinstance(item, Literal):
-                    raise ModelError(f"{self.title}: {where} has a condition of the wrong kind: {item!r}")
-                own(item.variable, where)
-                if not item.variable.boolean:
-                    raise ModelError(f"{self.title}: {where} conditions on the integer {item.variable.name}")
+            literals(constraint.when, where)
             if isinstance(constraint, Linear):
                 terms(constraint.terms, where)
                 for bound in (constraint.lo, constraint.hi):
                     if bound is not None:
                         whole(bound, where)
             else:
-                for item in constraint.literals:
-                    if not isinstance(item, Literal):
-                        raise ModelError(f"{self.title}: {where} has a literal of the wrong kind: {item!r}")
-                    own(item.variable, where)
-                    if not item.variable.boolean:
-                        raise ModelError(f"{self.title}: {where} uses the integer {item.variable.name} as a literal")
+                literals(constraint.literals, where)
         terms(self.objective, "the objective")
         return True
 
