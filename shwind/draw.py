@@ -2,6 +2,8 @@
 
 import klayout.db as kdb
 
+from .frame import Frame
+
 LAYERS = {
     "activ": "Activ.drawing",
     "poly": "GatPoly.drawing",
@@ -13,21 +15,6 @@ LAYERS = {
     "nwell": "NWell.drawing",
     "boundary": "prBoundary.boundary",
 }
-
-
-class Frame:
-    """Cell width and the x of each grid position."""
-
-    def __init__(self, rules, positions):
-        span = 2 * rules.edge_margin + (positions - 1) * rules.half_pitch
-        site = rules.site_width
-        self.width = -(-span // site) * site
-        slack = (self.width - span) // 2
-        self.x0 = rules.edge_margin + slack - slack % rules.grid
-        self.half = rules.half_pitch
-
-    def x(self, i):
-        return self.x0 + i * self.half
 
 
 def draw(cell, placement, grid, routing, rules):
@@ -75,54 +62,25 @@ def draw(cell, placement, grid, routing, rules):
             x = site * rules.site_width + rules.tap_contact_offset
             cont.insert(box(x, y - half_cont, x + rule("Cnt.a"), y + half_cont))
 
-    # DIFFUSION AND GATES
-    bands = {"n": rules.n_band, "p": rules.p_band}
+    # DIFFUSION: each finger at its own width, so a wider finger keeps its own extension
+    for activ in grid.activ:
+        shapes["activ"].insert(box(*activ))
 
-    def extent(row, finger_width):
-        band = bands[row]
-        return (band.hi - finger_width, band.hi) if row == "n" else (band.lo, band.lo + finger_width)
-
-    for row in ("n", "p"):
-        for column in range(placement.columns):
-            finger = placement.finger(row, column)
-            if finger:
-                x = frame.x(2 * column + 1)
-                lo, hi = extent(row, finger.width)
-                shapes["activ"].insert(box(x - channel, lo, x + channel, hi))
-        for (region_row, i), (net, _) in grid.regions.items():
-            if region_row == row:
-                _, finger_width = placement.diffusion(row, i)
-                lo, hi = extent(row, finger_width)
-                x = frame.x(i)
-                shapes["activ"].insert(box(x - reach, lo, x + reach, hi))
-
-    middle = [rules.tracks.index(y) for y in rules.middle_tracks]
-    link_y = ys[middle[1]]
-    for g, net in grid.gates.items():
-        column = (g - 1) // 2
-        x = frame.x(g)
-        spans = []
-        for row in ("n", "p"):
-            finger = placement.finger(row, column)
-            if finger:
-                lo, hi = extent(row, finger.width)
-                spans += [lo - rule("Gat.c"), hi + rule("Gat.c")]
-        for owner, p, t in routing.heads:
-            if owner == g:
-                spans += [ys[t] - head_half, ys[t] + head_half]
-        if g in routing.links or g - 2 in routing.links:
-            spans += [link_y - head_half, link_y + head_half]
-        add(poly, net, box(x - half_gate, min(spans), x + half_gate, max(spans)))
-        if g in routing.links:
-            add(poly, net, box(x - half_gate, link_y - head_half, frame.x(g + 2) + half_gate, link_y + head_half))
-    for g, p, t in sorted(routing.heads):
-        net = grid.gates[g]
-        x, y = frame.x(p), ys[t]
-        add(poly, net, box(x - head_half, y - head_half, x + head_half, y + head_half))
-        if p != g:
-            add(poly, net, box(frame.x(g) - half_gate, y - head_half, x, y + head_half))
-        cont.insert(box(x - half_cont, y - half_cont, x + half_cont, y + half_cont))
+    # GATE POLY, CONTACTS AND LINKS
+    for k in range(len(grid.pieces)):
+        add(poly, grid.pieces[k].net, box(*grid.base(k)))
+    for index in sorted(routing.heads):
+        head = grid.heads[index]
+        net = grid.pieces[head.piece].net
+        for item in head.poly:
+            add(poly, net, box(*item))
+        cont.insert(box(*head.contact))
+        x, y = frame.x(head.place), ys[head.track]
         add(metal, net, box(x - cap, y - half_wire, x + cap, y + half_wire))
+    for index in sorted(routing.links):
+        link = grid.links[index]
+        for item in link.poly:
+            add(poly, grid.pieces[link.pieces[0]].net, box(*item))
 
     # METAL
     for (i, t), net in routing.nodes.items():
@@ -139,14 +97,17 @@ def draw(cell, placement, grid, routing, rules):
         t = 0 if net == "VSS" else len(ys) - 1
         add(metal, net, box(frame.x(i) - half_wire, y, frame.x(i) + half_wire, ys[t]))
     for (row, i, t) in routing.contacts:
-        net = grid.regions[row, i][0]
+        net = grid.regions[row, i].net
         x, y = frame.x(i), ys[t]
         cont.insert(box(x - half_cont, y - half_cont, x + half_cont, y + half_cont))
         add(metal, net, box(x - half_wire, y - cap, x + half_wire, y + cap))
     pad_x, pad_y = rules.via_pad
-    for net, (i, t) in routing.pads.items():
-        x, y = frame.x(i), ys[t]
-        add(metal, net, box(x - pad_x // 2, y - pad_y // 2, x + pad_x // 2, y + pad_y // 2))
+    pads = {}
+    for net, landings in routing.landings.items():
+        for x, t in landings:
+            pad = box(x - pad_x // 2, ys[t] - pad_y // 2, x + pad_x // 2, ys[t] + pad_y // 2)
+            add(metal, net, pad)
+            pads.setdefault(net, []).append(pad)
 
     # SAME-NET NOTCHES CLOSED, THEN SHAPES OUT
     metal_gap = rule("M1.b") // 2
@@ -161,7 +122,7 @@ def draw(cell, placement, grid, routing, rules):
         top.shapes(layer[key]).insert(shapes[key].merged())
     top.shapes(layer["cont"]).insert(cont.merged())
 
-    # PINS
+    # PINS: the Metal1 piece that holds the landing sites, checked as a block router would see it
     for net in cell.ports:
         region = metal.get(net)
         if region is None:
@@ -169,14 +130,53 @@ def draw(cell, placement, grid, routing, rules):
         if net in ("VSS", "VDD"):
             y = 0 if net == "VSS" else height
             label = kdb.Point(width // 2, y)
+            pin = region.interacting(kdb.Region(kdb.Box(label, label).enlarged(1)))
         else:
-            i, t = routing.pads[net]
-            label = kdb.Point(frame.x(i), ys[t])
-
-        # Pin only the piece under the label: a gate net's other pieces join it through poly,
-        # and a router must not take them for the pin.
-        pin = region.interacting(kdb.Region(kdb.Box(label, label).enlarged(1)))
+            landing = kdb.Region()
+            for pad in pads.get(net, []):
+                landing.insert(pad)
+            pin = region.interacting(landing)
+            if pin.count() != 1:
+                raise ValueError(f"{cell.name}: port {net} has its landing sites on {pin.count()} Metal1 pieces")
+            found = landing_points(pin, rules, width)
+            if len(found) < 2:
+                raise ValueError(f"{cell.name}: port {net} offers {len(found)} Via1 landing points on the routing grid")
+            label = kdb.Point(*found[0])
         top.shapes(layer["pin"]).insert(pin)
         top.shapes(layer["text"]).insert(kdb.Text(net, kdb.Trans(label)))
     top.shapes(layer["boundary"]).insert(box(0, 0, width, height))
     return layout, frame
+
+
+def landing_points(pin, rules, width):
+    """Crossings of the block router's tracks where a Via1 and its Metal1 enclosure lie inside the pin."""
+    pad_x, pad_y = rules.via_pad
+    grid = rules.router_grid
+    shape = pin.merged()
+    found = []
+    for x in rules.metal2_tracks(width):
+        for y in range(grid["y_offset"] % grid["y_pitch"], rules.row_height + 1, grid["y_pitch"]):
+            for across, along in ((pad_x, pad_y), (pad_y, pad_x)):
+                pad = kdb.Region(kdb.Box(x - across // 2, y - along // 2, x + across // 2, y + along // 2))
+                if (pad - shape).is_empty():
+                    found.append((x, y))
+                    break
+    return found
+
+
+def pin_landings(layout, cell, rules):
+    """Landing points of every signal pin of a drawn cell, read back from its pin shapes."""
+    top = layout.cell(cell.name)
+    index = layout.layer(*rules.layer(LAYERS["pin"]))
+    text = layout.layer(*rules.layer(LAYERS["text"]))
+    width = top.bbox_per_layer(layout.layer(*rules.layer(LAYERS["boundary"]))).width()
+    pins = kdb.Region(top.shapes(index)).merged()
+    found = {}
+    for label in top.shapes(text).each():
+        name = label.text_string
+        if name in ("VDD", "VSS"):
+            continue
+        point = label.text_pos
+        shape = pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1)))
+        found[name] = len(landing_points(shape, rules, width))
+    return found

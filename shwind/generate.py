@@ -21,6 +21,8 @@ class Generated:
     limits: object
     effort: Effort
     seconds: float
+    landings: dict
+    contacts: tuple
 
 
 def directions(cell):
@@ -40,11 +42,21 @@ def generate(schematic, rules, limits):
     effort = Effort()
     start = time.process_time()
     fingers = place.fold(cell, rules)
-    placement = place.place(cell, fingers, limits, effort)
+    placement = place.place(cell, fingers, rules, limits, effort)
     grid, routing = route.route(cell, placement, rules, limits, effort)
     layout, frame = draw.draw(cell, placement, grid, routing, rules)
     seconds = time.process_time() - start
-    return Generated(cell.name, layout, frame.width, placement, routing, limits, effort, seconds), cell
+    landings = draw.pin_landings(layout, cell, rules)
+    contacts = _contacts(grid, routing)
+    return Generated(cell.name, layout, frame.width, placement, routing, limits, effort, seconds,
+                     landings, contacts), cell
+
+
+def _contacts(grid, routing):
+    """Diffusion contacts drawn, against those that fit in the diffusion."""
+    drawn = len(routing.contacts)
+    fit = sum(len(region.tracks) for region in grid.regions.values() if region.net in grid.nets)
+    return drawn, fit
 
 
 @contextlib.contextmanager
@@ -84,6 +96,9 @@ def summary(generated, rules):
         "steps_most_in_one_model": round(effort.most, 3),
         "seed": limits.seed,
         "cpu_seconds": round(generated.seconds, 2),
+        "pin_landing_points": dict(sorted(generated.landings.items())),
+        "contacts_drawn": generated.contacts[0],
+        "contacts_that_fit": generated.contacts[1],
     }
 
 

@@ -100,7 +100,8 @@ def lef_text(gds_path, cell_name, rules, directions):
     ]
 
     # PINS, SIGNALS FIRST
-    for net in sorted(pins, key=lambda name: (name in SUPPLIES, name)):
+    order = list(directions)
+    for net in sorted(pins, key=order.index):
         lines.append(f"  PIN {net}")
         lines.append(f"    DIRECTION {directions[net]} ;")
         if net in SUPPLIES:

@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from .frame import Frame, landing_sites
 from .model import Model
 from .netlist import SUPPLIES, NetlistError
 from .solve import SolveError, solve
@@ -27,60 +28,57 @@ class Placement:
         entry = self.rows[row][column]
         return entry[0] if entry else None
 
-    def diffusion(self, row, position):
-        """Net and width of the diffusion at an even position, or None."""
-        column_left, column_right = position // 2 - 1, position // 2
-        nets, widths = set(), []
-        for column, side in ((column_left, "right"), (column_right, "left")):
+    def touching(self, row, position):
+        """Fingers whose diffusion reaches an even position, with the net each brings there."""
+        found = []
+        for column, side in ((position // 2 - 1, "right"), (position // 2, "left")):
             if 0 <= column < self.columns and self.rows[row][column]:
                 finger, flipped = self.rows[row][column]
-                if side == "right":
-                    nets.add(finger.left if flipped else finger.right)
-                else:
-                    nets.add(finger.right if flipped else finger.left)
-                widths.append(finger.width)
-        if not nets:
+                found.append((finger, _side(finger, flipped, side)))
+        return found
+
+    def diffusion(self, row, position):
+        """Net at an even position and the fingers that meet there, or None."""
+        found = self.touching(row, position)
+        if not found:
             return None
+        nets = {net for _, net in found}
         if len(nets) != 1:
             raise SolveError(f"placement shares diffusion between {sorted(nets)}")
-        return nets.pop(), min(widths)
+        return nets.pop(), [finger for finger, _ in found]
 
 
 def fold(cell, rules):
     """Split each device into equal fingers that fit its band, matching finger counts across a gate."""
     band = {"n": rules.n_band.size, "p": rules.p_band.size}
-    least = {"n": _least_finger(rules, "n"), "p": _least_finger(rules, "p")}
+    least = rules.min_finger
     counts = {}
     for device in cell.devices:
         if device.width % rules.grid:
             raise NetlistError(f"{cell.name}: {device.name} is {device.width} nm wide, off the {rules.grid} nm grid")
-        if device.width < least[device.kind]:
+        if device.width < least:
             raise SolveError(f"{cell.name}: {device.name} is {device.width} nm wide, "
-                             f"under the {least[device.kind]} nm that a contacted finger needs")
+                             f"under the {least} nm that a contacted finger needs")
         counts[device.name] = math.ceil(device.width / band[device.kind])
-    by_gate = {}
+
+    # A gate net gets as many fingers in its lighter row as in the other, where the widths allow,
+    # so that its N and P fingers can pair up in columns.
+    rows = {}
     for device in cell.devices:
-        by_gate.setdefault(device.gate, []).append(device)
+        rows.setdefault((device.gate, device.kind), []).append(device)
+    for (gate, kind), devices in rows.items():
+        other = rows.get((gate, "p" if kind == "n" else "n"), [])
+        target = sum(counts[d.name] for d in other)
+        while sum(counts[d.name] for d in devices) < target:
+            widest = max(devices, key=lambda d: (d.width // (counts[d.name] + 1), d.name))
+            if widest.width // (counts[widest.name] + 1) < least:
+                break
+            counts[widest.name] += 1
     fingers = []
     for device in cell.devices:
-        count = counts[device.name]
-        shared = max(counts[d.name] for d in by_gate[device.gate])
-        if device.width // shared >= least[device.kind]:
-            count = max(count, shared)
-        widths = _split_width(device.width, count, rules.grid)
-        for width in widths:
+        for width in _split_width(device.width, counts[device.name], rules.grid):
             fingers.append(Finger(device.name, device.kind, device.gate, device.source, device.drain, width))
     return fingers
-
-
-def _least_finger(rules, row):
-    """Narrowest finger that still takes a contact on a track."""
-    band = rules.n_band if row == "n" else rules.p_band
-    tracks = rules.n_tracks if row == "n" else rules.p_tracks
-    reach = rules.contact_reach
-    if row == "n":
-        return min(band.hi - (y - reach) for y in tracks if y + reach <= band.hi)
-    return min((y + reach) - band.lo for y in tracks if y - reach >= band.lo)
 
 
 def _split_width(width, count, grid):
@@ -88,20 +86,77 @@ def _split_width(width, count, grid):
     return [(base + (1 if k < extra else 0)) * grid for k in range(count)]
 
 
-def place(cell, fingers, limits, effort=None, columns=None):
-    """Fewest columns; complementary gates share a column wherever the solver can."""
+@dataclass(frozen=True)
+class Channel:
+    """What the placement model knows of the routing: the tracks, and which of them each finger can contact."""
+    tracks: tuple        # Metal1 track heights, lowest first
+    heads: dict          # row -> track indices where that row's gate may take a contact
+    free: tuple          # track indices where a gate contact needs narrow P fingers around it
+    contacts: dict       # (row, finger index) -> track indices of its contacts, rail side first
+    signals: tuple       # nets that the router must connect
+    series: tuple        # nets between two fingers only, which need routing unless the two share diffusion
+    narrow: frozenset    # P fingers that leave the free tracks open for a gate contact
+    ports: tuple         # signal ports, each needing two Via1 landing sites
+    rules: object
+
+
+def channel(cell, fingers, rules):
+    tracks = tuple(rules.tracks)
+    low, high = (tracks.index(y) for y in rules.middle_tracks)
+    reach = rules.contact_reach
+    head = max(rules.half_contact + rules.rule("Cnt.e"), rules.head_half + rules.rule("Gat.d"))
+    free = tuple(t for t, y in enumerate(tracks) if y > tracks[high] and y + head <= rules.p_band.hi
+                 and not rules.contact_tracks("p", y - reach, y + reach))
+    limit = rules.p_band.hi - (tracks[free[0]] + head) if free else -1
+    contacts, narrow = {}, set()
+    for row in ("n", "p"):
+        for k, f in enumerate(f for f in fingers if f.row == row):
+            extent = rules.extent(row, f.width)
+            found = [tracks.index(y) for y in rules.contact_tracks(row, extent.lo, extent.hi)]
+            contacts[row, k] = tuple(sorted(found, reverse=row == "p"))
+            if row == "p" and f.width <= limit:
+                narrow.add(k)
+    occurrences = {}
+    for f in fingers:
+        for net in (f.left, f.right):
+            occurrences.setdefault(net, []).append("diffusion")
+        occurrences.setdefault(f.gate, []).append("gate")
+    signals, series = [], []
+    for net, kinds in sorted(occurrences.items()):
+        if net in SUPPLIES:
+            continue
+        if net not in cell.ports and "gate" not in kinds and len(kinds) == 2:
+            series.append(net)
+        elif net in cell.ports or len(kinds) > 1:
+            signals.append(net)
+    heads = {"n": (low, high) + free, "p": (low, high) + free}
+    ports = tuple(net for net in signals if net in cell.ports)
+    return Channel(tracks, heads, free, contacts, tuple(signals), tuple(series), frozenset(narrow), ports, rules)
+
+
+def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
+    """Fewest columns that the channel can route; complementary gates share a column wherever the solver can."""
     rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
+    routes = channel(cell, fingers, rules)
     least = max(len(rows["n"]), len(rows["p"]))
-    for count in ([columns] if columns is not None else range(least, len(fingers) + 2)):
-        model, slots = placement_model(cell.name, rows, count)
+    most = most if most is not None else len(fingers) + 1
+    for count in ([columns] if columns is not None else range(least, most + 1)):
+        model, slots = placement_model(cell.name, rows, count, routes)
         answer = solve(model, limits, effort)
         if answer is not None:
-            return read_placement(rows, slots, answer, count)
-    raise SolveError(f"{cell.name}: placement in {count} columns: unsat with {limits.backend}")
+            placement = read_placement(rows, slots, answer, count)
+            over = [entry for entry in boundary_demand(placement, routes) if entry["demand"] > entry["tracks"]]
+            if over:
+                raise SolveError(f"{cell.name}: placement with {limits.backend} asks {over[0]['demand']} tracks "
+                                 f"of {over[0]['tracks']} at position {over[0]['position']}")
+            return placement
+    raise SolveError(f"{cell.name}: no placement of {least} to {most} columns routes in the channel "
+                     f"({limits.backend})" if columns is None else
+                     f"{cell.name}: placement in {count} columns: unsat with {limits.backend}")
 
 
-def placement_model(name, rows, count):
-    """One-hot columns a finger; sharing, one gate net a column, and the objective, all from the nets."""
+def placement_model(name, rows, count, routes=None):
+    """One-hot columns a finger, sharing, and a relaxed channel routing, all from the nets."""
     model = Model(name, f"placement in {count} columns")
     at, flip, slot = {}, {}, {}
 
@@ -135,20 +190,29 @@ def placement_model(name, rows, count):
                     model.forbid(beside, flip[row, a] if flip_a else ~flip[row, a],
                                  flip[row, b] if flip_b else ~flip[row, b])
 
-    # ONE GATE NET A COLUMN
+    # GATE NETS OF EACH COLUMN
     gates = sorted({f.gate for fingers in rows.values() for f in fingers})
-    holds = {}
+    holds, occupied = {}, {}
     for row, fingers in rows.items():
+        for column in range(count):
+            occupied[row, column] = variable = model.boolean(f"occupied_{row}_{column}")
+            model.linear([(1, variable)] + [(-1, at[row, k, column]) for k in range(len(fingers))], 0, 0)
         for net in gates:
             members = [k for k, f in enumerate(fingers) if f.gate == net]
             for column in range(count):
                 holds[row, net, column] = variable = model.boolean(f"gate_{row}_{net}_{column}")
                 model.linear([(1, variable)] + [(-1, at[row, k, column]) for k in members], 0, 0)
+
+    # A column with fingers in both rows holds one gate net, or two with the poly cut between the rows.
+    same, split = {}, {}
     for column in range(count):
-        for net_n in gates:
-            for net_p in gates:
-                if net_n != net_p:
-                    model.forbid(holds["n", net_n, column], holds["p", net_p, column])
+        same[column] = agree = model.boolean(f"same_{column}")
+        model.implies(agree, occupied["n", column])
+        model.implies(agree, occupied["p", column])
+        for net in gates:
+            model.clause([~agree, ~holds["n", net, column], holds["p", net, column]])
+        split[column] = cut = model.boolean(f"split_{column}")
+        model.linear([(1, cut), (-1, occupied["n", column]), (-1, occupied["p", column]), (1, agree)], lo=-1)
 
     # SYMMETRY: equal fingers in order, and the first N finger in the left half
     for row, fingers in rows.items():
@@ -158,7 +222,10 @@ def placement_model(name, rows, count):
     if rows["n"]:
         model.linear([(2, slot["n", 0])], hi=count - 1)
 
-    # OBJECTIVE: shared columns, then runs of one gate net, then fewest signal regions, then fewest flips
+    if routes is not None:
+        _channel_model(model, rows, count, routes, at, flip, holds, occupied, same)
+
+    # OBJECTIVE: fewest split columns, then shared columns, runs of one gate net, few signal regions, few flips
     shared, runs = [], []
     for column in range(count):
         both = model.boolean(f"shared_{column}")
@@ -193,9 +260,288 @@ def placement_model(name, rows, count):
     region_weight = len(flips) + 1
     run_weight = region_weight * (len(regions) + 1)
     shared_weight = run_weight * (len(runs) + 1)
-    model.minimize([(-shared_weight, v) for v in shared] + [(region_weight, v) for v in regions]
+    split_weight = shared_weight * (len(shared) + 1)
+    model.minimize([(split_weight, v) for v in split.values()]
+                   + [(-shared_weight, v) for v in shared] + [(region_weight, v) for v in regions]
                    + [(-run_weight, v) for v in runs] + [(1, v) for v in flips])
     return model, {"at": at, "flip": flip}
+
+
+def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
+    """Routing without connectivity, as a condition that every routable placement meets.
+
+    Every contacted diffusion takes one of its contact tracks (a supply the one beside its rail), every
+    gate takes a contact at its column or one position aside, a net is present at every position
+    between its terminals, a net on both sides of a track boundary crosses it somewhere, and no two nets
+    meet on neighbouring positions of one track."""
+    positions = range(2 * count + 1)
+    tracks = routes.tracks
+    span = range(len(tracks))
+    nets = routes.signals + routes.series
+    owners = nets + tuple(SUPPLIES)
+    low = min(routes.heads["n"])
+    gate_nets = [net for net in nets if any(f.gate == net for fingers in rows.values() for f in fingers)]
+
+    # NODES: one net a node, and no other net on the next node of a track
+    node = {(net, position, track): model.boolean(f"ch_{net}_{position}_{track}")
+            for net in owners for position in positions for track in span}
+    for position in positions:
+        for track in span:
+            model.linear([(1, node[net, position, track]) for net in owners], hi=1)
+            if position + 1 < len(positions):
+                for a in owners:
+                    for b in owners:
+                        if a != b:
+                            model.forbid(node[a, position, track], node[b, position + 1, track])
+
+    # DIFFUSION: a supply on its rail-side contact track, a signal on one of its finger's contact tracks.
+    # A net between two fingers only needs none where the two share their diffusion.
+    terminal = {(net, position): model.boolean(f"term_{net}_{position}") for net in nets for position in positions}
+    shared, sides = {}, {}
+    for net in routes.series:
+        shared[net] = model.boolean(f"shared_{net}")
+    supply_nodes = set()
+    for row, fingers in rows.items():
+        for k, f in enumerate(fingers):
+            options = routes.contacts[row, k]
+            for column in range(count):
+                for flipped in (False, True):
+                    state = flip[row, k] if flipped else ~flip[row, k]
+                    for position, side in ((2 * column, "left"), (2 * column + 2, "right")):
+                        net = _side(f, flipped, side)
+                        escape = [shared[net]] if net in shared else []
+                        if net in SUPPLIES:
+                            supply_nodes.add((net, position, options[0]))
+                            model.clause([~at[row, k, column], ~state, node[net, position, options[0]]])
+                        elif net in nets:
+                            model.clause([~at[row, k, column], ~state, terminal[net, position]] + escape)
+                            model.clause([~at[row, k, column], ~state] + escape
+                                         + [node[net, position, t] for t in options])
+                        if net in shared:
+                            here = model.boolean(f"side_{row}{k}_{net}_{position}_{int(flipped)}")
+                            model.implies(here, at[row, k, column])
+                            model.implies(here, state)
+                            sides.setdefault((net, position), []).append((k, here))
+    for net, variable in shared.items():
+        meets = []
+        for position in positions:
+            found = sides.get((net, position), [])
+            for a, (k1, first) in enumerate(found):
+                for k2, second in found[a + 1:]:
+                    if k1 != k2:
+                        both = model.boolean(f"meet_{net}_{len(meets)}")
+                        model.implies(both, first)
+                        model.implies(both, second)
+                        meets.append(both)
+        model.clause([~variable] + meets)
+    for (net, position, track), variable in node.items():
+        if net in SUPPLIES and (net, position, track) not in supply_nodes:
+            model.linear([(1, variable)], hi=0)
+    for net in gate_nets:
+        for column in range(count):
+            for row in rows:
+                model.implies(holds[row, net, column], terminal[net, 2 * column + 1])
+
+    # GATE CONTACTS: at the column or one position aside; a split column keeps its N contact on the
+    # low track, and a contact on a free P track needs narrow P fingers around it
+    head = {}
+    for column in range(count):
+        gate = 2 * column + 1
+        for row in rows:
+            for place in (gate - 1, gate, gate + 1):
+                for track in routes.heads[row]:
+                    head[column, row, place, track] = variable = model.boolean(f"hd_{column}{row}_{place}_{track}")
+                    model.implies(variable, occupied[row, column])
+                    for net in gate_nets:
+                        model.clause([~variable, ~holds[row, net, column], node[net, place, track]])
+                    if row == "n" and track != low:
+                        model.clause([~variable, ~occupied["p", column], same[column]])
+                    if row == "p" and track == low:
+                        model.clause([~variable, ~occupied["n", column]])
+                    if track in routes.free:
+                        _narrow_only(model, variable, rows, count, routes, at, place)
+                    if place != gate:
+                        _jog_clear(model, variable, rows, count, holds, occupied, row, column,
+                                   column - 1 if place < gate else column + 1, track, low)
+
+        # a gate is served by its own contact, by its partner in the other row, or by a poly link to the left
+        for row in rows:
+            options = [v for (c, r, _, _), v in head.items() if c == column and r == row]
+            if row == "p":
+                options.append(same[column])
+            if column > 0:
+                link = model.boolean(f"link_{row}_{column}")
+                model.implies(link, occupied[row, column])
+                for net in {f.gate for f in rows[row]}:
+                    model.clause([~link, ~holds[row, net, column], holds[row, net, column - 1]])
+                options.append(link)
+            model.clause([~occupied[row, column]] + options)
+
+    # Two contacts on one track, or on neighbouring tracks, stay two positions apart unless they coincide.
+    spots = sorted(head.items())
+    for i, ((c1, r1, p1, t1), v1) in enumerate(spots):
+        for (c2, r2, p2, t2), v2 in spots[i + 1:]:
+            if (p1, t1) != (p2, t2) and abs(p1 - p2) <= 1 and abs(t1 - t2) <= 1:
+                model.forbid(v1, v2)
+
+    # PRESENCE: a net passes every position between its outermost terminals, unless a poly link carries it
+    # A node counts as a terminal here, so that a net cannot change tracks away from its own wires.
+    before, after = {}, {}
+    for net in nets:
+        for position in positions:
+            used = [terminal[net, position]] + [node[net, position, track] for track in span]
+            before[net, position] = variable = model.boolean(f"before_{net}_{position}")
+            for literal in used:
+                model.implies(literal, variable)
+            if position > 0:
+                model.implies(before[net, position - 1], variable)
+        for position in reversed(positions):
+            used = [terminal[net, position]] + [node[net, position, track] for track in span]
+            after[net, position] = variable = model.boolean(f"after_{net}_{position}")
+            for literal in used:
+                model.implies(literal, variable)
+            if position + 1 < len(positions):
+                model.implies(after[net, position + 1], variable)
+        for position in positions[1:-1]:
+            present = [node[net, position, track] for track in span]
+            escape = []
+            if position % 2 == 0 and net in gate_nets:
+                linked = model.boolean(f"linked_{net}_{position}")
+                for column in (position // 2 - 1, position // 2):
+                    model.linear([(1, linked)] + [(-1, holds[row, net, column]) for row in rows], hi=0)
+                escape.append(linked)
+            model.clause([~before[net, position - 1], ~after[net, position + 1]] + escape + present)
+
+    # PINS: two Via1 landing sites, each on a node of the net with no other net close along its track
+    frame = Frame(routes.rules, len(positions))
+    for net in routes.ports:
+        lands = []
+        for site in landing_sites(routes.rules, frame):
+            for track in span:
+                land = model.boolean(f"land_{net}_{site.x}_{track}")
+                model.implies(land, node[net, site.nearest, track])
+                for position in site.clear:
+                    for other in owners:
+                        if other != net:
+                            model.forbid(land, node[other, position, track])
+                lands.append(land)
+        model.linear([(1, land) for land in lands], lo=2)
+
+    # BOUNDARY DEMAND: nets that span a column boundary, and the supply contacts there, within the tracks
+    for position in range(2, 2 * count - 1, 2):
+        crossing = []
+        for net in nets:
+            spans = model.boolean(f"spans_{net}_{position}")
+            model.clause([~before[net, position], ~after[net, position], spans])
+            crossing.append((1, spans))
+        blocked = [(1, node[supply, position, track]) for supply in SUPPLIES for track in span]
+        model.linear(crossing + blocked, hi=len(tracks))
+
+    # CONNECTION: every node of a signal net reaches the net's one root through wires of the net, by
+    # depth labels that fall toward the root. A node belongs to one net, so the nets share the labels.
+    deepest = len(positions) * len(tracks)
+    depth = {(position, track): model.integer(f"depth_{position}_{track}", 0, deepest)
+             for position in positions for track in span}
+    for net in nets:
+        wires = {}
+        for position in positions:
+            for track in span:
+                if position + 1 < len(positions):
+                    wires[position, track, "across"] = ((position + 1, track),)
+                if track + 1 < len(tracks):
+                    wires[position, track, "up"] = ((position, track + 1),)
+        edge = {}
+        for (position, track, way), ((far_position, far_track),) in wires.items():
+            edge[position, track, way] = variable = model.boolean(f"w_{net}_{position}_{track}_{way}")
+            model.implies(variable, node[net, position, track])
+            model.implies(variable, node[net, far_position, far_track])
+        roots = []
+        for position in positions:
+            for track in span:
+                root = model.boolean(f"root_{net}_{position}_{track}")
+                model.implies(root, node[net, position, track])
+                model.linear([(1, depth[position, track])], hi=0, when=[root])
+                roots.append(root)
+                parents = []
+                for (a, b, way), variable in edge.items():
+                    far = wires[a, b, way][0]
+                    if (a, b) == (position, track):
+                        neighbour = far
+                    elif far == (position, track):
+                        neighbour = (a, b)
+                    else:
+                        continue
+                    parent = model.boolean(f"up_{net}_{position}_{track}_{a}_{b}_{way}")
+                    model.implies(parent, variable)
+                    model.linear([(1, depth[neighbour]), (-1, depth[position, track])], hi=-1, when=[parent])
+                    parents.append(parent)
+                model.clause([root] + parents, when=[node[net, position, track]])
+        model.linear([(1, root) for root in roots], 1, 1)
+
+    # TRACK CHANGES: a net with nodes on both sides of a track boundary joins across it somewhere
+    for net in nets:
+        for track in span[:-1]:
+            below = model.boolean(f"uses_{net}_{track}_below")
+            above = model.boolean(f"uses_{net}_{track}_above")
+            for position in positions:
+                for t in span:
+                    model.implies(node[net, position, t], below if t <= track else above)
+            joins = []
+            for position in positions:
+                join = model.boolean(f"join_{net}_{position}_{track}")
+                model.implies(join, node[net, position, track])
+                model.implies(join, node[net, position, track + 1])
+                joins.append(join)
+            model.clause([~below, ~above] + joins)
+
+
+def boundary_demand(placement, routes):
+    """At each inner column boundary: the signal nets that span it and the supply contacts there, and the tracks."""
+    terminals = {}
+    for row in ("n", "p"):
+        for column in range(placement.columns):
+            finger = placement.finger(row, column)
+            if finger and finger.gate in routes.signals:
+                terminals.setdefault(finger.gate, set()).add(2 * column + 1)
+        for position in range(0, 2 * placement.columns + 1, 2):
+            found = placement.diffusion(row, position)
+            if found and found[0] in routes.signals:
+                terminals.setdefault(found[0], set()).add(position)
+    result = []
+    for position in range(2, 2 * placement.columns - 1, 2):
+        spanning = sorted(net for net, places in terminals.items() if min(places) <= position <= max(places))
+        supplies = 0
+        for row in ("n", "p"):
+            found = placement.diffusion(row, position)
+            if found and found[0] in SUPPLIES:
+                supplies += 1
+        result.append({"position": position, "nets": spanning, "supplies": supplies,
+                       "demand": len(spanning) + supplies, "tracks": len(routes.tracks)})
+    return result
+
+
+def _narrow_only(model, variable, rows, count, routes, at, place):
+    """A contact on the free P track needs every P finger within reach of it to be narrow."""
+    for k, f in enumerate(rows["p"]):
+        if k in routes.narrow:
+            continue
+        for column in range(count):
+            if 2 * column - 1 <= place <= 2 * column + 3:
+                model.forbid(variable, at["p", k, column])
+
+
+def _jog_clear(model, variable, rows, count, holds, occupied, row, column, far, track, low):
+    """A contact moved beside its gate lies next to the far column's poly, which must be of the same net."""
+    if not 0 <= far < count:
+        return
+    nets = sorted({f.gate for fingers in rows.values() for f in fingers})
+    near_row, other_row = ("n", "p") if track == low else ("p", "n")
+    for net in nets:
+        for other in nets:
+            if other == net:
+                continue
+            model.clause([~variable, ~holds[row, net, column], ~holds[near_row, other, far]])
+            model.clause([~variable, ~holds[row, net, column], ~holds[other_row, other, far], occupied[near_row, far]])
 
 
 def _side(finger, flipped, which):

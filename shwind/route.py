@@ -1,8 +1,11 @@
-"""Routing on the Metal1 track grid, with poly heads, poly links and rail stubs."""
+"""Routing on the Metal1 track grid, with gate contacts, poly links, rail stubs and pin landing sites."""
 
+import math
 from dataclasses import dataclass, field
 
+from .frame import Frame, landing_sites
 from .model import Model
+from .netlist import SUPPLIES
 from .solve import SolveError, solve
 
 SUPPLY_TRACK = {"VSS": 0, "VDD": -1}
@@ -15,81 +18,214 @@ class Routing:
     horizontal: set = field(default_factory=set)    # (i, t): wire from i to i + 1
     vertical: set = field(default_factory=set)      # (i, t): wire from t to t + 1
     contacts: set = field(default_factory=set)      # (row, i, t)
-    heads: set = field(default_factory=set)         # (gate position, p, t)
-    links: set = field(default_factory=set)         # gate position i joined to i + 2
+    heads: set = field(default_factory=set)         # indices into Grid.heads
+    links: set = field(default_factory=set)         # indices into Grid.links
     stubs: set = field(default_factory=set)         # (supply net, i)
-    pads: dict = field(default_factory=dict)        # net -> (i, t)
+    landings: dict = field(default_factory=dict)    # net -> [(x of the Metal2 track, t)]
     cost: int = 0
     proven: bool = False
 
 
+@dataclass(frozen=True)
+class Region:
+    net: str
+    tracks: tuple       # contact track indices, rail side first
+    lo: int
+    hi: int
+
+
+@dataclass(frozen=True)
+class Piece:
+    """One stretch of gate poly: a column's gate, or one row's half of a column cut between the rows."""
+    column: int
+    rows: tuple
+    net: str
+    lo: int             # poly ends, endcaps included
+    hi: int
+
+
+@dataclass(frozen=True)
+class Head:
+    piece: int
+    place: int          # grid position of the contact
+    track: int
+    poly: tuple         # boxes added to the piece's poly
+    contact: tuple      # the contact box
+
+
+@dataclass(frozen=True)
+class Link:
+    pieces: tuple
+    track: int
+    poly: tuple
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    overlap = a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+    return -1 if overlap else math.hypot(dx, dy)
+
+
+def _closer(boxes, others, least):
+    return any(_gap(a, b) < least for a in boxes for b in others)
+
+
 class Grid:
-    """What the placement leaves for the router to connect."""
+    """What the placement leaves for the router: contacts, gate poly, and the places a gate may be contacted."""
 
     def __init__(self, cell, placement, rules):
         self.name = cell.name
         self.rules = rules
         self.positions = 2 * placement.columns + 1
+        self.frame = Frame(rules, self.positions)
         self.tracks = rules.tracks
-        self.middle = [rules.tracks.index(y) for y in rules.middle_tracks]
         self.ports = set(cell.signals)
-        self.regions = {}     # (row, i) -> net, contactable track indices
-        self.gates = {}       # i -> net
+        x = self.frame.x
+
+        # DIFFUSION: each finger at its own width, stopping Gat.d short of its neighbour's gate, and
+        # each region at the width that all of its fingers share, where its contacts go
+        extension = rules.half_pitch - rules.half_gate - rules.rule("Gat.d")
+        self.fingers = []      # (row, column, finger)
+        self.activ = []
+        for row in ("n", "p"):
+            for column in range(placement.columns):
+                finger = placement.finger(row, column)
+                if finger:
+                    extent = rules.extent(row, finger.width)
+                    self.fingers.append((row, column, finger))
+                    self.activ.append((x(2 * column) - extension, extent.lo, x(2 * column + 2) + extension, extent.hi))
+        self.regions = {}      # (row, i) -> Region
         for i in range(0, self.positions, 2):
             for row in ("n", "p"):
                 found = placement.diffusion(row, i)
-                if found:
-                    net, width = found
-                    band = rules.n_band if row == "n" else rules.p_band
-                    lo, hi = (band.hi - width, band.hi) if row == "n" else (band.lo, band.lo + width)
-                    tracks = [self.tracks.index(y) for y in rules.contact_tracks(row, lo, hi)]
-                    if not tracks:
-                        raise SolveError(f"{cell.name}: no contact fits the {row} diffusion at position {i}")
-                    self.regions[row, i] = (net, tracks)
+                if not found:
+                    continue
+                net, fingers = found
+                extents = [rules.extent(row, f.width) for f in fingers]
+                lo, hi = max(e.lo for e in extents), min(e.hi for e in extents)
+                self.activ.append((x(i) - rules.contact_reach, lo, x(i) + rules.contact_reach, hi))
+                tracks = [self.tracks.index(y) for y in rules.contact_tracks(row, lo, hi)]
+                if not tracks:
+                    raise SolveError(f"{cell.name}: no contact fits the {row} diffusion at position {i}")
+                self.regions[row, i] = Region(net, tuple(sorted(tracks, reverse=row == "p")), lo, hi)
+
+        # GATE POLY: one piece a column, or one a row where the column holds two gate nets
+        self.pieces = []
+        endcap = rules.rule("Gat.c")
         for column in range(placement.columns):
-            nets = {placement.finger(row, column).gate for row in ("n", "p") if placement.finger(row, column)}
-            if len(nets) > 1:
-                raise SolveError(f"{cell.name}: column {column} holds gates {sorted(nets)}")
-            if nets:
-                self.gates[2 * column + 1] = nets.pop()
+            found = [(row, placement.finger(row, column)) for row in ("n", "p") if placement.finger(row, column)]
+            nets = {finger.gate for _, finger in found}
+            groups = [found] if len(nets) == 1 else [[entry] for entry in found]
+            for group in groups:
+                extents = [rules.extent(row, finger.width) for row, finger in group]
+                self.pieces.append(Piece(column, tuple(row for row, _ in group), group[0][1].gate,
+                                         min(e.lo for e in extents) - endcap, max(e.hi for e in extents) + endcap))
         self.nets = self._routed_nets()
+        self.heads = self._heads()
+        self.links = self._links()
+        self.sites = landing_sites(rules, self.frame)
 
     def _routed_nets(self):
         count = {}
-        for net, _ in self.regions.values():
-            count[net] = count.get(net, 0) + 1
-        for net in self.gates.values():
-            count[net] = count.get(net, 0) + 1
-        nets = [n for n in sorted(count) if n in ("VDD", "VSS") or n in self.ports or count[n] > 1]
+        for region in self.regions.values():
+            count[region.net] = count.get(region.net, 0) + 1
+        for piece in self.pieces:
+            count[piece.net] = count.get(piece.net, 0) + 1
         missing = self.ports - set(count)
         if missing:
             raise SolveError(f"{self.name}: ports {sorted(missing)} reach no device")
-        return nets
+        return [n for n in sorted(count) if n in SUPPLIES or n in self.ports or count[n] > 1]
+
+    def base(self, k):
+        piece = self.pieces[k]
+        x = self.frame.x(2 * piece.column + 1)
+        half = self.rules.half_gate
+        return (x - half, piece.lo, x + half, piece.hi)
+
+    def _reach(self, k, y, half_height):
+        """Poly that takes piece k from its own ends to a height y, as boxes beyond the piece."""
+        piece = self.pieces[k]
+        x = self.frame.x(2 * piece.column + 1)
+        half = self.rules.half_gate
+        boxes = []
+        if y - half_height < piece.lo:
+            boxes.append((x - half, y - half_height, x + half, piece.lo))
+        if y + half_height > piece.hi:
+            boxes.append((x - half, piece.hi, x + half, y + half_height))
+        return boxes
+
+    def _poly_clear(self, k, boxes):
+        """New poly of piece k keeps Gat.d from every diffusion and Gat.b from the poly of other nets."""
+        rule = self.rules.rule
+        if _closer(boxes, self.activ, rule("Gat.d")):
+            return False
+        others = [self.base(j) for j, other in enumerate(self.pieces) if other.net != self.pieces[k].net]
+        return not _closer(boxes, others, rule("Gat.b"))
+
+    def _heads(self):
+        rules = self.rules
+        x = self.frame.x
+        half, arm = rules.head_half, rules.rule("Gat.a") // 2
+        contact = rules.half_contact
+        heads = []
+        for k, piece in enumerate(self.pieces):
+            gate = 2 * piece.column + 1
+            for place in (gate - 1, gate, gate + 1):
+                for t, y in enumerate(self.tracks):
+                    square = (x(place) - half, y - half, x(place) + half, y + half)
+                    cut = (x(place) - contact, y - contact, x(place) + contact, y + contact)
+                    poly = [square] + self._reach(k, y, arm if place != gate else half)
+                    if place != gate:
+                        left, right = sorted((x(gate), x(place)))
+                        poly.append((left - rules.half_gate, y - arm, right, y + arm))
+                    if _closer([cut], self.activ, rules.rule("Cnt.e")) or not self._poly_clear(k, poly):
+                        continue
+                    heads.append(Head(k, place, t, tuple(poly), cut))
+        return heads
+
+    def _links(self):
+        rules = self.rules
+        x = self.frame.x
+        arm = rules.rule("Gat.a") // 2
+        links = []
+        for a, first in enumerate(self.pieces):
+            for b, second in enumerate(self.pieces):
+                if second.column != first.column + 1 or second.net != first.net:
+                    continue
+                for t, y in enumerate(self.tracks):
+                    bar = (x(2 * first.column + 1) - rules.half_gate, y - arm, x(2 * second.column + 1) + rules.half_gate, y + arm)
+                    poly = [bar] + self._reach(a, y, arm) + self._reach(b, y, arm)
+                    if self._poly_clear(a, poly):
+                        links.append(Link((a, b), t, tuple(poly)))
+        return links
 
     def reach(self, net):
         """Positions that a net's Metal1 may use."""
-        diffusion = {i for (row, i), (owner, _) in self.regions.items() if owner == net}
-        if net in SUPPLY_TRACK:
+        diffusion = {i for (row, i), region in self.regions.items() if region.net == net}
+        if net in SUPPLIES:
             return diffusion
         ends = set(diffusion)
-        for g, owner in self.gates.items():
-            if owner == net:
-                ends.update(self.head_places(g))
+        for head in self.heads:
+            if self.pieces[head.piece].net == net:
+                ends.add(head.place)
         return set(range(max(min(ends) - 1, 0), min(max(ends) + 1, self.positions - 1) + 1))
 
-    def head_places(self, i):
-        """Positions where gate i may take its contact: on itself, or jogged to a side whose far gate agrees."""
-        net = self.gates[i]
-        places = [i]
-        for p in (i - 1, i + 1):
-            far = 2 * p - i
-            if 0 <= p < self.positions and self.gates.get(far, net) == net:
-                places.append(p)
-        return places
+    def clash(self, one, other):
+        """Whether two gate contacts or links may not both be drawn."""
+        rules = self.rules
+        net_one = self.pieces[one.piece if isinstance(one, Head) else one.pieces[0]].net
+        net_other = self.pieces[other.piece if isinstance(other, Head) else other.pieces[0]].net
+        if isinstance(one, Head) and isinstance(other, Head):
+            if (one.place, one.track) == (other.place, other.track):
+                return net_one != net_other
+            if _gap(one.contact, other.contact) < rules.rule("Cnt.b"):
+                return True
+        return net_one != net_other and _closer(one.poly, other.poly, rules.rule("Gat.b"))
 
 
 def route(cell, placement, rules, limits, effort=None):
-    """Least-cost routing where the back end proves it within its steps; the answer says whether it did."""
+    """Most contacts, then least wire, where the back end proves it within its steps; the answer says whether it did."""
     grid = Grid(cell, placement, rules)
     model, parts = routing_model(cell.name, grid)
     answer = solve(model, limits, effort)
@@ -136,40 +272,59 @@ def routing_model(name, grid):
         model.implies(var, occ[n, i, t + 1])
         edges[n].append((var, ("node", i, t), ("node", i, t + 1)))
 
-    # DIFFUSION CONTACTS
+    # DIFFUSION CONTACTS: at least one a region, a supply's from its rail side, a strap between neighbours
     contact = {}
-    for (row, i), (net, tracks) in grid.regions.items():
+    for (row, i), region in grid.regions.items():
+        net = region.net
         if net not in nets:
             continue
         required[net].add(("region", row, i))
         options = []
-        for t in tracks:
+        for t in region.tracks:
             contact[row, i, t] = var = model.boolean(f"c_{row}_{i}_{t}")
             model.implies(var, occ[net, i, t])
             edges[net].append((var, ("region", row, i), ("node", i, t)))
             options.append(var)
         model.clause(options)
+        if net in SUPPLIES:
+            model.linear([(1, options[0])], 1, 1)
+            for nearer, farther in zip(options, options[1:]):
+                model.implies(farther, nearer)
+        ordered = sorted(region.tracks)
+        for low, high in zip(ordered, ordered[1:]):
+            if high == low + 1:
+                model.clause([~contact[row, i, low], ~contact[row, i, high], ver[net, i, low]])
 
-    # GATE HEADS AND POLY LINKS
+    # GATE CONTACTS AND POLY LINKS
+    pieces = [k for k, piece in enumerate(grid.pieces) if piece.net in nets]
+    for k in pieces:
+        required[grid.pieces[k].net].add(("gate", k))
     head = {}
-    for g, net in grid.gates.items():
-        required[net].add(("gate", g))
-        for p in grid.head_places(g):
-            for t in grid.middle:
-                head[g, p, t] = var = model.boolean(f"head_{g}_{p}_{t}")
-                model.implies(var, occ[net, p, t])
-                edges[net].append((var, ("gate", g), ("node", p, t)))
-    places = sorted(head.items())
-    for k, ((g, p, t), var) in enumerate(places):
-        for (h, q, u), other in places[k + 1:]:
-            same_net = grid.gates[g] == grid.gates[h]
-            if grid.rules.heads_clash(abs(p - q), grid.tracks[t], grid.tracks[u], same_net):
-                model.forbid(var, other)
+    for index, candidate in enumerate(grid.heads):
+        net = grid.pieces[candidate.piece].net
+        if net not in nets:
+            continue
+        head[index] = var = model.boolean(f"head_{index}")
+        model.implies(var, occ[net, candidate.place, candidate.track])
+        edges[net].append((var, ("gate", candidate.piece), ("node", candidate.place, candidate.track)))
     link = {}
-    for g, net in grid.gates.items():
-        if grid.gates.get(g + 2) == net:
-            link[g] = var = model.boolean(f"link_{g}")
-            edges[net].append((var, ("gate", g), ("gate", g + 2)))
+    for index, candidate in enumerate(grid.links):
+        net = grid.pieces[candidate.pieces[0]].net
+        if net not in nets:
+            continue
+        link[index] = var = model.boolean(f"link_{index}")
+        edges[net].append((var, ("gate", candidate.pieces[0]), ("gate", candidate.pieces[1])))
+    drawn = [(grid.heads[index], var) for index, var in head.items()] + [(grid.links[index], var) for index, var in link.items()]
+    for k, (one, first) in enumerate(drawn):
+        for other, second in drawn[k + 1:]:
+            if grid.clash(one, other):
+                model.forbid(first, second)
+
+    # A port's Metal1 is one piece, so that a router may take any part of it for the pin: a port's gate
+    # never bridges two wires through its poly.
+    for k in pieces:
+        if grid.pieces[k].net in grid.ports:
+            model.linear([(1, var) for index, var in head.items() if grid.heads[index].piece == k], hi=1)
 
     # SUPPLY STUBS
     stub = {}
@@ -180,6 +335,9 @@ def routing_model(name, grid):
                 stub[n, i] = var = model.boolean(f"stub_{n}_{i}")
                 model.implies(var, occ[n, i, t])
                 edges[n].append((var, ("node", i, t), ("rail", n)))
+            for (row, i), region in grid.regions.items():
+                if region.net == n:
+                    model.linear([(1, stub[n, i])], 1, 1)
 
     # DEGREE: whatever is used touches something else of its net
     touching = {}
@@ -206,6 +364,8 @@ def routing_model(name, grid):
         model.clause([~var] + wired[n, i, t])
     for n, vertices in required.items():
         for vertex in sorted(vertices):
+            if (n, vertex) not in touching:
+                raise SolveError(f"{name}: {vertex[0]} of net {n} has no place to connect")
             model.clause(touching[n, vertex])
 
     # ROOTS: the rail for a supply, else the first gate or diffusion of the net
@@ -247,38 +407,43 @@ def routing_model(name, grid):
                     parents.append(parent)
             model.clause(parents, when=[used] if used is not None else [])
 
-    # PIN PADS AND METAL AREA
-    pad = {}
+    # PIN LANDING SITES: a Via1 pad on a node of the port, with no other net close along its track
+    land = {}
     for n in nets:
-        if n in grid.ports:
-            options = []
-            for (i, t) in node:
-                pad[n, i, t] = var = model.boolean(f"pad_{n}_{i}_{t}")
-                model.implies(var, occ[n, i, t])
-                for j in (i - 1, i + 1):
-                    if 0 <= j < P:
-                        for m in nets:
-                            if m != n:
-                                model.forbid(var, occ[m, j, t])
-                options.append(var)
-            model.linear([(1, v) for v in options], 1, 1)
+        if n not in grid.ports:
+            continue
+        for s, site in enumerate(grid.sites):
+            for t in range(T):
+                land[n, s, t] = var = model.boolean(f"land_{n}_{s}_{t}")
+                model.implies(var, occ[n, site.nearest, t])
+                for i in site.clear:
+                    for m in nets:
+                        if m != n:
+                            model.forbid(var, occ[m, i, t])
+                for index, other in head.items():
+                    candidate = grid.heads[index]
+                    if candidate.track == t and candidate.place in site.clear_heads \
+                            and grid.pieces[candidate.piece].net != n:
+                        model.forbid(var, other)
+        model.linear([(1, v) for (m, _, _), v in land.items() if m == n], lo=2)
+    for n in nets:
         wires = [v for (m, _, _), v in ver.items() if m == n] + [v for (m, _), v in stub.items() if m == n]
         spread = model.boolean(f"spread_{n}")
         model.linear([(1, occ[n, i, t]) for (i, t) in node], lo=3, when=[spread])
         model.clause([spread] + wires)
 
-    # LEAVES: only the pad may end a wire, so that an answer holds no dangling stubs
+    # LEAVES: only a landing site may end a wire, so that an answer holds no dangling stubs
     for (n, i, t), var in occ.items():
         incident = touching.get((n, ("node", i, t)), [])
         if len(incident) >= 2:
-            when = [var] + ([~pad[n, i, t]] if (n, i, t) in pad else [])
-            model.linear([(1, v) for v in incident], lo=2, when=when)
+            ends = [v for (m, s, u), v in land.items() if m == n and u == t and grid.sites[s].nearest == i]
+            model.linear([(1, v) for v in incident] + [(2, v) for v in ends], lo=2, when=[var])
 
-    # COST: wire, fewer pads, more contacts
-    model.minimize([(1, v) for v in occ.values()] + [(1, v) for v in pad.values()]
-                   + [(-2, v) for v in contact.values()])
+    # COST: as many contacts as fit, then least wire
+    weight = len(occ) + 1
+    model.minimize([(1, v) for v in occ.values()] + [(-weight, v) for v in contact.values()])
     parts = {"occ": occ, "hor": hor, "ver": ver, "contact": contact, "head": head, "link": link,
-             "stub": stub, "pad": pad, "edges": edges, "required": required, "root": root}
+             "stub": stub, "land": land, "edges": edges, "required": required, "root": root}
     return model, parts
 
 
@@ -321,12 +486,12 @@ def read_routing(grid, parts, answer):
     routing.horizontal = {(i, t) for (n, i, t), var in parts["hor"].items() if on(var)}
     routing.vertical = {(i, t) for (n, i, t), var in parts["ver"].items() if on(var)}
     routing.contacts = {key for key, var in parts["contact"].items() if on(var)}
-    routing.heads = {key for key, var in parts["head"].items() if on(var)}
-    routing.links = {g for g, var in parts["link"].items() if on(var)}
+    routing.heads = {index for index, var in parts["head"].items() if on(var)}
+    routing.links = {index for index, var in parts["link"].items() if on(var)}
     routing.stubs = {key for key, var in parts["stub"].items() if on(var)}
-    for (n, i, t), var in parts["pad"].items():
-        if on(var) and n not in routing.pads:
-            routing.pads[n] = (i, t)
+    for (n, s, t), var in sorted(parts["land"].items()):
+        if on(var):
+            routing.landings.setdefault(n, []).append((grid.sites[s].x, t))
     routing.cost = answer.cost
     routing.proven = answer.proven
     return routing

@@ -19,6 +19,7 @@ TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 TEMPLATE_CELL = "sg13g2_fill_1"   # wells and taps only, read for the row edges
+PN_RATIO = 2                      # P band against N band when the middle tracks are chosen
 
 
 class KitError(Exception):
@@ -151,9 +152,30 @@ class RuleTable:
     def row_height(self):
         return self.site[1]
 
+    def _routing_layer(self, name):
+        """Direction, pitch and offset of a routing layer in the kit's tech LEF."""
+        match = re.search(rf"LAYER\s+{name}\b(.*?)END\s+{name}\b", self._tech_lef, re.S)
+        if not match:
+            raise KitError(f"cannot find layer {name} in the kit's tech LEF")
+        body = match.group(1)
+        direction = re.search(r"DIRECTION\s+(HORIZONTAL|VERTICAL)\s*;", body)
+        pitch = re.search(r"\bPITCH\s+([\d.]+)\s*;", body)
+        offset = re.search(r"\bOFFSET\s+([\d.]+)\s*;", body)
+        if not direction or not pitch:
+            raise KitError(f"garbled direction or pitch of {name} in the kit's tech LEF")
+        return direction.group(1), nm(float(pitch.group(1))), nm(float(offset.group(1))) if offset else 0
+
+    @cached_property
+    def router_grid(self):
+        """Block router tracks over a cell: Metal1 rows (y) and Metal2 columns (x)."""
+        metal1, metal2 = self._routing_layer("Metal1"), self._routing_layer("Metal2")
+        if metal1[0] != "HORIZONTAL" or metal2[0] != "VERTICAL":
+            raise KitError("the kit's tech LEF does not run Metal1 across and Metal2 along the columns")
+        return {"y_pitch": metal1[1], "y_offset": metal1[2], "x_pitch": metal2[1], "x_offset": metal2[2]}
+
     @cached_property
     def track_pitch(self):
-        pitch, _ = self._lef_number(self._tech_lef, r"LAYER\s+Metal1\b.*?PITCH\s+([\d.]+)", "Metal1 pitch")
+        pitch = self.router_grid["y_pitch"]
         if self.row_height % pitch:
             raise KitError(f"row height {self.row_height} nm is not a whole number of {pitch} nm tracks")
         return pitch
@@ -161,6 +183,12 @@ class RuleTable:
     @property
     def track_count(self):
         return self.row_height // self.track_pitch
+
+    def metal2_tracks(self, width):
+        """x of the Metal2 tracks that cross a cell of this width, sides excluded."""
+        pitch, offset = self.router_grid["x_pitch"], self.router_grid["x_offset"]
+        first = offset % pitch or pitch
+        return list(range(first, width, pitch))
 
     @cached_property
     def _template(self):
@@ -260,10 +288,10 @@ class RuleTable:
 
     @cached_property
     def tracks(self):
-        """Usable Metal1 track centres between the rails."""
-        pitch = self.track_pitch
+        """Metal1 rows of the block router that a signal wire may use between the rails."""
+        pitch, offset = self.track_pitch, self.router_grid["y_offset"] % self.track_pitch
         clearance = self.rail_width // 2 + self.rule("M1.b") + self.contact_cap
-        centres = [pitch // 2 + k * pitch for k in range(self.track_count)]
+        centres = [offset + k * pitch for k in range(self.track_count + 1)]
         usable = [y for y in centres if y - clearance >= 0 and y + clearance <= self.row_height]
         if len(usable) < 5:
             raise KitError(f"only {len(usable)} usable Metal1 tracks in a {self.row_height} nm row")
@@ -280,22 +308,29 @@ class RuleTable:
 
     @cached_property
     def _split(self):
-        """Two middle tracks for gate contacts, chosen for the widest diffusion bands."""
+        """Two middle tracks for gate contacts, and the diffusion bands they leave.
+
+        Contacts sit on tracks, so a band counts only if a contact fits in it. The pair is chosen for
+        the widest N band against the P band over PN_RATIO, because most pull-ups in this library are
+        series PMOS."""
         n_lo, n_cap, p_floor, p_hi = self._band_limits()
-        head = self.half_contact + self.rule("Cnt.e")
+        head = max(self.half_contact + self.rule("Cnt.e"), self.head_half + self.rule("Gat.d"))
         best = None
         for k in range(1, len(self.tracks) - 2):
             low, high = self.tracks[k], self.tracks[k + 1]
-            n_hi = min(n_cap, low - head)
-            p_lo = max(p_floor, high + head)
-            if n_hi - n_lo < self.min_finger or p_hi - p_lo < self.min_finger:
+            n_band = Span(n_lo, min(n_cap, low - head))
+            p_band = Span(max(p_floor, high + head), p_hi)
+            if not self._band_contacts(n_band) or not self._band_contacts(p_band):
                 continue
-            score = (n_hi - n_lo) + (p_hi - p_lo)
+            score = (min(n_band.size * PN_RATIO, p_band.size), n_band.size + p_band.size)
             if best is None or score > best[0]:
-                best = (score, k, Span(n_lo, n_hi), Span(p_lo, p_hi))
+                best = (score, k, n_band, p_band)
         if best is None:
             raise KitError("no pair of middle tracks leaves room for both diffusion bands")
         return best[1:]
+
+    def _band_contacts(self, band):
+        return [y for y in self.tracks if y - self.contact_reach >= band.lo and y + self.contact_reach <= band.hi]
 
     @property
     def min_finger(self):
@@ -322,11 +357,25 @@ class RuleTable:
     def p_tracks(self):
         return [y for y in self.tracks if y > self.middle_tracks[1]]
 
-    def contact_tracks(self, band, lo, hi):
+    def band(self, row):
+        return self.n_band if row == "n" else self.p_band
+
+    def contact_tracks(self, row, lo, hi):
         """Tracks on which a contact fits inside diffusion from lo to hi."""
         reach = self.contact_reach
-        tracks = self.n_tracks if band == "n" else self.p_tracks
-        return [y for y in tracks if y - reach >= lo and y + reach <= hi]
+        return [y for y in self._band_contacts(self.band(row)) if y - reach >= lo and y + reach <= hi]
+
+    def extent(self, row, width):
+        """Diffusion of a finger: against the rail side of its band, moved in only as far as its first contact needs."""
+        band = self.band(row)
+        if width > band.size or width < self.min_finger:
+            raise KitError(f"a {row} finger of {width} nm does not fit the {band.size} nm band with a contact")
+        reach, contacts = self.contact_reach, self._band_contacts(band)
+        if row == "n":
+            lo = max(band.lo, contacts[0] + reach - width)
+            return Span(lo, lo + width)
+        hi = min(band.hi, contacts[-1] - reach + width)
+        return Span(hi - width, hi)
 
     # DRAWN SIZES
 
