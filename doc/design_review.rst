@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. The architecture plan now holds the fix for every one of them (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI).
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter. The architecture plan now holds the fix for every one of them (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI).
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
 
@@ -29,7 +29,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - R3
      - The gap between phases is the output NOR's rise delay minus its fall delay. Balanced sizing leaves it near zero (-0.2 ps typical, +0.2 ps slow), and a PMOS ratio of four times the mobility ratio makes it -25 ps typical and -48 ps slow. A gap that is positive at VDD/2 still left two adjacent phases above 0.45 V for 20 to 27 ps, which would turn on two mixer switches at once.
      - serious
-     - The gap is measured at 0.45 V, the threshold of the lv NMOS switch. The output NOR inside the units has a weaker pull-up, so that its rise trails its fall by 3 to 12 ps typical and by less than 33 ps slow. For the library NOR2 the hand rule is twice the inverter ratio, because only one input switches (about 3.7). cmos_nor2_x1 is drawn with Wn = 0.35 um and Wp = 1.19 um for each series PMOS (ratio 3.4), because 1.19 um is the widest P finger that the P band of the row holds. cmos_nor2_x4 has four fingers of each.
+     - The gap is measured at 0.45 V, the threshold of the lv NMOS switch. The output NOR inside the units has a weaker pull-up, so that its rise trails its fall by 3 to 12 ps typical and by less than 33 ps slow. For the library NOR2 the hand rule is twice the inverter ratio, because only one input switches (about 3.7). cmos_nor2_x1 is drawn with Wn = 0.35 um and Wp = 1.19 um for each series PMOS (ratio 3.4), because 1.19 um fits the 1.24 um P band of the row in one finger. cmos_nor2_x4 has four fingers of each.
      - Gap rows and the PMOS ratio and phase gap sizing studies. Not built yet (``shwind:spec:cmos_gap_*``, ``shwind:spec:scl_gap_*``, ``shwind_plan:study:pmos_ratio``, ``shwind_plan:study:phase_gap``).
    * - R4
      - No static NOR latch reached 3 GHz LO at the slow corner. Over 36 grid points and 84 random sizings the best was 2.2 GHz, and 2.0 GHz once the reset input and 1 fF of wiring per node were added. The latch loop sets this limit, so binding 3 GHz rows at both corners could never pass.
@@ -126,5 +126,30 @@ A case is closed when the testbench or run in the last column exists and passes.
      - minor
      - The mux4 fixture runs the data patterns 1, 0, 1, 0 and 1, 1, 0, 0 on A0 to A3 for both cells and reports the lower fmax.
      - fmax fixtures. Not built yet (``shwind_plan:bench:fmax_cmos_mux2_x2``, ``shwind_plan:bench:fmax_cmos_mux4_x1``).
+   * - G1
+     - A placement model that only counted nets against tracks, with no connection, accepted a four-column cmos_srlatch_x1 whose Q and QN paths cross, and one that left out nets between two fingers accepted a cmos_tinv_x2 placement with its internal PMOS node in two regions. Neither routed.
+     - serious
+     - The placement model routes the cell coarsely on the router's own positions and tracks, with connection by depth labels and the nets between two fingers wherever those fingers do not share their diffusion.
+     - ``make cells`` routes the first placement of all four cells with both back ends. tests/test_generate.py.
+   * - G2
+     - Every source and drain with all its contacts leaves cmos_nor2_x4 no path for its internal PMOS node between its regions.
+     - minor
+     - The router takes as many contacts as fit before it counts wire, and a supply contacts from its rail side inward. cmos_nor2_x4 draws 25 of its 27 contacts, leaving out two VDD contacts.
+     - The contact counts in the generation figures. Its delay cost comes with the Liberty (``shwind:liberty``).
+   * - G3
+     - cmos_tinv_x2 has the drive of about one cmos_nor2_x1, not two, because stacks of two fingers a device did not place within the limit.
+     - minor
+     - None yet. The name follows the plan, and its Liberty and fmax will show its real drive.
+     - fmax and ring testbenches. Not built yet (``shwind_plan:bench:fmax_cmos_tinv_x2``, ``shwind:spec:ring_tinv``).
+   * - G4
+     - The placement model is slow for the next cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds.
+     - serious
+     - None yet. It must be made faster before the remaining leaf cells are generated.
+     - The next leaf cells. Not built yet (``shwind_plan:cell:cmos_mux2_x2``, ``shwind_plan:cell:cmos_wmunit_x1``).
+   * - G5
+     - The ORFS platform's track file for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the kit's tech LEF, so the landing points counted on the tech LEF's grid may not be those that the block router uses.
+     - minor
+     - Pins are counted on the tech LEF's grid, whose Metal2 pitch is the site width.
+     - The routed block. Not built yet (``shwind:routed``).
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

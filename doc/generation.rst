@@ -5,9 +5,46 @@ Every leaf cell is generated from its schematic (cells/NAME.spice) by ``shwind c
 schematic reader takes sg13_lv_nmos and sg13_lv_pmos devices at the kit's gate length only, and
 refuses m, ng, any other parameter, a wrong body net and a malformed subcircuit with a one-line
 error. Each device is folded into fingers that fit the N or P band of the row, the fingers are
-placed in columns, the nets are routed on the Metal1 track grid with poly heads, poly links and
-rail stubs, and the result is drawn with klayout.db. Every dimension comes from the rule table in
-shwind/rules.py, which reads the kit's rule values, layer map, LEF and fill cell at run time.
+placed in columns by a model that also routes the cell coarsely, the nets are then routed in full
+on the Metal1 tracks with gate contacts, poly links and rail stubs, and the result is drawn with
+klayout.db. Every dimension comes from the rule table in shwind/rules.py, which reads the kit's
+rule values, layer map, tech LEF, cell LEF and fill cell at run time.
+
+Row template
+------------
+
+The Metal1 tracks of a cell are the Metal1 rows of the block router, read from the kit's tech LEF
+(Metal1 horizontal, pitch 0.42 um, offset 0). The Metal2 columns that a router's Via1 can come
+down on are read from the same file (Metal2 vertical, pitch 0.48 um, offset 0), which is the site
+width. Of the ten rows in a 3.78 um cell, the six that keep M1.b from the rails carry signals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - track (um)
+     - use
+   * - 0.84
+     - N contacts. The N band runs from 0.48 to 1.04 um and holds one contact row.
+   * - 1.26, 1.68
+     - gate contacts and wires. The pair is chosen by the rule table.
+   * - 2.10
+     - wires, and gate contacts over P fingers no wider than 0.98 um
+   * - 2.52, 2.94
+     - P contacts. The P band runs from 2.06 to 3.30 um and holds two contact rows.
+
+The rule table chooses the two gate-contact tracks for the widest N band against half the P band
+(PN_RATIO = 2), because most pull-ups in this library are series PMOS. That keeps cmos_nor2_x1 in
+two columns with its 1.19 um PMOS in one finger.
+
+Contacts sit on tracks only. A finger lies against the rail side of its band and moves inward only
+as far as its first contact needs, so a narrow finger leaves the inner tracks free. Fingers of
+different widths that share a diffusion each keep their own width and extension, and each stops
+Gat.d short of its neighbour's gate. The shared region takes its contacts only where every finger
+that meets there has diffusion.
+
+The ORFS platform's make_tracks.tcl for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um,
+the reverse of the tech LEF. We follow the tech LEF, whose Metal2 pitch is the site width. Which
+grid the block router really uses will be seen when the routed block is built.
 
 Constraint list and back ends
 -----------------------------
@@ -35,101 +72,121 @@ is used.
      - 10 deterministic seconds
 
 Both run with seed 1 and a single worker. unsat, unknown or a limit reached before any answer is a
-one-line error that names the cell, the model and the back end. When the limit is reached after an
-answer, the best answer is kept and its summary (build/cells/NAME.json, or build/cpsat/cells/)
-says that it is not proven least. Each cell is solved in a fresh process, because z3 shares one
-term table per process and its answers would otherwise depend on the cells solved before it.
-
-The z3 and CP-SAT cells go to build/ and build/cpsat/. They are judged by signoff/shwind.toml and
-signoff/shwind_cpsat.toml, which include the same locked limits.
+one-line error that names the cell, the model and the back end. Each cell is solved in a fresh
+process, because z3 shares one term table per process. The z3 cells go to build/ and are judged
+by signoff/shwind.toml, the CP-SAT cells go to build/cpsat/ and are judged by
+signoff/shwind_cpsat.toml. Both configurations include the same locked limits.
 
 Placement
 ---------
 
-Each finger takes exactly one column in its row, and a row holds one finger a column. Neighbouring
-fingers in a row must meet on one diffusion net, whatever their orientation, and a column holds
-one gate net. Equal fingers keep their order and the first N finger lies in the left half. The
-single objective is weighted so that it ranks, in this order, columns that hold an N and a P
-finger, neighbouring columns of one gate net, few diffusion regions of signal nets, and few
-flipped fingers. The third term was added with the two back ends. Both back ends found placements
-of equal objective for cmos_nor2_x1 that routed at cost 4 and 10, and counting signal regions
-separates them.
+Each finger takes exactly one column in its row, and a row holds one finger a column.
+Neighbouring fingers in a row must meet on one diffusion net, whatever their orientation. A
+column holds one gate net, or one in each row with the poly cut between the rows. Equal fingers
+keep their order and the first N finger lies in the left half.
+
+The placement model also routes the cell coarsely, so that the placement it returns can be
+routed. On the same positions and tracks as the router it holds:
+
+- every contacted diffusion on one of its finger's contact tracks, a supply on the track beside
+  its rail, and a net that only joins two fingers none where those fingers share their diffusion,
+- every gate contact at its column or one position aside, on a track where the gate may take one,
+  never beside another net's poly, and never next to another gate contact,
+- one net a node and no other net on the next node of a track (M1.b),
+- two landing sites for every signal port,
+- every node of a signal net joined to the net's root by depth labels,
+- at each column boundary, the nets that span it and the supply contacts there within the six
+  tracks.
+
+It leaves out the exact poly shapes, contact counts and the wire ends that the full router adds.
+The boundary count is implied by the rest, and it is also checked on the answer in Python
+(place.boundary_demand). The cell takes the fewest columns for which this model has an answer,
+and among those the objective ranks, in this order, few columns with two gate nets, many columns
+with an N and a P finger, neighbouring columns of one gate net, few diffusion regions of signal
+nets and few flipped fingers.
+
+The first placement of each of the four cells routes with both back ends. A coarse model without
+connection (presence between terminals and track changes only) accepted a four-column latch that
+the router could not route, and a model that left out nets between two fingers accepted a
+cmos_tinv_x2 placement with its internal PMOS node in two regions. Both are now refused.
+
+A probe of the next cells, on schematics drafted for it and not committed, found the model slow.
+A mux2 of a select inverter, an AOI22 and an output inverter placed in 8 columns in 48 s with
+CP-SAT, and a windmill unit of 14 devices was undecided at 9 columns within 30 deterministic
+seconds. The next leaf cells will need a faster placement model.
 
 Routing
 -------
 
-The routing model is the one of the first cells, now written in the neutral list. Connectivity is
-held by depth labels, one integer a vertex, where every used vertex has a used edge toward a
-vertex nearer its root. Two rules were added from the rule table.
+The router works on the positions of the cell (gate columns and the diffusion between them, 255 nm
+apart) and the six tracks. Every diffusion region of a routed net takes at least one contact, and
+the objective takes as many contacts as fit before it counts wire. A supply contacts first on the
+track beside its rail and then inward, with its strap to the rail, so that it leaves inner tracks
+free where a signal must pass. A region with two contacts gets a Metal1 strap between them, and
+outputs are strapped in Metal1 and never joined through diffusion.
 
-- Two gate contacts whose squares come closer than Cnt.b are never both used, whatever their nets.
-  On one track that forbids neighbouring head positions, which are 255 nm apart against the
-  340 nm that Cnt.a and Cnt.b need. Two heads of different nets also keep Gat.b between their poly
-  squares. The earlier model forbade only heads of different nets, so a placement could route
-  with three heads of one net side by side.
-- Every used Metal1 node carries a wire, so that no piece is a bare contact cap under M1.d.
+Gate contacts and poly links are candidates that the grid has already checked against the rule
+table. A contact on a gate's own column or one position aside keeps Cnt.e from every diffusion, its
+poly keeps Gat.d from every diffusion and Gat.b from the poly of other nets, and so does every
+link. Two candidates that would break Cnt.b, or Gat.b between different nets, are never both
+used. A port's gate carries at most one contact, so that its Metal1 stays one piece. Connection
+is held by depth labels, as in the first cells.
 
-Tests
------
+Pins
+----
 
-tests/test_generate.py forces single placements and routings into the models and checks that the
-rule in question refuses them while a near case passes. tests/test_mutations.py applies each
-patch under tests/mutations/ to a copy of the project and requires its named test to fail. The
-nine patches drop the one-gate-net-a-column rule, diffusion sharing, the next-node exclusion of
-the router, the Cnt.b head rule, M1.c1 from the contact cap, and the reader's m, ng, w and l
-checks, and set the LEF pins on Metal2 or swap the USE of VDD and VSS. tests/test_solve.py gives
-both back ends the same small models, including a knapsack with a unique optimum and twelve
-random models that mix integers, Booleans and negative coefficients, and requires the same least
-cost.
+A landing site is a crossing of a Metal2 column and a Metal1 track where the Via1 pad (the Metal1
+enclosure of V1.c and V1.c1) lies on a node of the port and no other net comes within M1.b along
+the track. The router must give every signal port two landing sites, and draws the pads. The
+drawing then counts the landing points again on the finished pin shape, as a block router would,
+and refuses the cell if any signal pin offers fewer than two or has its sites on more than one
+Metal1 piece. The table below gives the count for every pin.
 
 Figures
 -------
 
 .. include:: generation_figures.rst
 
-The table is written by ``make benchmark`` and names its run in its first line. The step counts
-and routing costs are the same on every run. The CPU seconds are those of that machine, one cell
-at a time. In CI the two back ends run in parallel on two cores, and generation takes about as
-long as the z3 run of cmos_nor2_x4.
+The tables are written by ``make benchmark`` and name their run in the first line. The step
+counts and routing costs are the same on every run, and the CPU seconds are those of that
+machine, one cell at a time. The area table is from the z3 cells, and both back ends give the
+same widths.
 
-cmos_nor2_x4 is not proven least by either back end. The z3 descent had reached cost 16 in 67
-calls when its 200 million steps ran out. CP-SAT found cost 9 within its 10 deterministic seconds,
-but its lower bound was still -27 when it stopped (seen in its search log in a separate run of the
-same model). Depth labels give the linear relaxation almost nothing to work with, and a flow
-formulation of connectivity, which the plan asks for, is the lead. This stands as the pending row
-shwind_plan:generator:x4_routing.
+cmos_nor2_x4 draws 25 of the 27 contacts that fit. Its internal PMOS node runs along the P
+contact rows between its regions, and the router leaves out two VDD contacts at 2.52 um to let it
+pass, as the kit's sg13g2_nor2_2 leaves out contacts on its output for the same reason.
+cmos_nor2_x4 keeps one internal node for all its PMOS pairs. Written as four separate pairs it had
+no routable placement in 8 columns, and 9 columns took CP-SAT five minutes.
 
-Area
-----
+cmos_tinv_x2 is named as the plan names it, but its drive is about that of cmos_nor2_x1, not
+twice it. Its stacks are one finger each (0.56 um N, the full N band, and 1.19 um P). A stack of
+two fingers a device (1.12 um N and 1.92 um P) was undecided at 7 columns within 60 deterministic
+seconds.
+
+Faults
+------
+
+signoff/shwind.toml and signoff/shwind_cpsat.toml each hold two [[fault]] entries. Each patch under
+tests/faults/ changes one schematic, its build regenerates that one cell with the configuration's
+back end, and the logic check of that cell must fail.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - area (um2)
-     - kit cell
-     - kit area (um2)
-   * - cmos_nor2_x1
-     - 7.26
-     - sg13g2_nor2_1
-     - 7.26
-   * - cmos_nor2_x4
-     - 18.14
-     - sg13g2_nor2_2
-     - 10.89
+   * - fault
+     - change
+     - caught by
+   * - latch_cut
+     - the QN NOR of cmos_srlatch_x1 takes S where it took Q, so the latch cannot hold a 1
+     - logic
+   * - tinv_polarity
+     - the stack gates EN and ENB of cmos_tinv_x2 are swapped, so Z drives while EN is low
+     - logic
 
-Both back ends give these widths. The areas are signoff's figures from the run named in the
-Sign-off section. The kit's netlist of sg13g2_nor2_2 has 1.48 um of N and 2.24 um of P per input,
-and cmos_nor2_x4 has 1.40 and 4.76, about 1.66 times the transistor width in all, drawn in eight
-gate columns. Its delay and energy beside the kit's cells come with the Liberty files.
+Tests
+-----
 
-Sign-off
---------
-
-The sign-off figures come from one run of ``.ci/run`` on a clean clone with an empty HOME, on
-2026-12-22, on the same host as the benchmark. The whole job took 3 minutes 4 seconds, and 132
-pytest cases passed. ``signoff run`` ended in SIGNOFF OPEN for both signoff/shwind.toml and
-signoff/shwind_cpsat.toml. In each, drc, abutment, lvs, pex, lef, original and logic passed for
-cmos_nor2_x1 and cmos_nor2_x4, and routed, liberty, arcs and spec stand on the pending list. The
-lock check is not applicable in a clone that has no locked files beside it, and it passed in the
-working tree. Nothing here is signed off, because only SIGNOFF PASS is.
+tests/test_generate.py forces placements and routings into the models and checks that each rule
+refuses them while a near case passes. tests/test_mutations.py applies each patch under
+tests/mutations/ to a copy of the project and requires its named test to fail. tests/test_solve.py
+gives both back ends the same small models and requires the same least cost.

@@ -60,6 +60,9 @@ def fold(cell, rules):
             raise SolveError(f"{cell.name}: {device.name} is {device.width} nm wide, "
                              f"under the {least} nm that a contacted finger needs")
         counts[device.name] = math.ceil(device.width / band[device.kind])
+        if device.width // counts[device.name] < least:
+            raise SolveError(f"{cell.name}: {device.name} is {device.width} nm wide, too wide for one "
+                             f"{band[device.kind]} nm finger and too narrow for {counts[device.name]} of {least} nm")
 
     # A gate net gets as many fingers in its lighter row as in the other, where the widths allow,
     # so that its N and P fingers can pair up in columns.
@@ -505,8 +508,13 @@ def boundary_demand(placement, routes):
                 terminals.setdefault(finger.gate, set()).add(2 * column + 1)
         for position in range(0, 2 * placement.columns + 1, 2):
             found = placement.diffusion(row, position)
-            if found and found[0] in routes.signals:
+            if found and found[0] in routes.signals + routes.series:
                 terminals.setdefault(found[0], set()).add(position)
+
+    # a net between two fingers that share their diffusion needs no track
+    for net in routes.series:
+        if len(terminals.get(net, ())) == 1:
+            del terminals[net]
     result = []
     for position in range(2, 2 * placement.columns - 1, 2):
         spanning = sorted(net for net, places in terminals.items() if min(places) <= position <= max(places))

@@ -415,23 +415,6 @@ class RuleTable:
         """Half width of the diffusion under a gate, out to its source and drain reach."""
         return self.half_pitch - self.contact_reach
 
-    def heads_clash(self, positions_apart, y_one, y_two, same_net):
-        """Whether two gate contacts, given grid positions apart and track heights, break Cnt.b or Gat.b."""
-        def gap(size):
-            dx = max(positions_apart * self.half_pitch - size, 0)
-            dy = max(abs(y_one - y_two) - size, 0)
-            return dx, dy
-
-        def closer(size, least):
-            dx, dy = gap(size)
-            return dx * dx + dy * dy < least * least
-
-        if positions_apart == 0 and y_one == y_two:
-            return not same_net
-        if closer(self.rule("Cnt.a"), self.rule("Cnt.b")):
-            return True
-        return not same_net and closer(2 * self.head_half, self.rule("Gat.b"))
-
     def snap_up(self, value):
         return -(-value // self.grid) * self.grid
 

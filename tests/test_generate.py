@@ -1,12 +1,15 @@
+import copy
+import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from shwind import netlist, place, route, rules
+from shwind import draw, netlist, place, route, rules
 from shwind.generate import generate
 from shwind.place import Placement
 from shwind.solve import Limits, SolveError, solve
@@ -15,7 +18,10 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "tiny_inverter.spice"
 INVERTER_X2 = CASES / "two_finger_inverter.spice"
+UNEQUAL = CASES / "unequal_series.spice"
 NOR = ROOT / "cells" / "cmos_nor2_x1.spice"
+TINV = ROOT / "cells" / "cmos_tinv_x2.spice"
+LIBRARY = ("cmos_nor2_x1", "cmos_nor2_x4", "cmos_srlatch_x1", "cmos_tinv_x2")
 BACKENDS = ("z3", "cpsat")
 LIMIT = {"z3": 200_000_000, "cpsat": 20.0}
 
@@ -23,6 +29,11 @@ LIMIT = {"z3": 200_000_000, "cpsat": 20.0}
 @pytest.fixture(scope="module")
 def table():
     return rules.table()
+
+
+@pytest.fixture(scope="module")
+def library(table):
+    return {name: generate(ROOT / "cells" / f"{name}.spice", table, limits("cpsat")) for name in LIBRARY}
 
 
 def limits(backend):
@@ -43,30 +54,60 @@ def finger(rows, row, device):
 
 
 def fixed_placement(fingers, arrangement):
-    """Placement from (device, flipped) per column and row, with no solver."""
+    """Placement from (device, flipped) or None per column and row, with no solver."""
     by_device = {}
     for f in fingers:
         by_device.setdefault(f.device, []).append(f)
     layout = {}
     for row, entries in arrangement.items():
-        layout[row] = [(by_device[device].pop(0), flipped) if device else None for device, flipped in entries]
+        layout[row] = [(by_device[entry[0]].pop(0), entry[1]) if entry else None for entry in entries]
     return Placement(len(arrangement["n"]), layout)
 
 
+def mirrored(placement):
+    rows = {row: [(entry[0], not entry[1]) if entry else None for entry in reversed(entries)]
+            for row, entries in placement.rows.items()}
+    return Placement(placement.columns, rows)
+
+
+def box_gap(a, b):
+    """Distance between two boxes (x1, y1, x2, y2), 0 where they touch or overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def shapes(layout, table, name):
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(layout.find_layer(*table.layer(name)))).merged()
+
+
+def pin_shape(layout, table, port):
+    top = layout.top_cell()
+    labels = [text.text_pos for text in top.shapes(layout.find_layer(*table.layer("Metal1.text"))).each()
+              if text.text_string == port]
+    assert len(labels) == 1, port
+    marker = kdb.Region(kdb.Box(labels[0], labels[0]).enlarged(1))
+    return shapes(layout, table, "Metal1.pin").interacting(marker)
+
+
+NOR_PLACEMENT = {"n": [("XN0", False), ("XN1", True)], "p": [("XP0", False), ("XP1", False)]}
+INVERTER_PLACEMENT = {"n": [("XN0", False)], "p": [("XP0", False)]}
+
+# Y at both ends leaves the middle tracks free between the two gates of A
+INVERTER_X2_PLACEMENT = {"n": [("XN0", True), ("XN0", False)], "p": [("XP0", True), ("XP0", False)]}
+
+# column 1 holds EN in the N row and ENB in the P row
+TINV_PLACEMENT = {"n": [("XN0", True), ("XN1", False), ("XN2", False), None],
+                  "p": [("XP0", True), ("XP1", False), ("XP2", False), None]}
+
+UNEQUAL_PLACEMENTS = {
+    "narrow_left": {"n": [("XN0", False), ("XN1", False)], "p": [("XP0", False), ("XP1", True)]},
+    "wide_left": {"n": [("XN1", True), ("XN0", True)], "p": [("XP1", False), ("XP0", True)]},
+}
+
+
 # PLACEMENT MODEL
-
-@pytest.mark.parametrize("backend", BACKENDS)
-def test_placement_refuses_two_gate_nets_in_one_column(table, backend):
-    cell, fingers = read(NOR, table)
-    rows = rows_of(fingers)
-    results = []
-    for p_device in ("XP1", "XP0"):    # gate B, then gate A beside the N finger of gate A
-        model, slots = place.placement_model(cell.name, rows, 2)
-        model.clause([slots["at"]["n", finger(rows, "n", "XN0"), 0]])
-        model.clause([slots["at"]["p", finger(rows, "p", p_device), 0]])
-        results.append(solve(model, limits(backend)) is not None)
-    assert results == [False, True]
-
 
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_placement_refuses_neighbours_that_do_not_share_a_net(table, backend):
@@ -87,18 +128,107 @@ def test_placement_refuses_neighbours_that_do_not_share_a_net(table, backend):
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_placement_shares_columns_and_diffusion(table, backend):
     cell, fingers = read(NOR, table)
-    placement = place.place(cell, fingers, limits(backend))
+    placement = place.place(cell, fingers, table, limits(backend))
     assert placement.columns == 2
     for column in range(2):
         assert placement.finger("n", column).gate == placement.finger("p", column).gate
     for row in ("n", "p"):
-        assert placement.diffusion(row, 2) is not None
+        net, sharing = placement.diffusion(row, 2)
+        assert len(sharing) == 2, (row, net)
+
+
+# BOUNDARY DEMAND
+
+@pytest.mark.parametrize("order", ["as_placed", "mirrored"])
+def test_boundary_demand_at_and_one_past_the_tracks(table, order):
+    cell, fingers = read(TINV, table)
+    placement = fixed_placement(fingers, TINV_PLACEMENT)
+    expected = {2: (["EN", "ENB"], 2), 4: ([], 0), 6: (["Z"], 0)}
+    if order == "mirrored":
+        placement = mirrored(placement)
+        expected = {8 - position: entry for position, entry in expected.items()}
+    routes = place.channel(cell, fingers, table)
+    found = {entry["position"]: (entry["nets"], entry["supplies"]) for entry in place.boundary_demand(placement, routes)}
+    assert found == expected
+
+    # four tracks hold the demand of four, three do not
+    crowded = 2 if order == "as_placed" else 6
+    for count, over in ((4, []), (3, [crowded])):
+        entries = place.boundary_demand(placement, replace(routes, tracks=routes.tracks[:count]))
+        assert [entry["position"] for entry in entries if entry["demand"] > entry["tracks"]] == over, count
+
+
+def test_boundary_demand_refuses_neighbours_on_different_nets(table):
+    cell, fingers = read(TINV, table)
+    arrangement = dict(TINV_PLACEMENT, n=[("XN0", True), ("XN1", True), ("XN2", False), None])
+    with pytest.raises(SolveError, match="shares diffusion between"):
+        place.boundary_demand(fixed_placement(fingers, arrangement), place.channel(cell, fingers, table))
+
+
+def test_boundary_demand_counts_a_series_net_that_is_not_shared(table):
+    cell, fingers = read(TINV, table)
+
+    # mn on the outer sides of XN1 and XN2, at positions 0 and 6
+    arrangement = {"n": [("XN1", True), ("XN0", False), None, ("XN2", False)],
+                   "p": [("XP0", True), ("XP1", False), ("XP2", False), None]}
+    placement = fixed_placement(fingers, arrangement)
+    assert "mn" in route.Grid(cell, placement, table).nets
+    entries = place.boundary_demand(placement, place.channel(cell, fingers, table))
+    assert [entry["position"] for entry in entries if "mn" in entry["nets"]] == [2, 4, 6]
+
+
+def test_place_refuses_a_placement_past_the_tracks(table, monkeypatch):
+    cell, fingers = read(INVERTER_X2, table)
+    chosen = place.place(cell, fingers, table, limits("cpsat"))
+    demand = max(entry["demand"] for entry in place.boundary_demand(chosen, place.channel(cell, fingers, table)))
+    measure = place.boundary_demand
+
+    # The model keeps every track, so it finds the same placement; only the check after it sees fewer.
+    def shortened(count):
+        monkeypatch.setattr(place, "boundary_demand",
+                            lambda placement, routes: measure(placement, replace(routes, tracks=routes.tracks[:count])))
+
+    shortened(demand)
+    assert place.place(cell, fingers, table, limits("cpsat")) == chosen
+    shortened(demand - 1)
+    with pytest.raises(SolveError, match=f"two_finger_inverter: .*asks {demand} tracks of {demand - 1}"):
+        place.place(cell, fingers, table, limits("cpsat"))
+
+
+# COLUMN LIMITS
+
+def test_too_few_columns_names_the_cell(table):
+    cell, fingers = read(NOR, table)
+    with pytest.raises(SolveError, match="cmos_nor2_x1.*1 columns.*unsat"):
+        place.place(cell, fingers, table, limits("cpsat"), columns=1)
+
+
+def test_latch_past_its_column_limit_names_the_cell(table, library):
+    assert library["cmos_srlatch_x1"][0].placement.columns == 5
+    cell, fingers = read(ROOT / "cells" / "cmos_srlatch_x1.spice", table)
+    with pytest.raises(SolveError, match="cmos_srlatch_x1: no placement of 4 to 4 columns"):
+        place.place(cell, fingers, table, limits("cpsat"), most=4)
+
+
+# SPLIT COLUMNS
+
+def test_column_with_two_gate_nets_is_cut_into_two_poly_pieces(table):
+    cell, fingers = read(TINV, table)
+    placement = fixed_placement(fingers, TINV_PLACEMENT)
+    grid = route.Grid(cell, placement, table)
+    cut = [piece for piece in grid.pieces if piece.column == 1]
+    assert [(piece.rows, piece.net) for piece in cut] == [(("n",), "EN"), (("p",), "ENB")]
+    assert cut[1].lo - cut[0].hi >= table.rule("Gat.b")
+
+    grid, routing = route.route(cell, placement, table, limits("cpsat"))
+    layout, frame = draw.draw(cell, placement, grid, routing, table)
+    poly = shapes(layout, table, "GatPoly.drawing")
+    assert poly.space_check(table.rule("Gat.b")).is_empty()
+    x = frame.x(3)
+    assert poly.interacting(kdb.Region(kdb.Box(x, 0, x + 1, table.row_height))).count() == 2
 
 
 # ROUTING MODEL
-
-NOR_PLACEMENT = {"n": [("XN0", False), ("XN1", True)], "p": [("XP0", False), ("XP1", False)]}
-
 
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_routing_refuses_another_net_on_the_next_node(table, backend):
@@ -108,41 +238,29 @@ def test_routing_refuses_another_net_on_the_next_node(table, backend):
     for gap in (1, 2):
         model, parts = route.routing_model(cell.name, grid)
         model.minimize([])
-        model.clause([parts["occ"]["A", 1, 5]])
-        model.clause([parts["occ"]["Y", 1 + gap, 5]])
+        model.clause([parts["occ"]["A", 0, 2]])
+        model.clause([parts["occ"]["Y", gap, 2]])
         results.append(solve(model, limits(backend)) is not None)
     assert results == [False, True]
 
 
-def test_head_rule_from_the_rule_table(table):
-    pitch = table.half_pitch
-    low, high = table.middle_tracks
-    assert pitch - table.rule("Cnt.a") < table.rule("Cnt.b") <= 2 * pitch - table.rule("Cnt.a")
-    for same_net in (True, False):
-        assert table.heads_clash(1, low, low, same_net)
-        assert not table.heads_clash(2, low, low, same_net)
-    assert not table.heads_clash(0, low, low, True)
-    assert table.heads_clash(0, low, low, False)
-    assert not table.heads_clash(0, low, high, True)
-    assert table.heads_clash(0, low, high, False)
-    assert table.heads_clash(1, high, low, False)
-
-
 def test_routing_refuses_gate_heads_side_by_side_on_one_track(table):
     cell, fingers = read(INVERTER_X2, table)
+    grid = route.Grid(cell, fixed_placement(fingers, INVERTER_X2_PLACEMENT), table)
+    assert [(piece.column, piece.net) for piece in grid.pieces] == [(0, "A"), (1, "A")]
 
-    # Y at both ends leaves the middle tracks free between the two gates of A.
-    arrangement = {"n": [("XN0", True), ("XN0", False)], "p": [("XP0", True), ("XP0", False)]}
-    grid = route.Grid(cell, fixed_placement(fingers, arrangement), table)
-    assert grid.gates == {1: "A", 3: "A"}
-    track = grid.middle[1]
+    def head(piece, position):
+        return next(k for k, h in enumerate(grid.heads) if (h.piece, h.place, h.track) == (piece, position, 2))
+
+    pairs = [(head(0, 2), head(1, 3)), (head(0, 2), head(1, 4))]
+    assert [grid.clash(grid.heads[a], grid.heads[b]) for a, b in pairs] == [True, False]
     for backend in BACKENDS:
         results = []
-        for first, second in ((2, 3), (2, 4)):
+        for first, second in pairs:
             model, parts = route.routing_model(cell.name, grid)
             model.minimize([])
-            model.clause([parts["head"][1, first, track]])
-            model.clause([parts["head"][3, second, track]])
+            model.clause([parts["head"][first]])
+            model.clause([parts["head"][second]])
             results.append(solve(model, limits(backend)) is not None)
         assert results == [False, True], backend
 
@@ -151,23 +269,111 @@ def test_routing_refuses_gate_heads_side_by_side_on_one_track(table):
 @pytest.mark.parametrize("case", ["tiny_inverter", "two_finger_inverter", "cmos_nor2_x1"])
 def test_routed_heads_keep_their_spacing(table, backend, case):
     path = NOR if case == "cmos_nor2_x1" else CASES / f"{case}.spice"
-    generated, _ = generate(path, table, limits(backend))
-    heads = sorted({(p, t) for _, p, t in generated.routing.heads})
-    nets = {(p, t): generated.routing.nodes[p, t] for p, t in heads}
-    for k, (p, t) in enumerate(heads):
-        for q, u in heads[k + 1:]:
-            same = nets[p, t] == nets[q, u]
-            assert not table.heads_clash(abs(p - q), table.tracks[t], table.tracks[u], same), (p, t, q, u)
+    generated, cell = generate(path, table, limits(backend))
+    grid = route.Grid(cell, generated.placement, table)
+    heads = [grid.heads[index] for index in sorted(generated.routing.heads)]
+    assert heads
+    for k, one in enumerate(heads):
+        for other in heads[k + 1:]:
+            if one.contact != other.contact:
+                assert box_gap(one.contact, other.contact) >= table.rule("Cnt.b"), (one, other)
+            if grid.pieces[one.piece].net != grid.pieces[other.piece].net:
+                assert min(box_gap(a, b) for a in one.poly for b in other.poly) >= table.rule("Gat.b"), (one, other)
+    assert shapes(generated.layout, table, "Cont.drawing").space_check(table.rule("Cnt.b")).is_empty()
 
 
-@pytest.mark.parametrize("backend", BACKENDS)
-def test_back_ends_agree_on_the_least_routing(table, backend):
+@pytest.mark.parametrize("case, arrangement", [(INVERTER, INVERTER_PLACEMENT), (INVERTER_X2, INVERTER_X2_PLACEMENT),
+                                               (NOR, NOR_PLACEMENT), (UNEQUAL, UNEQUAL_PLACEMENTS["narrow_left"])],
+                         ids=["tiny_inverter", "two_finger_inverter", "cmos_nor2_x1", "unequal_series"])
+def test_back_ends_agree_on_the_least_routing(table, case, arrangement):
+    cell, fingers = read(case, table)
+    placement = fixed_placement(fingers, arrangement)
+    answers = [route.route(cell, placement, table, limits(backend))[1] for backend in BACKENDS]
+    assert all(answer.proven for answer in answers)
+    assert answers[0].cost == answers[1].cost
+
+
+# PINS
+
+def landing_pin(*boxes):
+    return kdb.Region([kdb.Box(*box) for box in boxes])
+
+
+PIN_CASES = {
+    "pad_exactly": ([(335, 1155, 625, 1365)], [(480, 1260)]),
+    "pad_turned": ([(375, 1115, 585, 1405)], [(480, 1260)]),
+    "pad_one_grid_short": ([(340, 1155, 625, 1365)], []),
+    "two_metal2_tracks": ([(335, 1155, 1105, 1365)], [(480, 1260), (960, 1260)]),
+    "two_metal1_tracks": ([(375, 1115, 585, 1825)], [(480, 1260), (480, 1680)]),
+    "off_every_track": ([(575, 1365, 865, 1575)], []),
+    "on_the_cell_side": ([(-145, 1155, 145, 1365)], []),
+    "no_shape": ([], []),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PIN_CASES))
+def test_landing_points_of_hand_made_pins(table, case):
+    boxes, expected = PIN_CASES[case]
+    assert draw.landing_points(landing_pin(*boxes), table, 1920) == expected
+
+
+@pytest.fixture(scope="module")
+def routed_nor(table):
     cell, fingers = read(NOR, table)
-    grid = route.Grid(cell, fixed_placement(fingers, NOR_PLACEMENT), table)
-    model, _ = route.routing_model(cell.name, grid)
-    answer = solve(model, limits(backend))
-    assert answer.proven
-    assert answer.cost == 4
+    placement = fixed_placement(fingers, NOR_PLACEMENT)
+    grid, routing = route.route(cell, placement, table, limits("cpsat"))
+    return cell, placement, grid, routing
+
+
+def test_routed_pins_are_drawn(table, routed_nor):
+    cell, placement, grid, routing = routed_nor
+    layout, _ = draw.draw(cell, placement, grid, routing, table)
+    assert draw.pin_landings(layout, cell, table) == {"A": 2, "B": 2, "Y": 2}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("one_site_off_the_tracks", "port A offers 1 Via1 landing points"),
+    ("every_site_off_the_tracks", "port A offers 0 Via1 landing points"),
+    ("sites_on_two_pieces", "port A has its landing sites on 2 Metal1 pieces"),
+    ("no_sites", "port A has its landing sites on 0 Metal1 pieces"),
+])
+def test_pin_off_the_tracks_is_refused(table, routed_nor, case, message):
+    cell, placement, grid, routing = routed_nor
+    routing = copy.deepcopy(routing)
+    (x, first), (_, second) = sorted(routing.landings["A"])
+    pitch = table.router_grid["x_pitch"]
+
+    # 100 nm aside the pad still overlaps the wire of A, so A stays one piece
+    routing.landings["A"] = {
+        "one_site_off_the_tracks": [(x, first), (x + 100, second)],
+        "every_site_off_the_tracks": [(x + 100, first), (x + 100, second)],
+        "sites_on_two_pieces": [(x, first), (x + pitch, len(table.tracks) - 1)],
+        "no_sites": [],
+    }[case]
+    with pytest.raises(ValueError, match=f"cmos_nor2_x1: {message}"):
+        draw.draw(cell, placement, grid, routing, table)
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_every_library_pin_offers_two_landing_points(library, name):
+    generated, cell = library[name]
+    assert sorted(generated.landings) == sorted(cell.signals)
+    assert all(count >= 2 for count in generated.landings.values()), generated.landings
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_landings_lie_on_the_router_grid(table, library, name):
+    generated, cell = library[name]
+    grid = table.router_grid
+    assert sorted(generated.routing.landings) == sorted(cell.signals)
+    for port, sites in generated.routing.landings.items():
+        assert len(set(sites)) >= 2, port
+        found = draw.landing_points(pin_shape(generated.layout, table, port), table, generated.width)
+        for x, track in sites:
+            y = table.tracks[track]
+            assert 0 < x < generated.width and (x - grid["x_offset"]) % grid["x_pitch"] == 0, (port, x)
+            assert (y - grid["y_offset"]) % grid["y_pitch"] == 0, (port, y)
+            assert (x, y) in found, (port, x, y)
 
 
 # DRAWING
@@ -175,10 +381,8 @@ def test_back_ends_agree_on_the_least_routing(table, backend):
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_contacts_have_metal_end_caps(table, backend):
     generated, _ = generate(INVERTER_X2, table, limits(backend))
-    layout = generated.layout
-    top = layout.top_cell()
-    metal = kdb.Region(top.begin_shapes_rec(layout.find_layer(*table.layer("Metal1.drawing")))).merged()
-    contacts = kdb.Region(top.begin_shapes_rec(layout.find_layer(*table.layer("Cont.drawing"))))
+    metal = shapes(generated.layout, table, "Metal1.drawing")
+    contacts = shapes(generated.layout, table, "Cont.drawing")
     cap = table.rule("M1.c1")
     assert contacts.count() > 4
     for contact in contacts.each():
@@ -188,21 +392,105 @@ def test_contacts_have_metal_end_caps(table, backend):
         assert across.is_empty() or along.is_empty(), box
 
 
+@pytest.mark.parametrize("order", sorted(UNEQUAL_PLACEMENTS))
+def test_unequal_fingers_sharing_diffusion_keep_their_own_widths(table, order):
+    cell, fingers = read(UNEQUAL, table)
+    placement = fixed_placement(fingers, UNEQUAL_PLACEMENTS[order])
+    net, sharing = placement.diffusion("n", 2)
+    assert net == "mid" and sorted(f.width for f in sharing) == [350, 560]
+    grid = route.Grid(cell, placement, table)
+    x = grid.frame.x
+
+    # the finger box of a column is the one Activ box in its row that crosses its gate
+    box, poly = {}, {}
+    for column in range(2):
+        device = placement.finger("n", column).device
+        box[device], = [b for b in grid.activ if b[0] < x(2 * column + 1) < b[2] and b[3] <= table.n_band.hi]
+        poly[device], = [grid.base(k) for k, piece in enumerate(grid.pieces) if piece.column == column]
+    for device in box:
+        assert box[device][3] - box[device][1] == next(f.width for f in sharing if f.device == device), device
+    assert box_gap(box["XN1"], poly["XN0"]) >= table.rule("Gat.d")
+
+    region = grid.regions["n", 2]
+    assert region.net == "mid" and region.tracks
+    activ = kdb.Region([kdb.Box(*b) for b in grid.activ]).merged()
+    reach = table.contact_reach
+    for track in region.tracks:
+        y = table.tracks[track]
+        for device in box:
+            assert box[device][1] <= y - reach and y + reach <= box[device][3], (device, track)
+        enclosed = kdb.Box(x(2) - reach, y - reach, x(2) + reach, y + reach)
+        assert (kdb.Region(enclosed) - activ).is_empty(), track
+
+
+@pytest.mark.parametrize("order", sorted(UNEQUAL_PLACEMENTS))
+def test_every_drawn_channel_is_one_finger_at_its_own_width(table, order):
+    cell, fingers = read(UNEQUAL, table)
+    placement = fixed_placement(fingers, UNEQUAL_PLACEMENTS[order])
+    grid, routing = route.route(cell, placement, table, limits("cpsat"))
+    layout, frame = draw.draw(cell, placement, grid, routing, table)
+    channels = shapes(layout, table, "GatPoly.drawing") & shapes(layout, table, "Activ.drawing")
+    half = table.half_gate
+    expected = []
+    for row in ("n", "p"):
+        for column in range(placement.columns):
+            f = placement.finger(row, column)
+            extent = table.extent(row, f.width)
+            x = frame.x(2 * column + 1)
+            expected.append((x - half, extent.lo, x + half, extent.hi))
+    found = [(b.left, b.bottom, b.right, b.top) for b in (polygon.bbox() for polygon in channels.each())]
+    assert all(polygon.is_box() for polygon in channels.each())
+    assert sorted(found) == sorted(expected)
+
+
+# FINGERS
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_finger_extent_at_and_past_its_limits(table, row):
+    band = table.band(row)
+    assert table.extent(row, band.size) == band
+    narrowest = table.extent(row, table.min_finger)
+    assert narrowest.size == table.min_finger and table.contact_tracks(row, narrowest.lo, narrowest.hi)
+    for width in (band.size + table.grid, table.min_finger - table.grid):
+        with pytest.raises(rules.KitError, match=f"{row} finger of {width} nm"):
+            table.extent(row, width)
+
+
+def inverter(folder, name, n_width):
+    schematic = folder / f"{name}.spice"
+    schematic.write_text(f"* {name}\n.subckt {name} A Y VDD VSS\n"
+                         f"XN0 Y A VSS VSS sg13_lv_nmos w={n_width} l=0.13u\n"
+                         f"XP0 Y A VDD VDD sg13_lv_pmos w=0.74u l=0.13u\n.ends\n")
+    return schematic
+
+
+def test_narrowest_device_is_drawn_and_one_grid_step_less_is_refused(table, tmp_path):
+    generated, _ = generate(inverter(tmp_path, "narrowest", "0.3u"), table, limits("cpsat"))
+    assert generated.contacts[0] == generated.contacts[1]
+    with pytest.raises(SolveError, match="too_narrow: XN0 is 295 nm wide"):
+        generate(inverter(tmp_path, "too_narrow", "0.295u"), table, limits("cpsat"))
+
+
+def test_device_folded_into_two_contacted_fingers(table, tmp_path):
+    generated, _ = generate(inverter(tmp_path, "two_fingers", "0.6u"), table, limits("cpsat"))
+    assert [entry[0].width for entry in generated.placement.rows["n"] if entry] == [table.min_finger] * 2
+
+
+def test_device_too_wide_for_one_finger_and_too_narrow_for_two_names_the_cell(table, tmp_path):
+    with pytest.raises((SolveError, rules.KitError)) as caught:
+        generate(inverter(tmp_path, "between", "0.58u"), table, limits("cpsat"))
+    assert "between: XN0" in str(caught.value)
+
+
 # WHOLE CELLS
 
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_exhausted_limit_is_an_error(table, backend):
     steps = {"z3": 50, "cpsat": 1e-9}[backend]
     with pytest.raises(SolveError) as caught:
-        generate(CASES / "two_finger_inverter.spice", table, Limits(backend, steps))
+        generate(INVERTER_X2, table, Limits(backend, steps))
     message = str(caught.value)
     assert "two_finger_inverter" in message and backend in message and "\n" not in message
-
-
-def test_too_few_columns_names_the_cell(table):
-    cell, fingers = read(NOR, table)
-    with pytest.raises(SolveError, match="cmos_nor2_x1.*1 columns.*unsat"):
-        place.place(cell, fingers, limits("cpsat"), columns=1)
 
 
 def test_width_off_the_grid_is_refused(table, tmp_path):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).parents[1]
 MUTATIONS = ROOT / "tests" / "mutations"
 
 CAUGHT_BY = {
-    "gate_net_per_column": ["tests/test_generate.py::test_placement_refuses_two_gate_nets_in_one_column"],
+    "split_column_cut": ["tests/test_generate.py::test_column_with_two_gate_nets_is_cut_into_two_poly_pieces"],
     "diffusion_sharing": ["tests/test_generate.py::test_placement_refuses_neighbours_that_do_not_share_a_net"],
     "route_adjacency": ["tests/test_generate.py::test_routing_refuses_another_net_on_the_next_node"],
     "head_rule": ["tests/test_generate.py::test_routing_refuses_gate_heads_side_by_side_on_one_track"],

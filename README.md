@@ -31,11 +31,14 @@ the ihp-sg13g2 kit under $PDK_ROOT.
 
 ## Cells
 
-| cell | function | width (um) | area (um2) | kit cell | kit area (um2) |
-|---|---|---|---|---|---|
-| cmos_nor2_x1 | Y = !(A + B) | 1.92 | 7.26 | sg13g2_nor2_1 | 7.26 |
-| cmos_nor2_x4 | Y = !(A + B) | 4.80 | 18.14 | sg13g2_nor2_2 | 10.89 |
+| cell | function | ports | width (um) | area (um2) | nearest kit cells | kit area (um2) |
+|---|---|---|---|---|---|---|
+| cmos_nor2_x1 | Y = !(A + B) | A B Y VDD VSS | 1.92 | 7.26 | sg13g2_nor2_1 | 7.26 |
+| cmos_nor2_x4 | Y = !(A + B) | A B Y VDD VSS | 4.80 | 18.14 | sg13g2_nor2_2 | 10.89 |
+| cmos_srlatch_x1 | NOR latch, Q set by S, reset by R | S R Q QN VDD VSS | 3.36 | 12.70 | two sg13g2_nor2_1 | 14.52 |
+| cmos_tinv_x2 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
 
 Both back ends give the same widths. The areas are signoff's figures from the run named in
-doc/generation.rst, which also gives the solver effort of each cell. The x4 routing is not proven
-least by either back end within its step limit.
+doc/generation.rst, which also gives the solver effort of each cell and the Via1 landing points of
+every pin. Every signal pin offers at least two places where a block router's Via1 lands on a
+crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
