@@ -144,7 +144,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G4
      - The placement model is slow for the next cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds.
      - serious
-     - None yet. It must be made faster before the remaining leaf cells are generated.
+     - In part. The depth labels are rooted at each net's leftmost node, with one parent a node, and the router may use every position as the placement model does. The drafted mux2 and unit then placed in 9.5 and 20 deterministic seconds and were drawn with CP-SAT, still over the 10 deterministic seconds of a model in ``shwind cells``.
      - The next leaf cells. Not built yet (``shwind_plan:cell:cmos_mux2_x2``, ``shwind_plan:cell:cmos_wmunit_x1``).
    * - G5
      - The ORFS platform's track file for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the kit's tech LEF, so the landing points counted on the tech LEF's grid may not be those that the block router uses.

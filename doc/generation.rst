@@ -94,7 +94,9 @@ routed. On the same positions and tracks as the router it holds:
   never beside another net's poly, and never next to another gate contact,
 - one net a node and no other net on the next node of a track (M1.b),
 - two landing sites for every signal port,
-- every node of a signal net joined to the net's root by depth labels,
+- every node of a signal net joined to the net's root by depth labels, with one parent a node and
+  the root at the net's leftmost node on its lowest track, which removes equal answers that
+  differ only in where the tree starts,
 - at each column boundary, the nets that span it and the supply contacts there within the six
   tracks.
 
@@ -111,15 +113,22 @@ the router could not route, and a model that left out nets between two fingers a
 cmos_tinv_x2 placement with its internal PMOS node in two regions. Both are now refused.
 
 A probe of the next cells, on schematics drafted for it and not committed, found the model slow.
-A mux2 of a select inverter, an AOI22 and an output inverter placed in 8 columns in 48 s with
-CP-SAT, and a windmill unit of 14 devices was undecided at 9 columns within 30 deterministic
-seconds. The next leaf cells will need a faster placement model.
+With depth labels rooted anywhere, a mux2 of a select inverter, an AOI22 and an output inverter
+placed in 8 columns in 48 s with CP-SAT, and a windmill unit of 14 devices was undecided at 9
+columns within 30 deterministic seconds. With the root fixed as above, the mux2 placed in 8
+columns in 9.5 deterministic seconds and the unit in 9 columns in 20, and both drafts routed and
+were drawn with CP-SAT at a limit of 30 deterministic seconds a model. That is still over the 10
+of ``shwind cells``, so the next leaf cells need a faster model or a higher limit. A flow
+formulation of the same connection was slower on every cell tried (86 s against 5 s for the
+latch placement with CP-SAT).
 
 Routing
 -------
 
 The router works on the positions of the cell (gate columns and the diffusion between them, 255 nm
-apart) and the six tracks. Every diffusion region of a routed net takes at least one contact, and
+apart) and the six tracks. A signal may use every position, as it may in the placement model. The
+drafted mux2 did not route on its first placement while each net was kept within one position of
+its terminals, and did with three. Every diffusion region of a routed net takes at least one contact, and
 the objective takes as many contacts as fit before it counts wire. A supply contacts first on the
 track beside its rail and then inward, with its strap to the rail, so that it leaves inner tracks
 free where a signal must pass. A region with two contacts gets a Metal1 strap between them, and

@@ -442,44 +442,42 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
 
     # CONNECTION: every node of a signal net reaches the net's one root through wires of the net, by
     # depth labels that fall toward the root. A node belongs to one net, so the nets share the labels.
+    leftmost = {}
+    for net in nets:
+        for position in positions:
+            leftmost[net, position] = variable = model.boolean(f"nodes_to_{net}_{position}")
+            for track in span:
+                model.implies(node[net, position, track], variable)
+            if position > 0:
+                model.implies(leftmost[net, position - 1], variable)
     deepest = len(positions) * len(tracks)
     depth = {(position, track): model.integer(f"depth_{position}_{track}", 0, deepest)
              for position in positions for track in span}
     for net in nets:
-        wires = {}
-        for position in positions:
-            for track in span:
-                if position + 1 < len(positions):
-                    wires[position, track, "across"] = ((position + 1, track),)
-                if track + 1 < len(tracks):
-                    wires[position, track, "up"] = ((position, track + 1),)
-        edge = {}
-        for (position, track, way), ((far_position, far_track),) in wires.items():
-            edge[position, track, way] = variable = model.boolean(f"w_{net}_{position}_{track}_{way}")
-            model.implies(variable, node[net, position, track])
-            model.implies(variable, node[net, far_position, far_track])
         roots = []
         for position in positions:
             for track in span:
+                here = node[net, position, track]
                 root = model.boolean(f"root_{net}_{position}_{track}")
-                model.implies(root, node[net, position, track])
+                model.implies(root, here)
                 model.linear([(1, depth[position, track])], hi=0, when=[root])
+                if position > 0:
+                    model.implies(root, ~leftmost[net, position - 1])
+                for lower in range(track):
+                    model.forbid(root, node[net, position, lower])
                 roots.append(root)
                 parents = []
-                for (a, b, way), variable in edge.items():
-                    far = wires[a, b, way][0]
-                    if (a, b) == (position, track):
-                        neighbour = far
-                    elif far == (position, track):
-                        neighbour = (a, b)
-                    else:
+                for far in ((position - 1, track), (position + 1, track), (position, track - 1), (position, track + 1)):
+                    if far[0] not in positions or far[1] not in span:
                         continue
-                    parent = model.boolean(f"up_{net}_{position}_{track}_{a}_{b}_{way}")
-                    model.implies(parent, variable)
-                    model.linear([(1, depth[neighbour]), (-1, depth[position, track])], hi=-1, when=[parent])
+                    parent = model.boolean(f"up_{net}_{position}_{track}_{far[0]}_{far[1]}")
+                    model.implies(parent, here)
+                    model.implies(parent, node[net, far[0], far[1]])
+                    model.linear([(1, depth[far]), (-1, depth[position, track])], hi=-1, when=[parent])
                     parents.append(parent)
-                model.clause([root] + parents, when=[node[net, position, track]])
-        model.linear([(1, root) for root in roots], 1, 1)
+                model.linear([(1, parent) for parent in parents] + [(1, root)], hi=1)
+                model.clause([root] + parents, when=[here])
+        model.linear([(1, root) for root in roots], hi=1)
 
     # TRACK CHANGES: a net with nodes on both sides of a track boundary joins across it somewhere
     for net in nets:

@@ -201,15 +201,13 @@ class Grid:
         return links
 
     def reach(self, net):
-        """Positions that a net's Metal1 may use."""
-        diffusion = {i for (row, i), region in self.regions.items() if region.net == net}
+        """Positions that a net's Metal1 may use: a supply its own diffusion, a signal the whole cell.
+
+        The placement model routes its nets over the whole cell too, so a signal kept to its own span
+        could fail where the placement model found a way round."""
         if net in SUPPLIES:
-            return diffusion
-        ends = set(diffusion)
-        for head in self.heads:
-            if self.pieces[head.piece].net == net:
-                ends.add(head.place)
-        return set(range(max(min(ends) - 1, 0), min(max(ends) + 1, self.positions - 1) + 1))
+            return {i for (row, i), region in self.regions.items() if region.net == net}
+        return set(range(self.positions))
 
     def clash(self, one, other):
         """Whether two gate contacts or links may not both be drawn."""
