@@ -203,15 +203,15 @@ gives both back ends the same small models and requires the same least cost.
 Sign-off
 --------
 
-The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 3030715 with an
+The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit fe9a286 with an
 empty HOME, on 2026-12-22, on the same 8-core host as the benchmark. The whole job took 5 minutes
-1 second (8 minutes 6 seconds of CPU), and 168 pytest cases passed. ``signoff run`` ended in
+38 seconds (8 minutes 50 seconds of CPU), and 168 pytest cases passed. ``signoff run`` ended in
 SIGNOFF OPEN for both signoff/shwind.toml and signoff/shwind_cpsat.toml. In each, drc, abutment,
 lvs, pex, lef, original and logic passed for all four cells, both faults were caught, and routed,
 liberty, arcs and spec stand on the pending list. The lock check is not applicable in a clone
 that has no locked files beside it, and it passed in the working tree. Nothing here is signed off,
 because only SIGNOFF PASS is.
 
-We estimate about 8 minutes for the job on two cores, its CPU time spread over the two, well inside
-the 60-minute limit. The z3 run of cmos_nor2_x4 (78 s, 112 million of its 200 million steps) is
+We estimate about 9 minutes for the job on two cores, its CPU time spread over the two, well inside
+the 60-minute limit. The z3 run of cmos_nor2_x4 (76 s, 107 million of its 200 million steps) is
 the longest single step of generation.
