@@ -2,8 +2,6 @@
 
 import klayout.db as kdb
 
-from .frame import Frame
-
 LAYERS = {
     "activ": "Activ.drawing",
     "poly": "GatPoly.drawing",
@@ -22,7 +20,7 @@ def draw(cell, placement, grid, routing, rules):
     layout.dbu = 0.001
     top = layout.create_cell(cell.name)
     layer = {key: layout.layer(*rules.layer(name)) for key, name in LAYERS.items()}
-    frame = Frame(rules, grid.positions)
+    frame = grid.frame
     shapes = {key: kdb.Region() for key in ("activ", "psd", "nwell")}
     metal = {}   # net -> Region
     poly = {}    # net -> Region
@@ -36,12 +34,8 @@ def draw(cell, placement, grid, routing, rules):
 
     rule = rules.rule
     half_cont = rules.half_contact
-    reach = rules.contact_reach
-    head_half = rules.head_half
-    half_gate = rules.half_gate
     half_wire = rules.half_wire
     cap = rules.contact_cap
-    channel = rules.channel
     width = frame.width
     height = rules.row_height
     ys = rules.tracks

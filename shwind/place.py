@@ -107,7 +107,7 @@ def channel(cell, fingers, rules):
     tracks = tuple(rules.tracks)
     low, high = (tracks.index(y) for y in rules.middle_tracks)
     reach = rules.contact_reach
-    head = max(rules.half_contact + rules.rule("Cnt.e"), rules.head_half + rules.rule("Gat.d"))
+    head = rules.head_clearance
     free = tuple(t for t, y in enumerate(tracks) if y > tracks[high] and y + head <= rules.p_band.hi
                  and not rules.contact_tracks("p", y - reach, y + reach))
     limit = rules.p_band.hi - (tracks[free[0]] + head) if free else -1
@@ -271,12 +271,12 @@ def placement_model(name, rows, count, routes=None):
 
 
 def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
-    """Routing without connectivity, as a condition that every routable placement meets.
+    """Coarse routing on the router's positions and tracks, as a condition that every routable placement meets.
 
     Every contacted diffusion takes one of its contact tracks (a supply the one beside its rail), every
     gate takes a contact at its column or one position aside, a net is present at every position
-    between its terminals, a net on both sides of a track boundary crosses it somewhere, and no two nets
-    meet on neighbouring positions of one track."""
+    between its terminals and joined to one root, and no two nets meet on neighbouring positions of
+    one track. Exact poly shapes, contact counts and wire ends are left to the router."""
     positions = range(2 * count + 1)
     tracks = routes.tracks
     span = range(len(tracks))
@@ -302,7 +302,7 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
     terminal = {(net, position): model.boolean(f"term_{net}_{position}") for net in nets for position in positions}
     shared, sides = {}, {}
     for net in routes.series:
-        shared[net] = model.boolean(f"shared_{net}")
+        shared[net] = model.boolean(f"paired_{net}")
     supply_nodes = set()
     for row, fingers in rows.items():
         for k, f in enumerate(fingers):

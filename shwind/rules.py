@@ -314,7 +314,7 @@ class RuleTable:
         the widest N band against the P band over PN_RATIO, because most pull-ups in this library are
         series PMOS."""
         n_lo, n_cap, p_floor, p_hi = self._band_limits()
-        head = max(self.half_contact + self.rule("Cnt.e"), self.head_half + self.rule("Gat.d"))
+        head = self.head_clearance
         best = None
         for k in range(1, len(self.tracks) - 2):
             low, high = self.tracks[k], self.tracks[k + 1]
@@ -348,14 +348,6 @@ class RuleTable:
     @property
     def p_band(self):
         return self._split[2]
-
-    @property
-    def n_tracks(self):
-        return [y for y in self.tracks if y < self.middle_tracks[0]]
-
-    @property
-    def p_tracks(self):
-        return [y for y in self.tracks if y > self.middle_tracks[1]]
 
     def band(self, row):
         return self.n_band if row == "n" else self.p_band
@@ -400,6 +392,11 @@ class RuleTable:
     def head_half(self):
         """Half side of the poly square under a gate contact."""
         return self.half_contact + self.rule("Cnt.d")
+
+    @property
+    def head_clearance(self):
+        """Gate contact centre to the nearest diffusion: Cnt.e from its cut, Gat.d from its poly square."""
+        return max(self.half_contact + self.rule("Cnt.e"), self.head_half + self.rule("Gat.d"))
 
     @property
     def half_wire(self):
