@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: install cells cells-z3 cells-cpsat test signoff check benchmark clean
+.PHONY: install cells cells-z3 cells-cpsat test signoff check benchmark probe-gap clean
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -32,3 +32,7 @@ benchmark: install
 
 clean:
 	rm -rf build
+
+# The output NOR of the windmill units alone at schematic level: the probe behind its starting size
+probe-gap:
+	sh benches/run_probe_output_nor.sh build/probe_output_nor

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter. The architecture plan now holds the fix for every one of them (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI).
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G8 while it was made to place the mux, the tri-state buffer and the windmill units. The architecture plan holds the fix for every R, S and T row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
 
@@ -142,10 +142,10 @@ A case is closed when the testbench or run in the last column exists and passes.
      - None yet. The name follows the plan, and its Liberty and fmax will show its real drive.
      - fmax and ring testbenches. Not built yet (``shwind_plan:bench:fmax_cmos_tinv_x2``, ``shwind:spec:ring_tinv``).
    * - G4
-     - The placement model is slow for the next cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds.
+     - The placement model is slow for the later cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds. With depth labels, z3 took 1,137 s and 4.2 billion steps for cmos_wmlead_x1 without proving its routing least.
      - serious
-     - In part. The depth labels are rooted at each net's leftmost node, with one parent a node, and the router may use every position as the placement model does. The drafted mux2 and unit then placed in 9.5 and 20 deterministic seconds and were drawn with CP-SAT, still over the 10 deterministic seconds of a model in ``shwind cells``.
-     - The next leaf cells. Not built yet (``shwind_plan:cell:cmos_mux2_x2``, ``shwind_plan:cell:cmos_wmunit_x1``).
+     - Each node of the coarse routing has an empty marker, so that the rule against another net on the next node is one clause a net and neighbour instead of one a pair of nets, and each net's nodes form a tree that grows outward from its root's position, with no depth labels. The limits of a model are 1,000,000,000 z3 steps and 60 deterministic seconds. The placement of cmos_wmlead_x1 then took z3 471 million steps and CP-SAT reached its limit with a placement that routes.
+     - ``make cells`` and the figures in doc/generation.rst. tests/test_generate.py (channel nodes and trees).
    * - G5
      - The ORFS platform's track file for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the kit's tech LEF, so the landing points counted on the tech LEF's grid may not be those that the block router uses.
      - minor
@@ -153,3 +153,23 @@ A case is closed when the testbench or run in the last column exists and passes.
      - The routed block. Not built yet (``shwind:routed``).
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.
+   * - G6
+     - A placement found before the objective settled need not route. CP-SAT at 30 deterministic seconds returned an 11-column cmos_wmunit_x1 placement with two empty columns that the router could not route, and so did a model with the objective cut to split and shared columns. The coarse routing leaves out the router's wire ends, contact counts and pin clearances, and the objective's terms for few diffusion regions and runs of one gate net make up for it.
+     - serious
+     - The limits let every cell's placement model prove its least cost or come close to it, and the first answer of each cell routes with both back ends. No placement is excluded and retried. Which placement a cell gets still depends on its limit, which is fixed for every machine.
+     - ``make cells``, which fails if a first placement does not route. The limits in doc/generation.rst.
+   * - G7
+     - The outward tree of the placement model refuses a net whose only tree turns back toward its root's position twice, an S across the whole span, which the router allows. Such a placement is lost to the model, and the cell may come out a column wider than it need be.
+     - minor
+     - None. Every cell kept its width against the depth labels (cmos_nor2_x1 2, cmos_nor2_x4 8, cmos_srlatch_x1 5, cmos_tinv_x2 4, cmos_mux2_x2 9 and both units 11 columns), and a root anywhere along the span lets C-shaped trees through.
+     - tests/test_generate.py::test_channel_tree, where the S case is refused.
+   * - G8
+     - The poly-link clauses of the placement model were written in the order of a Python set of net names, so the constraint list changed with the process's string hashing. A model that stops at its limit could then return another placement in another process, and z3's steps for one cell varied by a factor of two between runs.
+     - serious
+     - The nets are sorted. The constraint list is the same under every hash seed.
+     - tests/test_generate.py::test_placement_model_is_the_same_under_any_hash_seed, and the planted patch tests/mutations/hash_order.patch.
+   * - G9
+     - No drafted cmos_tbuf_x4 at four times the drive of cmos_tinv_x2 places and routes. A NAND and NOR predriver with 1.12 um N and 2.38 um P output devices has no routable placement in 7 to 10 columns, and 11 to 13 columns were undecided within 200 deterministic seconds (z3: 10 columns undecided within 2,000,000,000 steps). Four parallel stacks with an input and an enable inverter, as the kit's sg13g2_ebufn_2 is drawn, have none in 10 to 12 columns and 13 was undecided. The predriver with its pull-up in three narrow fingers has none in 8 to 10 columns and was undecided at 11 and 12. Each output region's Metal1 strap crosses both middle tracks, so the gates beside it lose their contacts, and in the placement model a poly link serves a column only from its left. A variant of the model in which a link may serve from either side did not route these drafts within 11 columns either. The output stage alone generates in 3 columns, so the predriver's crossing nets are what fail (from runs of the model with its sections left out one at a time, and from reading the model, not a proof).
+     - serious
+     - None yet. The cell is not in the library, and its pending row says so. The leads are gate contacts further than one position from their column, a predriver whose pull-up net climbs over uncontacted series diffusion, and a row template with a third middle track.
+     - ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending.

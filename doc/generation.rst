@@ -65,14 +65,17 @@ is used.
    * - z3
      - QF_FD solver. Boolean sums become pseudo-Boolean constraints, integers become bit-vectors.
      - descent. Each sat answer bounds the cost below itself until z3 answers unsat.
-     - 200,000,000 rlimit steps over all calls of the model
+     - 1,000,000,000 rlimit steps over all calls of the model
    * - cpsat
      - CP-SAT model with enforcement literals
      - one call, which proves the optimum where it can
-     - 10 deterministic seconds
+     - 120 deterministic seconds
 
 Both run with seed 1 and a single worker. unsat, unknown or a limit reached before any answer is a
-one-line error that names the cell, the model and the back end. Each cell is solved in a fresh
+one-line error that names the cell, the model and the back end. An answer found when the limit
+is reached is used, and the cell's summary lists its model as not proven least. The constraint
+list is built in the same order in every process, whatever Python's string hashing (design
+review G8), so such an answer is the same on every run. Each cell is solved in a fresh
 process, because z3 shares one term table per process. The z3 cells go to build/ and are judged
 by signoff/shwind.toml, the CP-SAT cells go to build/cpsat/ and are judged by
 signoff/shwind_cpsat.toml. Both configurations include the same locked limits.
@@ -92,11 +95,16 @@ routed. On the same positions and tracks as the router it holds:
   its rail, and a net that only joins two fingers none where those fingers share their diffusion,
 - every gate contact at its column or one position aside, on a track where the gate may take one,
   never beside another net's poly, and never next to another gate contact,
-- one net a node and no other net on the next node of a track (M1.b),
+- one net a node or none, and no other net on the next node of a track (M1.b). Each node has an
+  empty marker beside its nets, so that this is one clause a net and neighbour (a node of the net
+  has its own net or nothing next to it) rather than one a pair of nets,
 - two landing sites for every signal port,
-- every node of a signal net joined to the net's root by depth labels, with one parent a node and
-  the root at the net's leftmost node on its lowest track, which removes equal answers that
-  differ only in where the tree starts,
+- every node of a signal net in one tree of the net's nodes. The tree grows outward from its
+  root's position: a node left of it hangs on its right neighbour, a node right of it on its left
+  neighbour, and any node on a neighbour at its own position, where two nodes never hang on each
+  other. Every chain of parents then ends at the root without depth labels. A net whose only tree
+  turns back toward the root's position twice, an S across its span, is refused although the
+  router would take it (design review G7),
 - at each column boundary, the nets that span it and the supply contacts there within the six
   tracks.
 
@@ -107,20 +115,22 @@ and among those the objective ranks, in this order, few columns with two gate ne
 with an N and a P finger, neighbouring columns of one gate net, few diffusion regions of signal
 nets and few flipped fingers.
 
-The first placement of each of the four cells routes with both back ends. A coarse model without
-connection (presence between terminals and track changes only) accepted a four-column latch that
-the router could not route, and a model that left out nets between two fingers accepted a
-cmos_tinv_x2 placement with its internal PMOS node in two regions. Both are now refused.
+The first placement of every cell in the library routes with both back ends. A coarse model
+without connection (presence between terminals and track changes only) accepted a four-column
+latch that the router could not route, and a model that left out nets between two fingers
+accepted a cmos_tinv_x2 placement with its internal PMOS node in two regions. Both are now
+refused. A placement returned before the objective settled need not route either: CP-SAT stopped
+at 30 deterministic seconds returned a cmos_wmunit_x1 placement with two empty columns that the
+router could not route, and so did a stop at 60 once the constraint order was fixed (design review
+G6, G8). At 120 deterministic seconds and 1,000,000,000 z3 steps a model, every cell's placement
+proves its least cost, and that placement routes.
 
-A probe of the next cells, on schematics drafted for it and not committed, found the model slow.
-With depth labels rooted anywhere, a mux2 of a select inverter, an AOI22 and an output inverter
-placed in 8 columns in 48 s with CP-SAT, and a windmill unit of 14 devices was undecided at 9
-columns within 30 deterministic seconds. With the root fixed as above, the mux2 placed in 8
-columns in 9.5 deterministic seconds and the unit in 9 columns in 20, and both drafts routed and
-were drawn with CP-SAT at a limit of 30 deterministic seconds a model. That is still over the 10
-of ``shwind cells``, so the next leaf cells need a faster model or a higher limit. A flow
-formulation of the same connection was slower on every cell tried (86 s against 5 s for the
-latch placement with CP-SAT).
+With depth labels rooted at each net's leftmost node the model was too slow for the later cells:
+with a limit of 2,000,000,000 steps a model, z3 took 1,137 s and 4.2 billion steps for
+cmos_wmlead_x1 and did not prove its routing least. The empty markers and the outward tree bring
+it to the figures below, with every cell at its former width (G4). A flow formulation of the
+connection was slower on every cell tried (86 s against 5 s for the latch placement with
+CP-SAT).
 
 Routing
 -------
@@ -139,7 +149,7 @@ table. A contact on a gate's own column or one position aside keeps Cnt.e from e
 poly keeps Gat.d from every diffusion and Gat.b from the poly of other nets, and so does every
 link. Two candidates that would break Cnt.b, or Gat.b between different nets, are never both
 used. A port's gate carries at most one contact, so that its Metal1 stays one piece. Connection
-is held by depth labels, as in the first cells.
+is held by depth labels over every wire, contact, gate and link of the net.
 
 Pins
 ----
@@ -175,7 +185,7 @@ seconds.
 Faults
 ------
 
-signoff/shwind.toml and signoff/shwind_cpsat.toml each hold two [[fault]] entries. Each patch under
+signoff/shwind.toml and signoff/shwind_cpsat.toml each hold three [[fault]] entries. Each patch under
 tests/faults/ changes one schematic, its build regenerates that one cell with the configuration's
 back end, and the logic check of that cell must fail.
 
@@ -191,6 +201,9 @@ back end, and the logic check of that cell must fail.
    * - tinv_polarity
      - the stack gates EN and ENB of cmos_tinv_x2 are swapped, so Z drives while EN is low
      - logic
+   * - mux2_swapped
+     - the data inputs of cmos_mux2_x2 are swapped against its select, so X = S ? A0 : A1
+     - logic
 
 Tests
 -----
@@ -199,6 +212,16 @@ tests/test_generate.py forces placements and routings into the models and checks
 refuses them while a near case passes. tests/test_mutations.py applies each patch under
 tests/mutations/ to a copy of the project and requires its named test to fail. tests/test_solve.py
 gives both back ends the same small models and requires the same least cost.
+
+The channel's nodes and trees are tested on bare grids: another net on the next node is refused
+and one two positions away is not; a line and a C-shaped net are one tree, a net in two pieces is
+refused, and so is the S of design review G7. For cmos_mux2_x2 and both units, a placement in one
+column fewer than their widest row has fingers must end unsat, and a limit of a few steps
+undecided, each as an error that names the cell, with both back ends. The placement model of
+cmos_mux2_x2 and cmos_wmlead_x1 must be the same constraint list under three hash seeds. The
+library pin tests run on the four first cells only, because generating the later ones takes
+minutes; for those the drawing's own refusal of a pin with fewer than two landing points
+stands.
 
 Sign-off
 --------

@@ -1,4 +1,4 @@
-"""Generator benchmark: every cell with both back ends, one after the other, tabulated for doc/."""
+"""Generator benchmark: every cell with both back ends, tabulated for doc/."""
 
 import argparse
 import datetime
@@ -25,14 +25,24 @@ PARTNERS = {
     "cmos_nor2_x4": ("sg13g2_nor2_2",),
     "cmos_srlatch_x1": ("sg13g2_nor2_1", "sg13g2_nor2_1"),
     "cmos_tinv_x2": ("sg13g2_einvn_2",),
+    "cmos_tbuf_x4": ("sg13g2_ebufn_2",),
+    "cmos_mux2_x2": ("sg13g2_mux2_1",),
+    # a unit of kit cells: a latch of a three- and a two-input NOR, and the output NOR
+    "cmos_wmlead_x1": ("sg13g2_nor3_1", "sg13g2_nor2_1", "sg13g2_nor2_2"),
+    "cmos_wmunit_x1": ("sg13g2_nor3_1", "sg13g2_nor2_1", "sg13g2_nor2_2"),
 }
 
 
 def run(out, schematics):
+    """The back ends run side by side, one process and one cell at a time each."""
+    started = []
     for backend in BACKENDS:
         shutil.rmtree(out / backend, ignore_errors=True)
-        subprocess.run([sys.executable, "-m", "shwind.cli", "cells", "--solver", backend,
-                        "--schematics", schematics, "--out", str(out / backend)], check=True)
+        started.append(subprocess.Popen([sys.executable, "-m", "shwind.cli", "cells", "--solver", backend,
+                                         "--schematics", schematics, "--out", str(out / backend)]))
+    failed = [backend for backend, process in zip(BACKENDS, started) if process.wait() != 0]
+    if failed:
+        raise SystemExit(f"benchmark: shwind cells failed with {', '.join(failed)}")
 
 
 def rows(out):

@@ -14,7 +14,7 @@ from .rules import KitError
 from .solve import BACKENDS, STEP_UNITS, Limits, SolveError
 
 SEED = 1
-STEPS = {"z3": 200_000_000, "cpsat": 10.0}   # a model's limit: rlimit steps, or deterministic seconds
+STEPS = {"z3": 1_000_000_000, "cpsat": 120.0}   # a model's limit: rlimit steps, or deterministic seconds
 OUT = {"z3": "build", "cpsat": "build/cpsat"}
 
 

@@ -285,17 +285,8 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
     low = min(routes.heads["n"])
     gate_nets = [net for net in nets if any(f.gate == net for fingers in rows.values() for f in fingers)]
 
-    # NODES: one net a node, and no other net on the next node of a track
-    node = {(net, position, track): model.boolean(f"ch_{net}_{position}_{track}")
-            for net in owners for position in positions for track in span}
-    for position in positions:
-        for track in span:
-            model.linear([(1, node[net, position, track]) for net in owners], hi=1)
-            if position + 1 < len(positions):
-                for a in owners:
-                    for b in owners:
-                        if a != b:
-                            model.forbid(node[a, position, track], node[b, position + 1, track])
+    # NODES: one net a node or none, and no other net on the next node of a track
+    node, empty = _nodes(model, owners, positions, span)
 
     # DIFFUSION: a supply on its rail-side contact track, a signal on one of its finger's contact tracks.
     # A net between two fingers only needs none where the two share their diffusion.
@@ -375,7 +366,7 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
             if column > 0:
                 link = model.boolean(f"link_{row}_{column}")
                 model.implies(link, occupied[row, column])
-                for net in {f.gate for f in rows[row]}:
+                for net in sorted({f.gate for f in rows[row]}):
                     model.clause([~link, ~holds[row, net, column], holds[row, net, column - 1]])
                 options.append(link)
             model.clause([~occupied[row, column]] + options)
@@ -424,9 +415,7 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
                 land = model.boolean(f"land_{net}_{site.x}_{track}")
                 model.implies(land, node[net, site.nearest, track])
                 for position in site.clear:
-                    for other in owners:
-                        if other != net:
-                            model.forbid(land, node[other, position, track])
+                    model.clause([node[net, position, track], empty[position, track]], when=[land])
                 lands.append(land)
         model.linear([(1, land) for land in lands], lo=2)
 
@@ -440,44 +429,8 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
         blocked = [(1, node[supply, position, track]) for supply in SUPPLIES for track in span]
         model.linear(crossing + blocked, hi=len(tracks))
 
-    # CONNECTION: every node of a signal net reaches the net's one root through wires of the net, by
-    # depth labels that fall toward the root. A node belongs to one net, so the nets share the labels.
-    leftmost = {}
-    for net in nets:
-        for position in positions:
-            leftmost[net, position] = variable = model.boolean(f"nodes_to_{net}_{position}")
-            for track in span:
-                model.implies(node[net, position, track], variable)
-            if position > 0:
-                model.implies(leftmost[net, position - 1], variable)
-    deepest = len(positions) * len(tracks)
-    depth = {(position, track): model.integer(f"depth_{position}_{track}", 0, deepest)
-             for position in positions for track in span}
-    for net in nets:
-        roots = []
-        for position in positions:
-            for track in span:
-                here = node[net, position, track]
-                root = model.boolean(f"root_{net}_{position}_{track}")
-                model.implies(root, here)
-                model.linear([(1, depth[position, track])], hi=0, when=[root])
-                if position > 0:
-                    model.implies(root, ~leftmost[net, position - 1])
-                for lower in range(track):
-                    model.forbid(root, node[net, position, lower])
-                roots.append(root)
-                parents = []
-                for far in ((position - 1, track), (position + 1, track), (position, track - 1), (position, track + 1)):
-                    if far[0] not in positions or far[1] not in span:
-                        continue
-                    parent = model.boolean(f"up_{net}_{position}_{track}_{far[0]}_{far[1]}")
-                    model.implies(parent, here)
-                    model.implies(parent, node[net, far[0], far[1]])
-                    model.linear([(1, depth[far]), (-1, depth[position, track])], hi=-1, when=[parent])
-                    parents.append(parent)
-                model.linear([(1, parent) for parent in parents] + [(1, root)], hi=1)
-                model.clause([root] + parents, when=[here])
-        model.linear([(1, root) for root in roots], hi=1)
+    # CONNECTION: every node of a signal net reaches the net's one root through nodes of the net
+    _tree(model, nets, positions, span, node)
 
     # TRACK CHANGES: a net with nodes on both sides of a track boundary joins across it somewhere
     for net in nets:
@@ -494,6 +447,71 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
                 model.implies(join, node[net, position, track + 1])
                 joins.append(join)
             model.clause([~below, ~above] + joins)
+
+
+def _nodes(model, nets, positions, span):
+    """One net a node or none. A node of a net has its own net or nothing on the next node of its track,
+    which one clause a net and neighbour says, rather than one a pair of nets."""
+    node = {(net, position, track): model.boolean(f"ch_{net}_{position}_{track}")
+            for net in nets for position in positions for track in span}
+    empty = {(position, track): model.boolean(f"empty_{position}_{track}") for position in positions for track in span}
+    for position in positions:
+        for track in span:
+            model.linear([(1, node[net, position, track]) for net in nets] + [(1, empty[position, track])], 1, 1)
+            if position + 1 < len(positions):
+                for net in nets:
+                    model.clause([node[net, position + 1, track], empty[position + 1, track]],
+                                 when=[node[net, position, track]])
+                    model.clause([node[net, position, track], empty[position, track]],
+                                 when=[node[net, position + 1, track]])
+    return node, empty
+
+
+def _tree(model, nets, positions, span, node):
+    """Each net's nodes form one tree. The tree grows outward from its root's position: a node left of
+    that position hangs on its right neighbour, a node right of it on its left neighbour, and any node
+    on a neighbour at its own position, where two nodes never hang on each other. Every chain of parents
+    then ends at the root, with no depth labels. A net whose only tree turns back toward its root's
+    position twice, as an S across the whole span does, is refused, which the router would allow."""
+    for net in nets:
+        past = {position: model.boolean(f"past_{net}_{position}") for position in positions}
+        for position in positions[1:]:
+            model.implies(past[position - 1], past[position])
+        roots, vertical = [], {}
+        for position in positions:
+            for track in span:
+                here = node[net, position, track]
+                root = model.boolean(f"root_{net}_{position}_{track}")
+                model.implies(root, here)
+                model.implies(root, past[position])
+                if position > 0:
+                    model.implies(root, ~past[position - 1])
+                roots.append(root)
+                parents = []
+                if position > 0:
+                    parent = model.boolean(f"left_{net}_{position}_{track}")
+                    model.implies(parent, node[net, position - 1, track])
+                    model.implies(parent, past[position - 1])
+                    parents.append(parent)
+                if position + 1 < len(positions):
+                    parent = model.boolean(f"right_{net}_{position}_{track}")
+                    model.implies(parent, node[net, position + 1, track])
+                    model.implies(parent, ~past[position])
+                    parents.append(parent)
+                for other in (track - 1, track + 1):
+                    if other in span:
+                        parent = model.boolean(f"along_{net}_{position}_{track}_{other}")
+                        model.implies(parent, node[net, position, other])
+                        vertical[position, track, other] = parent
+                        parents.append(parent)
+                for parent in parents:
+                    model.implies(parent, here)
+                model.linear([(1, parent) for parent in parents] + [(1, root)], hi=1)
+                model.clause([root] + parents, when=[here])
+        for (position, track, other), parent in vertical.items():
+            if other > track:
+                model.forbid(parent, vertical[position, other, track])
+        model.linear([(1, root) for root in roots], hi=1)
 
 
 def boundary_demand(placement, routes):

@@ -253,14 +253,15 @@ def routing_model(name, grid):
             if i not in allowed:
                 model.linear([(1, occ[n, i, t])], hi=0)
 
-    # EXCLUSION: one net a node, and no other net on the next node of a track (M1.b)
+    # EXCLUSION: one net a node or none, and a net's node has its own net or nothing on the next node
+    # of a track (M1.b)
+    empty = {(i, t): model.boolean(f"empty_{i}_{t}") for (i, t) in node}
     for (i, t) in node:
-        model.linear([(1, occ[n, i, t]) for n in nets], hi=1)
+        model.linear([(1, occ[n, i, t]) for n in nets] + [(1, empty[i, t])], 1, 1)
         if i + 1 < P:
             for n in nets:
-                for m in nets:
-                    if m != n:
-                        model.forbid(occ[n, i, t], occ[m, i + 1, t])
+                model.clause([occ[n, i + 1, t], empty[i + 1, t]], when=[occ[n, i, t]])
+                model.clause([occ[n, i, t], empty[i, t]], when=[occ[n, i + 1, t]])
     for (n, i, t), var in hor.items():
         model.implies(var, occ[n, i, t])
         model.implies(var, occ[n, i + 1, t])
@@ -415,9 +416,7 @@ def routing_model(name, grid):
                 land[n, s, t] = var = model.boolean(f"land_{n}_{s}_{t}")
                 model.implies(var, occ[n, site.nearest, t])
                 for i in site.clear:
-                    for m in nets:
-                        if m != n:
-                            model.forbid(var, occ[m, i, t])
+                    model.clause([occ[n, i, t], empty[i, t]], when=[var])
                 for index, other in head.items():
                     candidate = grid.heads[index]
                     if candidate.track == t and candidate.place in site.clear_heads \

@@ -12,6 +12,7 @@ import pytest
 from shwind import draw, netlist, place, route, rules
 from shwind.generate import generate
 from shwind.place import Placement
+from shwind.model import Model
 from shwind.solve import Limits, SolveError, solve
 
 ROOT = Path(__file__).parents[1]
@@ -195,6 +196,55 @@ def test_place_refuses_a_placement_past_the_tracks(table, monkeypatch):
         place.place(cell, fingers, table, limits("cpsat"))
 
 
+# CHANNEL NODES AND TREES, on a bare grid of positions and tracks
+
+def grid_model(nets, positions, tracks, marked, backend="cpsat"):
+    """Nodes of each net as marked ({net: [(position, track)]}), every other node empty; sat or not."""
+    model = Model("grid", "channel nodes")
+    node, empty = place._nodes(model, nets, range(positions), range(tracks))
+    place._tree(model, nets, range(positions), range(tracks), node)
+    for (net, position, track), variable in node.items():
+        model.linear([(1, variable)], *((1, 1) if (position, track) in marked.get(net, ()) else (0, 0)))
+    return solve(model, limits(backend)) is not None
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("gap, allowed", [(1, False), (2, True)])
+def test_channel_refuses_another_net_on_the_next_node(backend, gap, allowed):
+    assert grid_model(("A", "Y"), 4, 1, {"A": [(0, 0)], "Y": [(gap, 0)]}, backend) is allowed
+
+
+def test_channel_lets_one_net_fill_neighbouring_nodes():
+    assert grid_model(("A", "Y"), 4, 1, {"A": [(0, 0), (1, 0)], "Y": [(3, 0)]})
+
+
+LINE = [(p, 0) for p in range(5)]
+C_SHAPE = [(p, 0) for p in range(5)] + [(4, 1)] + [(p, 2) for p in range(5)]
+S_SHAPE = [(p, 0) for p in range(5)] + [(4, 1)] + [(p, 2) for p in range(5)] + [(0, 3)] + [(p, 4) for p in range(5)]
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("shape, allowed", [
+    ("line", True),
+    ("c_shape", True),            # root at the turn, both arms grow away from it
+    ("two_pieces", False),
+    ("two_pieces_one_upright", False),   # the upright piece may not hang on itself
+    ("s_shape", False),           # turns back twice across the span: refused, though the router allows it
+])
+def test_channel_tree(backend, shape, allowed):
+    marked = {"line": LINE, "c_shape": C_SHAPE, "s_shape": S_SHAPE,
+              "two_pieces": [(0, 0), (1, 0), (3, 0), (4, 0)],
+              "two_pieces_one_upright": [(0, 0), (1, 0), (3, 2), (3, 3)]}[shape]
+    assert grid_model(("Y",), 5, 5, {"Y": marked}, backend) is allowed
+
+
+def test_channel_tree_of_each_net_stands_alone():
+    """Two nets each in one piece route together; cutting one of them is refused."""
+    whole = {"A": [(0, 0), (1, 0), (2, 0)], "Y": [(0, 2), (1, 2), (2, 2)]}
+    cut = {"A": [(0, 0), (1, 0), (2, 0)], "Y": [(0, 2), (2, 2)]}
+    assert [grid_model(("A", "Y"), 3, 3, case) for case in (whole, cut)] == [True, False]
+
+
 # COLUMN LIMITS
 
 def test_too_few_columns_names_the_cell(table):
@@ -328,7 +378,9 @@ def routed_nor(table):
 def test_routed_pins_are_drawn(table, routed_nor):
     cell, placement, grid, routing = routed_nor
     layout, _ = draw.draw(cell, placement, grid, routing, table)
-    assert draw.pin_landings(layout, cell, table) == {"A": 2, "B": 2, "Y": 2}
+    drawn = draw.pin_landings(layout, cell, table)
+    assert drawn == {net: len(sites) for net, sites in routing.landings.items()}
+    assert sorted(drawn) == ["A", "B", "Y"] and min(drawn.values()) >= 2
 
 
 @pytest.mark.parametrize("case, message", [
@@ -528,3 +580,54 @@ def test_same_cell_twice_gives_the_same_layout(tmp_path, backend):
         for key in first:
             assert (first[key][0] ^ second[key][0]).is_empty(), key
             assert first[key][1] == second[key][1], key
+
+
+# THE LATER LEAF CELLS: a solve that ends unsat or undecided names the cell
+
+LATER = ("cmos_mux2_x2", "cmos_wmlead_x1", "cmos_wmunit_x1")
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("name", LATER)
+def test_later_cell_in_too_few_columns_names_the_cell(table, backend, name):
+    """One column fewer than its widest row has fingers: unsat, and the error names the cell."""
+    cell, fingers = read(ROOT / "cells" / f"{name}.spice", table)
+    count = max(sum(f.row == row for f in fingers) for row in ("n", "p")) - 1
+    with pytest.raises(SolveError, match=f"^{name}: placement in {count} columns: unsat with {backend}$"):
+        place.place(cell, fingers, table, limits(backend), columns=count)
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("name", LATER)
+def test_later_cell_out_of_steps_names_the_cell(table, backend, name):
+    """A limit of a few steps leaves the first placement model undecided, which is an error naming the cell."""
+    steps = {"z3": 50, "cpsat": 1e-9}[backend]
+    with pytest.raises(SolveError, match=f"^{name}: placement in \\d+ columns: undecided by {backend}"):
+        generate(ROOT / "cells" / f"{name}.spice", table, Limits(backend, steps))
+
+
+MODEL_DIGEST = """
+import hashlib, sys
+from shwind import netlist, place, route, rules
+table = rules.table()
+cell = netlist.read_cell(sys.argv[1], table.gate_length)
+fingers = place.fold(cell, table)
+rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
+model, _ = place.placement_model(cell.name, rows, int(sys.argv[2]), place.channel(cell, fingers, table))
+text = repr([(type(c).__name__, getattr(c, "terms", None) or getattr(c, "literals", None), c.when)
+             for c in model.constraints]) + repr(model.objective)
+print(hashlib.sha256(text.encode()).hexdigest())
+"""
+
+
+@pytest.mark.parametrize("name, columns", [("cmos_mux2_x2", 9), ("cmos_wmlead_x1", 11)])
+def test_placement_model_is_the_same_under_any_hash_seed(name, columns):
+    """The constraint list, in order, does not follow Python's string hashing, so a limited solve
+    gives the same answer in every process."""
+    digests = set()
+    for hash_seed in ("0", "1", "2"):
+        result = subprocess.run([sys.executable, "-c", MODEL_DIGEST, str(ROOT / "cells" / f"{name}.spice"),
+                                 str(columns)], env={**os.environ, "PYTHONHASHSEED": hash_seed},
+                                capture_output=True, text=True, check=True)
+        digests.add(result.stdout.strip())
+    assert len(digests) == 1

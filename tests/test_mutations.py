@@ -10,6 +10,9 @@ ROOT = Path(__file__).parents[1]
 MUTATIONS = ROOT / "tests" / "mutations"
 
 CAUGHT_BY = {
+    "channel_adjacency": ["tests/test_generate.py::test_channel_refuses_another_net_on_the_next_node"],
+    "tree_cycle": ["tests/test_generate.py::test_channel_tree"],
+    "hash_order": ["tests/test_generate.py::test_placement_model_is_the_same_under_any_hash_seed"],
     "split_column_cut": ["tests/test_generate.py::test_column_with_two_gate_nets_is_cut_into_two_poly_pieces"],
     "diffusion_sharing": ["tests/test_generate.py::test_placement_refuses_neighbours_that_do_not_share_a_net"],
     "route_adjacency": ["tests/test_generate.py::test_routing_refuses_another_net_on_the_next_node"],

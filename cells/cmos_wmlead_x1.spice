@@ -1,0 +1,17 @@
+* cmos_wmlead_x1
+.subckt cmos_wmlead_x1 LO S R RST Q VDD VSS
+XN0 E R VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XN1 E EN VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XN2 E RST VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XP0 a0 RST VDD VDD sg13_lv_pmos w=1.19u l=0.13u
+XP1 a1 R a0 VDD sg13_lv_pmos w=1.19u l=0.13u
+XP2 E EN a1 VDD sg13_lv_pmos w=1.19u l=0.13u
+XN3 EN S VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XN4 EN E VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XP3 b0 S VDD VDD sg13_lv_pmos w=1.19u l=0.13u
+XP4 EN E b0 VDD sg13_lv_pmos w=1.19u l=0.13u
+XN5 Q LO VSS VSS sg13_lv_nmos w=1.12u l=0.13u
+XN6 Q E VSS VSS sg13_lv_nmos w=0.56u l=0.13u
+XP5 c0 E VDD VDD sg13_lv_pmos w=2.38u l=0.13u
+XP6 Q LO c0 VDD sg13_lv_pmos w=2.38u l=0.13u
+.ends

@@ -1,0 +1,105 @@
+Cells
+=====
+
+Each cell's schematic (cells/NAME.spice) is written directly and is the netlist that LVS compares
+against. Its Verilog model (cells/NAME.v) has the same ports in the same order, without VDD and
+VSS. The port order below is that of the schematic. Widths and areas are in the README's table and
+in doc/generation.rst. Sizes are per device; the generator folds a device wider than its band into
+equal fingers.
+
+cmos_nor2_x1, cmos_nor2_x4
+--------------------------
+
+Ports A B Y VDD VSS. Y = !(A | B). Each input has one NMOS to VSS and one PMOS of the series pull-up.
+The x1 cell has Wn = 0.35 um and Wp = 1.19 um (ratio 3.4 against the hand rule's 3.7 for one
+switching input, design review R3), and the x4 cell four times both.
+
+cmos_srlatch_x1
+---------------
+
+Ports S R Q QN VDD VSS. Two cross-coupled NORs of the x1 sizes: Q = !(R | QN), QN = !(S | Q). In
+each series pull-up the cross-coupled input is next to the output and the outer input next to VDD.
+
+cmos_wmlead_x1, cmos_wmunit_x1
+------------------------------
+
+Ports LO S R RST Q VDD VSS. A NOR latch holds the enable E, and the output NOR gives
+Q = !(LO | E). S (the next phase) sets E and disarms the unit, R (the previous phase) resets it and
+arms it. The two cells differ only in where RST enters, as design review R1 says:
+
+- cmos_wmlead_x1: E = !(R | EN | RST), EN = !(S | E). RST forces E low, so the lead unit is armed.
+- cmos_wmunit_x1: E = !(R | EN), EN = !(S | E | RST). RST forces EN low, so the unit is disarmed
+  while R is low, which the divider's held LO lines ensure during reset.
+
+The latch NORs have the x1 sizes (Wn = 0.35 um, Wp = 1.19 um). The third input adds a third series
+PMOS, placed next to VDD because RST is static while the divider runs, so the NOR that takes RST
+pulls up through three devices. Its cost in speed is for the latch loop study to measure
+(``shwind_plan:study:latch_loop``).
+
+The output NOR has a weaker pull-up than the library NOR, so that its rise trails its fall (design
+review R3). Its LO input has Wn = 1.12 um and Wp = 2.38 um (two fingers of 0.56 and 1.19 um), and
+its E input the same PMOS but a single 0.56 um NMOS, because E only rises while LO already holds Q
+low, so that NMOS never times an edge. LO is the PMOS next to Q.
+
+The starting size follows the plan's section Sizing studies. The hand rule balances rise and fall
+at VDD/2 with Wp/Wn = 2 x 1.9 = 3.7 for one switching input. The gap that matters is at 0.45 V,
+and a step into an RC load crosses 0.45 V after 0.98 RC falling but 0.47 RC rising, so a zero gap
+at 0.45 V asks for a pull-up about 2.1 times slower than balanced, Wp/Wn = 3.7 / 2.1 = 1.8. A
+probe of the output NOR alone (``make probe-gap``, benches/run_probe_output_nor.sh: ideal LO edges
+of one ninth of the 3 GHz period, 10 fF on each phase, no wiring, ngspice 45, run on 2026-12-23)
+put that estimate past design review R3's 3 to 12 ps window, and the ratio of 2.1 inside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wn, Wp of each device (um)
+     - gap at 0.45 V, typical (ps)
+     - gap at 0.45 V, slow (ps)
+     - gap at VDD/2, typical (ps)
+   * - 0.35, 1.19 (library NOR)
+     - -21.7
+     - -24.9
+     - 10.8
+   * - 0.56, 0.95 (ratio 1.7)
+     - 31.2
+     - 51.7
+     - 62.3
+   * - 0.56, 1.19 (ratio 2.1)
+     - 11.4
+     - 24.6
+     - 38.8
+   * - 1.12, 2.38 (ratio 2.1, two fingers)
+     - 5.2
+     - 8.7
+     - 21.0
+
+Two fingers a device keep the gap at VDD/2, which costs duty (25% less gap / 2T), at 21 ps typical:
+21.9% duty at 3 GHz LO against the specification's 20%, where one finger (38.8 ps) would leave
+19.2%. The probe has no latch, no wiring and no neighbouring units, so these are starting
+figures only. The phase gap study sets the final size on the extracted divider
+(``shwind_plan:study:phase_gap``).
+
+cmos_mux2_x2
+------------
+
+Ports A0 A1 S X VDD VSS. X = S ? A1 : A0. An AND-OR-invert of the data with S and its complement
+SN drives an output inverter. In the pull-down, S and SN are the devices next to the inner output
+node, and in the pull-up S is next to it, so a select edge with A0 low and A1 high (the fmax
+fixture) reaches X through two stages and moves no internal stack node first. The select inverter
+(Wn = 0.35 um, Wp = 0.56 um) drives the SN devices at a fanout of about two, so the hand-over
+between the branches trails S by one small inverter. Each branch device is 0.56 um N and 1.12 um P,
+twice a single-input gate's, so that the two-high stacks drive the output inverter (0.70 um N in
+two fingers, 1.19 um P: twice the drive of cmos_nor2_x1) at a fanout of about two.
+
+cmos_tinv_x2
+------------
+
+Ports A EN Z VDD VSS. Z = !A while EN is high, else high impedance. An inverter makes ENB, and the
+output stack has EN and ENB next to the supplies and A next to Z (0.56 um N, 1.19 um P each). Its
+drive is about that of cmos_nor2_x1, not twice it (design review G3).
+
+cmos_tbuf_x4
+------------
+
+Not in the library yet. No drafted schematic at four times the drive of cmos_tinv_x2 placed and
+routed (design review G9), and the cell stands on the pending list.

@@ -14,8 +14,9 @@ On a fresh machine these two commands do all the set-up:
     make check     # installs, rebuilds, runs pytest, then `signoff run` on both configurations
 
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
-`make benchmark` generates every cell with both back ends, one after the other, and writes the
-table in doc/generation_figures.rst.
+`make benchmark` generates every cell with both back ends side by side and writes the tables in
+doc/generation_figures.rst. `make probe-gap` runs the schematic-level probe of the windmill units'
+output NOR (doc/cells.rst).
 
 ## Tools
 
@@ -26,8 +27,8 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, which lists every unmet figure and every cell, bench, fault and study of the
 plan that is not built yet.
 
-It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI), and
-the ihp-sg13g2 kit under $PDK_ROOT.
+It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI),
+ngspice for the probe, and the ihp-sg13g2 kit under $PDK_ROOT.
 
 ## Cells
 
@@ -36,9 +37,14 @@ the ihp-sg13g2 kit under $PDK_ROOT.
 | cmos_nor2_x1 | Y = !(A + B) | A B Y VDD VSS | 1.92 | 7.26 | sg13g2_nor2_1 | 7.26 |
 | cmos_nor2_x4 | Y = !(A + B) | A B Y VDD VSS | 4.80 | 18.14 | sg13g2_nor2_2 | 10.89 |
 | cmos_srlatch_x1 | NOR latch, Q set by S, reset by R | S R Q QN VDD VSS | 3.36 | 12.70 | two sg13g2_nor2_1 | 14.52 |
+| cmos_wmlead_x1 | windmill lead unit: NOR latch forced armed by RST, Q = !(LO + E) | LO S R RST Q VDD VSS | 6.24 | 23.59 | sg13g2_nor3_1 + sg13g2_nor2_1 + sg13g2_nor2_2 | 27.22 |
+| cmos_wmunit_x1 | windmill unit: NOR latch forced disarmed by RST, Q = !(LO + E) | LO S R RST Q VDD VSS | 6.24 | 23.59 | sg13g2_nor3_1 + sg13g2_nor2_1 + sg13g2_nor2_2 | 27.22 |
+| cmos_mux2_x2 | X = S ? A1 : A0 | A0 A1 S X VDD VSS | 5.28 | 19.96 | sg13g2_mux2_1 | 18.14 |
 | cmos_tinv_x2 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
 
-Both back ends give the same widths. The areas are signoff's figures from the run named in
-doc/generation.rst, which also gives the solver effort of each cell and the Via1 landing points of
-every pin. Every signal pin offers at least two places where a block router's Via1 lands on a
+Ports are listed in the order of the schematic and the Verilog model. Both back ends give the same
+widths. The areas are signoff's figures from the run named in doc/generation.rst, which also gives
+the solver effort of each cell and the Via1 landing points of every pin. doc/cells.rst gives each
+cell's devices and sizing. cmos_tbuf_x4 of the plan is not in the library yet: no drafted schematic
+placed and routed (doc/design_review.rst, G9). Every signal pin offers at least two places where a block router's Via1 lands on a
 crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
