@@ -144,7 +144,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G4
      - The placement model is slow for the later cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds. With depth labels, z3 took 1,137 s and 4.2 billion steps for cmos_wmlead_x1 without proving its routing least.
      - serious
-     - Each node of the coarse routing has an empty marker, so that the rule against another net on the next node is one clause a net and neighbour instead of one a pair of nets, and each net's nodes form a tree that grows outward from its root's position, with no depth labels. The limits of a model are 1,000,000,000 z3 steps and 60 deterministic seconds. The placement of cmos_wmlead_x1 then took z3 471 million steps and CP-SAT reached its limit with a placement that routes.
+     - Each node of the coarse routing has an empty marker, so that the rule against another net on the next node is one clause a net and neighbour instead of one a pair of nets, and each net's nodes form a tree that grows outward from its root's position, with no depth labels. The limits of a model are 1,000,000,000 z3 steps and 120 deterministic seconds. cmos_wmlead_x1 then took z3 1.25 billion steps over all its models (647 million in the largest) and 357 s, and CP-SAT 85 deterministic seconds, both proving every model least.
      - ``make cells`` and the figures in doc/generation.rst. tests/test_generate.py (channel nodes and trees).
    * - G5
      - The ORFS platform's track file for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the kit's tech LEF, so the landing points counted on the tech LEF's grid may not be those that the block router uses.
@@ -154,9 +154,9 @@ A case is closed when the testbench or run in the last column exists and passes.
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.
    * - G6
-     - A placement found before the objective settled need not route. CP-SAT at 30 deterministic seconds returned an 11-column cmos_wmunit_x1 placement with two empty columns that the router could not route, and so did a model with the objective cut to split and shared columns. The coarse routing leaves out the router's wire ends, contact counts and pin clearances, and the objective's terms for few diffusion regions and runs of one gate net make up for it.
+     - A placement found before the objective settled need not route. CP-SAT at 30 deterministic seconds returned an 11-column cmos_wmunit_x1 placement with two empty columns that the router could not route, and so did a stop at 60 and a model with the objective cut to split and shared columns. The coarse routing leaves out the router's wire ends, contact counts and pin clearances, and the objective's terms for few diffusion regions and runs of one gate net make up for it.
      - serious
-     - The limits let every cell's placement model prove its least cost or come close to it, and the first answer of each cell routes with both back ends. No placement is excluded and retried. Which placement a cell gets still depends on its limit, which is fixed for every machine.
+     - The limits let every cell's placement model prove its least cost, and the first answer of each cell routes with both back ends. No placement is excluded and retried. Which placement a cell gets still depends on its limit, which is fixed for every machine.
      - ``make cells``, which fails if a first placement does not route. The limits in doc/generation.rst.
    * - G7
      - The outward tree of the placement model refuses a net whose only tree turns back toward its root's position twice, an S across the whole span, which the router allows. Such a placement is lost to the model, and the cell may come out a column wider than it need be.

@@ -166,10 +166,19 @@ Figures
 
 .. include:: generation_figures.rst
 
-The tables are written by ``make benchmark`` and name their run in the first line. The step
+The tables are written by ``make benchmark`` and name their run in the first line: 2026-12-23,
+on commit 4d8382e, with the two back ends side by side and each one cell at a time. The step
 counts and routing costs are the same on every run, and the CPU seconds are those of that
-machine, one cell at a time. The area table is from the z3 cells, and both back ends give the
-same widths.
+machine. The area table is from the z3 cells, and both back ends give the same widths. Every
+model of every cell proved its least cost within its limit.
+
+cmos_mux2_x2 is one column wider than sg13g2_mux2_1 (5.28 against 4.80 um). A draft with a
+one-finger output inverter (0.56 um N) placed in 8 columns in an earlier probe, on a draft not committed; with two
+N fingers, for twice the drive of cmos_nor2_x1, the model finds no routable placement in 8. The windmill units take 0.87 of
+the area of the three kit cells that would build one. The two back ends place cmos_wmlead_x1
+differently at the same placement cost, so its routing costs and contact counts differ.
+cmos_wmunit_x1 draws 23 of the 29 contacts that fit, the lowest share of the library; which
+contacts its routing leaves out, and what they cost in delay, has not been looked at.
 
 cmos_nor2_x4 draws 25 of the 27 contacts that fit. Its internal PMOS node runs along the P
 contact rows between its regions, and the router leaves out two VDD contacts at 2.52 um to let it
@@ -226,15 +235,16 @@ stands.
 Sign-off
 --------
 
-The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit fe9a286 with an
-empty HOME, on 2026-12-22, on the same 8-core host as the benchmark. The whole job took 5 minutes
-38 seconds (8 minutes 50 seconds of CPU), and 168 pytest cases passed. ``signoff run`` ended in
-SIGNOFF OPEN for both signoff/shwind.toml and signoff/shwind_cpsat.toml. In each, drc, abutment,
-lvs, pex, lef, original and logic passed for all four cells, both faults were caught, and routed,
-liberty, arcs and spec stand on the pending list. The lock check is not applicable in a clone
-that has no locked files beside it, and it passed in the working tree. Nothing here is signed off,
-because only SIGNOFF PASS is.
+The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 4d8382e with an
+empty HOME, on 2026-12-23, held to two cores of the 8-core benchmark host with ``taskset -c 0,1``
+(the benchmark ran at the same time on the other six). The whole job took 21 minutes 58 seconds
+(29 minutes 39 seconds of CPU), against the 60-minute limit, and 201 pytest cases passed.
+``signoff run`` ended in SIGNOFF OPEN for both signoff/shwind.toml and signoff/shwind_cpsat.toml.
+In each, drc, abutment, lvs, pex, lef, original and logic passed for all seven cells, the three
+faults were caught, and routed, liberty, arcs and spec stand on the pending list. The lock check
+is not applicable in a clone that has no locked files beside it, and it passed in the working
+tree. Nothing here is signed off, because only SIGNOFF PASS is.
 
-We estimate about 9 minutes for the job on two cores, its CPU time spread over the two, well inside
-the 60-minute limit. The z3 run of cmos_nor2_x4 (76 s, 107 million of its 200 million steps) is
-the longest single step of generation.
+Generation is the longest part: ``make cells`` runs the two back ends side by side, and the z3
+chain (812 s of CPU in that run, 650 s of it cmos_wmlead_x1 and cmos_wmunit_x1) sets its
+length. The fault builds then regenerate cmos_mux2_x2 once with each back end.
