@@ -169,7 +169,7 @@ The third round also ran the SCL bias at one fixed IREF and found it sound. At 1
      - The nets are sorted. The constraint list is the same under every hash seed.
      - tests/test_generate.py::test_placement_model_is_the_same_under_any_hash_seed, and the planted patch tests/mutations/hash_order.patch.
    * - G9
-     - No drafted cmos_tbuf_x4 at four times the drive of cmos_tinv_x2 places and routes. A NAND and NOR predriver with 1.12 um N and 2.38 um P output devices has no routable placement in 7 to 10 columns, and 11 to 13 columns were undecided within 200 deterministic seconds (z3: 10 columns undecided within 2,000,000,000 steps). Four parallel stacks with an input and an enable inverter, as the kit's sg13g2_ebufn_2 is drawn, have none in 10 to 12 columns and 13 was undecided. The predriver with its pull-up in three narrow fingers has none in 8 to 10 columns and was undecided at 11 and 12. Each output region's Metal1 strap crosses both middle tracks, so the gates beside it lose their contacts, and in the placement model a poly link serves a column only from its left. A variant of the model in which a link may serve from either side did not route these drafts within 11 columns either. The output stage alone generates in 3 columns, so the predriver's crossing nets are what fail (from runs of the model with its sections left out one at a time, and from reading the model, not a proof).
+     - No drafted cmos_tbuf_x4 at four times the drive of cmos_tinv_x2 places and routes. A NAND and NOR predriver with 1.12 um N and 2.38 um P output devices has no routable placement in 7 to 10 columns, and 11 to 13 columns were undecided within 200 deterministic seconds (z3: 10 columns undecided within 2,000,000,000 steps). Four parallel stacks with an input and an enable inverter, as the kit's sg13g2_ebufn_2 is drawn, have none in 10 to 12 columns and 13 was undecided. The predriver with its pull-up in three narrow fingers has none in 8 to 10 columns and was undecided at 11 and 12. Each output region's Metal1 strap crosses both middle tracks, so the gates beside it lose their contacts, and in the placement model a poly link serves a column only from its left. A variant of the model in which a link may serve from either side did not route these drafts within 11 columns either. The output stage alone generates in 3 columns, so the predriver's crossing nets are what fail (from runs of the model with its sections left out one at a time, and from reading the model, not a proof). A second round split the NOR's and the NAND's stacks so that uncontacted series diffusion lies beside the predriver outputs, and tried a stacked pull-up under a NOR pull-down. With the output stage fixed at the right edge, as it routes alone, none placed in up to 13 or 14 columns with either model. Every net with N and P diffusion (ENB, PU, PD, Z) is a Metal1 wall from track 0.84 to 2.52 um that only a poly link or a wire over an uncontacted P region can cross, and no order of these walls lets each net reach its gates (reasoning from these runs, not tested by a run of its own).
      - serious
-     - None yet. The cell is not in the library, and its pending row says so. The leads are gate contacts further than one position from their column, a predriver whose pull-up net climbs over uncontacted series diffusion, and a row template with a third middle track.
+     - None yet. The cell is not in the library, and its pending row says so. The leads are a second routing layer inside the cell, which the plan's row template keeps for the block router, gate contacts further than one position from their column, and a row template with a third middle track.
      - ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending.
