@@ -245,6 +245,12 @@ faults were caught, and routed, liberty, arcs and spec stand on the pending list
 is not applicable in a clone that has no locked files beside it, and it passed in the working
 tree. Nothing here is signed off, because only SIGNOFF PASS is.
 
+A second run of ``.ci/run`` on a clean clone of commit 1a24b83 (the same code, with the design
+review brought up to date), with all eight cores free, took 21 minutes 28 seconds (32 minutes 31
+seconds of CPU), ended green with 201 pytest cases passed and the same verdicts. More cores do
+not shorten the job, because each back end solves one cell at a time and pytest and the two
+sign-off runs follow one another.
+
 Generation is the longest part: ``make cells`` runs the two back ends side by side, and the z3
 chain (812 s of CPU in that run, 650 s of it cmos_wmlead_x1 and cmos_wmunit_x1) sets its
 length. The fault builds then regenerate cmos_mux2_x2 once with each back end.
