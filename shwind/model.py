@@ -166,3 +166,24 @@ class Model:
                 if (constraint.lo is not None and total < constraint.lo) or (constraint.hi is not None and total > constraint.hi):
                     return False
         return True
+
+
+def apart(model, node, nets, positions, tracks):
+    """One net a node or none, and nothing of another net on the next node of a track (M1.b).
+
+    node maps (net, position, track) to a Boolean. Each node gets an empty marker beside its nets,
+    so a node of a net has its own net or nothing next to it in one clause a net and neighbour,
+    rather than one a pair of nets. Returns the markers."""
+    empty = {(position, track): model.boolean(f"empty_{position}_{track}")
+             for position in positions for track in tracks}
+    last = len(positions) - 1
+    for position in positions:
+        for track in tracks:
+            model.linear([(1, node[net, position, track]) for net in nets] + [(1, empty[position, track])], 1, 1)
+            if position < last:
+                for net in nets:
+                    model.clause([node[net, position + 1, track], empty[position + 1, track]],
+                                 when=[node[net, position, track]])
+                    model.clause([node[net, position, track], empty[position, track]],
+                                 when=[node[net, position + 1, track]])
+    return empty

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .frame import Frame, landing_sites
-from .model import Model
+from .model import Model, apart
 from .netlist import SUPPLIES, NetlistError
 from .solve import SolveError, solve
 
@@ -450,21 +450,10 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
 
 
 def _nodes(model, nets, positions, span):
-    """One net a node or none. A node of a net has its own net or nothing on the next node of its track,
-    which one clause a net and neighbour says, rather than one a pair of nets."""
+    """A node for each net, position and track, kept apart as the router keeps its nodes."""
     node = {(net, position, track): model.boolean(f"ch_{net}_{position}_{track}")
             for net in nets for position in positions for track in span}
-    empty = {(position, track): model.boolean(f"empty_{position}_{track}") for position in positions for track in span}
-    for position in positions:
-        for track in span:
-            model.linear([(1, node[net, position, track]) for net in nets] + [(1, empty[position, track])], 1, 1)
-            if position + 1 < len(positions):
-                for net in nets:
-                    model.clause([node[net, position + 1, track], empty[position + 1, track]],
-                                 when=[node[net, position, track]])
-                    model.clause([node[net, position, track], empty[position, track]],
-                                 when=[node[net, position + 1, track]])
-    return node, empty
+    return node, apart(model, node, nets, positions, span)
 
 
 def _tree(model, nets, positions, span, node):

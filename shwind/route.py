@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .frame import Frame, landing_sites
-from .model import Model
+from .model import Model, apart
 from .netlist import SUPPLIES
 from .solve import SolveError, solve
 
@@ -255,13 +255,7 @@ def routing_model(name, grid):
 
     # EXCLUSION: one net a node or none, and a net's node has its own net or nothing on the next node
     # of a track (M1.b)
-    empty = {(i, t): model.boolean(f"empty_{i}_{t}") for (i, t) in node}
-    for (i, t) in node:
-        model.linear([(1, occ[n, i, t]) for n in nets] + [(1, empty[i, t])], 1, 1)
-        if i + 1 < P:
-            for n in nets:
-                model.clause([occ[n, i + 1, t], empty[i + 1, t]], when=[occ[n, i, t]])
-                model.clause([occ[n, i, t], empty[i, t]], when=[occ[n, i + 1, t]])
+    empty = apart(model, occ, nets, range(P), range(T))
     for (n, i, t), var in hor.items():
         model.implies(var, occ[n, i, t])
         model.implies(var, occ[n, i + 1, t])

@@ -10,12 +10,12 @@ ROOT = Path(__file__).parents[1]
 MUTATIONS = ROOT / "tests" / "mutations"
 
 CAUGHT_BY = {
-    "channel_adjacency": ["tests/test_generate.py::test_channel_refuses_another_net_on_the_next_node"],
     "tree_cycle": ["tests/test_generate.py::test_channel_tree"],
     "hash_order": ["tests/test_generate.py::test_placement_model_is_the_same_under_any_hash_seed"],
     "split_column_cut": ["tests/test_generate.py::test_column_with_two_gate_nets_is_cut_into_two_poly_pieces"],
     "diffusion_sharing": ["tests/test_generate.py::test_placement_refuses_neighbours_that_do_not_share_a_net"],
-    "route_adjacency": ["tests/test_generate.py::test_routing_refuses_another_net_on_the_next_node"],
+    "route_adjacency": ["tests/test_generate.py::test_routing_refuses_another_net_on_the_next_node",
+                        "tests/test_generate.py::test_channel_refuses_another_net_on_the_next_node"],
     "head_rule": ["tests/test_generate.py::test_routing_refuses_gate_heads_side_by_side_on_one_track"],
     "contact_cap_m1c1": ["tests/test_generate.py::test_contacts_have_metal_end_caps"],
     "lef_pin_metal2": ["tests/test_lef.py::test_good_cell"],
