@@ -18,11 +18,15 @@ cells-cpsat:
 test: install
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, and either failing fails the target.
+# The library runs whole. The CP-SAT cells are judged by name in the drawn checks, logic and faults
+# only, because the drawn group also holds the routed check, which judges the z3 block.
+CPSAT_CHECKS = drc,abutment,lvs,pex,lef,original,logic,faults
+
+# Either run failing fails the target.
 signoff: cells
 	status=0; \
 	signoff run signoff/shwind.toml || status=1; \
-	signoff run signoff/shwind_cpsat.toml || status=1; \
+	signoff run signoff/shwind_cpsat.toml --only $(CPSAT_CHECKS) || status=1; \
 	exit $$status
 
 check: cells test signoff

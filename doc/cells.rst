@@ -91,15 +91,26 @@ between the branches trails S by one small inverter. Each branch device is 0.56 
 twice a single-input gate's, so that the two-high stacks drive the output inverter (0.70 um N in
 two fingers, 1.19 um P: twice the drive of cmos_nor2_x1) at a fanout of about two.
 
-cmos_tinv_x2
+cmos_tinv_x1
 ------------
 
 Ports A EN Z VDD VSS. Z = !A while EN is high, else high impedance. An inverter makes ENB, and the
-output stack has EN and ENB next to the supplies and A next to Z (0.56 um N, 1.19 um P each). Its
-drive is about that of cmos_nor2_x1, not twice it (design review G3).
+output stack has EN and ENB next to the supplies and A next to Z, one finger a device (0.56 um N,
+1.19 um P). This is the x1 drive of the plan's drive rule. Until the rename of this issue the cell
+was named cmos_tinv_x2 (design review G3).
 
-cmos_tbuf_x4
-------------
+cmos_tinv_x2, cmos_tbuf_x4
+--------------------------
 
-Not in the library yet. No drafted schematic at four times the drive of cmos_tinv_x2 placed and
-routed (design review G9), and the cell stands on the pending list.
+Not in the library yet, and both stand on the pending list under their names. Their schematics at
+the named drive are kept as drafts under tests/cases and run in ``make benchmark``:
+
+- draft_tinv_x2: the stack devices of cmos_tinv_x1 at twice the width (1.12 um N, 2.38 um P), each
+  folded into two fingers, one device a stack position and one internal node a stack, as the kit
+  writes sg13g2_einvn_2.
+- draft_tbuf_x4: an input inverter (A to AN) and an enable inverter (0.56 um N, 1.19 um P each), and
+  output stacks at four times the x1 widths (2.24 um N, 4.76 um P), four fingers a device.
+
+No stack of two or more fingers a device with one internal node can be routed on the present row
+template, which has one N contact track. The reasoning is in design review G10, and the runs of the
+drafts are in doc/generation.rst. Neither cell is drawn smaller under its name.

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G8 while it was made to place the mux, the tri-state buffer and the windmill units. The architecture plan holds the fix for every R, S and T row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, and G10 while the tri-state cells were drafted at their named drive. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration. The architecture plan holds the fix for every R, S, T and U row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
-The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
+The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
 
 A case is closed when the testbench or run in the last column exists and passes. Where that run is not built yet, the column names its row in the pending list.
 
@@ -127,7 +127,7 @@ A case is closed when the testbench or run in the last column exists and passes.
      - The mux4 fixture runs the data patterns 1, 0, 1, 0 and 1, 1, 0, 0 on A0 to A3 for both cells and reports the lower fmax.
      - fmax fixtures. Not built yet (``shwind_plan:bench:fmax_cmos_mux2_x2``, ``shwind_plan:bench:fmax_cmos_mux4_x1``).
    * - G1
-     - A placement model that only counted nets against tracks, with no connection, accepted a four-column cmos_srlatch_x1 whose Q and QN paths cross, and one that left out nets between two fingers accepted a cmos_tinv_x2 placement with its internal PMOS node in two regions. Neither routed.
+     - A placement model that only counted nets against tracks, with no connection, accepted a four-column cmos_srlatch_x1 whose Q and QN paths cross, and one that left out nets between two fingers accepted a placement of the one-finger tri-state inverter (now cmos_tinv_x1) with its internal PMOS node in two regions. Neither routed.
      - serious
      - The placement model routes the cell coarsely on the router's own positions and tracks, with connection by depth labels and the nets between two fingers wherever those fingers do not share their diffusion.
      - ``make cells`` routes the first placement of all four cells with both back ends. tests/test_generate.py.
@@ -137,10 +137,10 @@ A case is closed when the testbench or run in the last column exists and passes.
      - The router takes as many contacts as fit before it counts wire, and a supply contacts from its rail side inward. cmos_nor2_x4 draws 25 of its 27 contacts, leaving out two VDD contacts.
      - The contact counts in the generation figures. Its delay cost comes with the Liberty (``shwind:liberty``).
    * - G3
-     - cmos_tinv_x2 has the drive of about one cmos_nor2_x1, not two, because stacks of two fingers a device did not place within the limit.
+     - The one-finger tri-state inverter was named cmos_tinv_x2 but had the drive of about one cmos_nor2_x1, the x1 drive, because stacks of two fingers a device did not place within the limit.
      - minor
-     - None yet. The name follows the plan, and its Liberty and fmax will show its real drive.
-     - fmax and ring testbenches. Not built yet (``shwind_plan:bench:fmax_cmos_tinv_x2``, ``shwind:spec:ring_tinv``).
+     - The cell is cmos_tinv_x1, its true name. cmos_tinv_x2 at its named drive is G10.
+     - The rename, and ``shwind_plan:bench:fmax_cmos_tinv_x1`` for its fmax. Not built yet.
    * - G4
      - The placement model is slow for the later cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds. With depth labels, z3 took 1,137 s and 4.2 billion steps for cmos_wmlead_x1 without proving its routing least.
      - serious
@@ -152,7 +152,6 @@ A case is closed when the testbench or run in the last column exists and passes.
      - Pins are counted on the tech LEF's grid, whose Metal2 pitch is the site width.
      - The routed block. Not built yet (``shwind:routed``).
 
-The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.
    * - G6
      - A placement found before the objective settled need not route. CP-SAT at 30 deterministic seconds returned an 11-column cmos_wmunit_x1 placement with two empty columns that the router could not route, and so did a stop at 60 and a model with the objective cut to split and shared columns. The coarse routing leaves out the router's wire ends, contact counts and pin clearances, and the objective's terms for few diffusion regions and runs of one gate net make up for it.
      - serious
@@ -173,3 +172,35 @@ The third round also ran the SCL bias at one fixed IREF and found it sound. At 1
      - serious
      - None yet. The cell is not in the library, and its pending row says so. The leads are a second routing layer inside the cell, which the plan's row template keeps for the block router, gate contacts further than one position from their column, and a row template with a third middle track.
      - ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending.
+   * - G10
+     - No tri-state cell at twice the x1 drive or more can be routed on the present row template, and cmos_tinv_x2 and cmos_tbuf_x4 are not drawn. The N band holds one contact track (0.84 um), so the Metal1 that joins two N regions of one net rises over everything between them. The internal node of an N stack of two or more fingers a device lies in at least two regions, and the output must not lie between two of them, because it rises to the P row. The only N orders left put an output region at each end of the stack (Z A mn EN VSS EN mn A Z, or the same with A and EN exchanged). The two output regions are then joined through the middle tracks, because the rails close the outside, and that Metal1 ring encloses the stack's inner columns. The enable inverter's N finger cannot share a diffusion with Z and lies outside the ring, so EN and ENB must both enter it. Metal1 cannot cross the ring, and a poly join must pass the column inside the wall, which holds a gate that needs its own contact (A, or EN with its second finger on the far wall).
+     - serious
+     - None in this issue. The cells stay on the pending list under their names and are not drawn smaller. The fix needs a plan change with its own review (design review U5): a second N contact track, as the kit's 0.74 um N fingers give sg13g2_einvn_2, or Metal1 bridges in a second routing layer. The schematics at the named drive are kept as drafts (tests/cases/draft_tinv_x2.spice, draft_tbuf_x4.spice) and run in ``make benchmark``. The argument is reasoning from the template, not a proof by a run; the benchmark runs of the drafts are in doc/generation.rst.
+     - ``shwind_plan:cell:cmos_tinv_x2`` and ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending; the draft rows of doc/generation.rst.
+   * - U1
+     - ``--only drawn,logic,faults`` would also run the routed check, which belongs to the drawn group. signoff/shwind_cpsat.toml has no [routed] section, so once its pending row was gone every CI run would end in SIGNOFF FAIL, and putting the row back would block every release.
+     - serious
+     - The Makefile runs signoff/shwind_cpsat.toml with its checks named one by one (drc, abutment, lvs, pex, lef, original, logic, faults), and the pending list holds no row for that configuration.
+     - The CI run named in doc/generation.rst, where that run ends in SIGNOFF PARTIAL with every named check passing.
+   * - U2
+     - Renaming the tri-state inverter to cmos_tinv_x1 with its fault and rows following it would leave the new cmos_tinv_x2 without its planted fault, drop its ring, fmax and phase-steered rows, break the fault patch, and point the library pin tests at a two-finger cell that takes minutes to solve.
+     - serious
+     - The pin tests use cmos_tinv_x1, and fmax_cmos_tinv_x1 is a row of its own. The ring, fmax and phase-steered rows stay on cmos_tinv_x2. cmos_tinv_x2 is not drawn (G10), so the tinv_polarity patch is written against cmos_tinv_x1 in both configurations, and its row on the pending list says that it moves to cmos_tinv_x2 with that cell.
+     - tinv_polarity caught on cmos_tinv_x1 in both configurations; ``shwind_plan:fault:tinv_polarity`` in signoff/pending.
+   * - U3
+     - Each step limit applies to one model, and placement builds a model for every column count from the widest row up, so a cell whose smaller column counts run to their limits pays several limits, and nothing the solvers enforce holds the five-minute generation budget.
+     - serious
+     - The limit becomes an allowance for one cell and one back end over every column count and both models, and a cell that exhausts it without a routed answer is an error that names it. This is the work of the generation budget issue, which follows this one.
+     - Not built yet. The figures of doc/generation.rst give each cell's steps over all its models.
+   * - U4
+     - The CI budget had no row for the CP-SAT sign-off run, and its rows already summed to 56 of 60 minutes.
+     - serious
+     - The plan gives the CP-SAT run 4 minutes and the z3 sign-off run 25, closing at 55 minutes.
+     - The CI step times, which the generation budget issue adds to doc/generation.rst. The CI run of this issue is named there with its whole time.
+   * - U5
+     - A change of row template toward the kit's 0.74 um N fingers inside a work order would move the gate tracks, cap P fingers at 0.98 um and refold every 1.19 um PMOS.
+     - serious
+     - The row template stays. A change to it is a plan change with its own review. G10 names the case that asks for one.
+     - None needed beyond the generation note.
+
+The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

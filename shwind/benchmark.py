@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from importlib import metadata
 from pathlib import Path
 
@@ -17,40 +18,81 @@ from .solve import BACKENDS
 
 COLUMNS = ("cell", "solver", "columns", "width (um)", "routing cost", "least", "calls", "steps", "CPU (s)",
            "contacts drawn of those that fit", "Via1 landing points per pin")
-AREA_COLUMNS = ("cell", "area (um2)", "nearest kit cells", "kit area (um2)", "ratio")
+AREA_COLUMNS = ("cell", "solver", "area (um2)", "nearest kit cells", "kit area (um2)", "ratio")
+MISS_COLUMNS = ("cell", "solver", "CPU (s)", "error")
+DRAFTS = "tests/cases/draft_*.spice"
 
 # the kit cells that each of ours is set beside, as the plan names them
 PARTNERS = {
     "cmos_nor2_x1": ("sg13g2_nor2_1",),
     "cmos_nor2_x4": ("sg13g2_nor2_2",),
     "cmos_srlatch_x1": ("sg13g2_nor2_1", "sg13g2_nor2_1"),
+    "cmos_tinv_x1": ("sg13g2_einvn_2",),
     "cmos_tinv_x2": ("sg13g2_einvn_2",),
-    "cmos_tbuf_x4": ("sg13g2_ebufn_2",),
+    "cmos_tbuf_x4": ("sg13g2_ebufn_4",),
     "cmos_mux2_x2": ("sg13g2_mux2_1",),
     # a unit of kit cells: a latch of a three- and a two-input NOR, and the output NOR
     "cmos_wmlead_x1": ("sg13g2_nor3_1", "sg13g2_nor2_1", "sg13g2_nor2_2"),
     "cmos_wmunit_x1": ("sg13g2_nor3_1", "sg13g2_nor2_1", "sg13g2_nor2_2"),
+    # drafts under tests/cases, written with other sizes and device orders
+    "draft_nor2_b_outer": ("sg13g2_nor2_1",),
+    "draft_srlatch_inner": ("sg13g2_nor2_1", "sg13g2_nor2_1"),
+    "draft_mux2_aoi": ("sg13g2_mux2_1",),
+    "draft_tinv_x2": ("sg13g2_einvn_2",),
+    "draft_tinv_three_finger": ("sg13g2_einvn_4",),
+    "draft_tbuf_x4": ("sg13g2_ebufn_4",),
 }
 
 
-def run(out, schematics):
-    """The back ends run side by side, one process and one cell at a time each."""
-    started = []
+def schematics(library, drafts):
+    """Every library cell and every draft, each with the folder that holds it."""
+    found = [(path.stem, path.parent) for path in sorted(Path(library).glob("*.spice"))]
+    found += [(path.stem, path.parent) for path in sorted(Path().glob(drafts))]
+    if not found:
+        raise SystemExit(f"benchmark: no schematics in {library} or {drafts}")
+    return found
+
+
+def run(out, cells, jobs):
+    """Each cell and back end in its own process, as many at once as jobs. A cell that does not generate
+    is a miss with its one-line error, and the others go on."""
     for backend in BACKENDS:
         shutil.rmtree(out / backend, ignore_errors=True)
-        started.append(subprocess.Popen([sys.executable, "-m", "shwind.cli", "cells", "--solver", backend,
-                                         "--schematics", schematics, "--out", str(out / backend)]))
-    failed = [backend for backend, process in zip(BACKENDS, started) if process.wait() != 0]
-    if failed:
-        raise SystemExit(f"benchmark: shwind cells failed with {', '.join(failed)}")
+        (out / backend / "misses").mkdir(parents=True)
+
+    def one(task):
+        (name, folder), backend = task
+        before = os.times()
+        done = subprocess.run([sys.executable, "-m", "shwind.cli", "cells", name, "--solver", backend,
+                               "--schematics", str(folder), "--out", str(out / backend)],
+                              capture_output=True, text=True)
+        after = os.times()
+        print(done.stdout, end="", flush=True)
+        if done.returncode:
+            lines = done.stderr.strip().splitlines() or [f"exit {done.returncode} with no message"]
+            cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+            miss = {"cell": name, "solver": backend, "error": lines[-1], "cpu_seconds": round(cpu, 1)}
+            (out / backend / "misses" / f"{name}.json").write_text(json.dumps(miss, indent=2) + "\n")
+            print(f"{name} ({backend}): not generated: {lines[-1]}", flush=True)
+
+    tasks = [(cell, backend) for cell in cells for backend in BACKENDS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, tasks))
+
+
+def misses(out):
+    found = []
+    for backend in BACKENDS:
+        for path in sorted((out / backend / "misses").glob("*.json")):
+            data = json.loads(path.read_text())
+            found.append((data["cell"], data["solver"], f"{data['cpu_seconds']:.1f}", data["error"]))
+    return sorted(found)
 
 
 def rows(out):
     found = []
     for backend in BACKENDS:
         summaries = sorted((out / backend / "cells").glob("*.json"))
-        if not summaries:
-            raise SystemExit(f"benchmark: no cell summaries in {out / backend / 'cells'}")
         for path in summaries:
             data = json.loads(path.read_text())
             found.append((data["cell"], data["solver"], str(data["columns"]), f"{data['width_um']:.2f}",
@@ -72,18 +114,23 @@ def kit_areas(rules):
 
 
 def areas(out, rules):
+    """The z3 cell's area beside its kit cells, or the CP-SAT cell's where z3 drew none."""
     kit = kit_areas(rules)
+    drawn = {}
+    for backend in reversed(BACKENDS):
+        for path in sorted((out / backend / "cells").glob("*.json")):
+            data = json.loads(path.read_text())
+            drawn[data["cell"]] = data
     found = []
-    for path in sorted((out / "z3" / "cells").glob("*.json")):
-        data = json.loads(path.read_text())
-        partners = PARTNERS.get(data["cell"])
+    for name, data in sorted(drawn.items()):
+        partners = PARTNERS.get(name)
         if not partners:
-            raise SystemExit(f"benchmark: no kit cell named beside {data['cell']}")
-        missing = [name for name in partners if name not in kit]
+            raise SystemExit(f"benchmark: no kit cell named beside {name}")
+        missing = [cell for cell in partners if cell not in kit]
         if missing:
             raise SystemExit(f"benchmark: kit cells {missing} not in the kit's LEF")
-        total = sum(kit[name] for name in partners)
-        found.append((data["cell"], f"{data['area_um2']:.2f}", " + ".join(partners), f"{total:.2f}",
+        total = sum(kit[cell] for cell in partners)
+        found.append((name, data["solver"], f"{data['area_um2']:.2f}", " + ".join(partners), f"{total:.2f}",
                       f"{data['area_um2'] / total:.2f}"))
     return found
 
@@ -94,7 +141,7 @@ def steps(data):
     return f"{data['steps']:.3f} {data['step_unit']}"
 
 
-def table(found, area_rows):
+def table(found, area_rows, missed):
     versions = ", ".join(f"{name} {metadata.version(name)}" for name in ("z3-solver", "ortools"))
     lines = [
         f".. Generated by `make benchmark` (shwind/benchmark.py) on {datetime.date.today()}, host "
@@ -112,6 +159,11 @@ def table(found, area_rows):
     for row in [AREA_COLUMNS] + area_rows:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {value}" for value in row[1:])
+    if missed:
+        lines += ["", ".. list-table::", "   :header-rows: 1", ""]
+        for row in [MISS_COLUMNS] + missed:
+            lines.append(f"   * - {row[0]}")
+            lines.extend(f"     - {value}" for value in row[1:])
     return "\n".join(lines) + "\n"
 
 
@@ -119,11 +171,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shwind.benchmark")
     parser.add_argument("--out", default="build/benchmark")
     parser.add_argument("--schematics", default="cells")
+    parser.add_argument("--drafts", default=DRAFTS, help="drafts generated beside the library")
+    parser.add_argument("--jobs", type=int, default=2, help="cells solved at once, one process each")
     parser.add_argument("--table", default="doc/generation_figures.rst")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise SystemExit("benchmark: --jobs must be at least 1")
     out = Path(args.out)
-    run(out, args.schematics)
-    text = table(rows(out), areas(out, rule_table.table()))
+    run(out, schematics(args.schematics, args.drafts), args.jobs)
+    found = rows(out)
+    if not found:
+        raise SystemExit(f"benchmark: no cell generated with either back end in {out}")
+    text = table(found, areas(out, rule_table.table()), misses(out))
     Path(args.table).write_text(text)
     print(text, end="")
     return 0

@@ -20,9 +20,10 @@ CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "tiny_inverter.spice"
 INVERTER_X2 = CASES / "two_finger_inverter.spice"
 UNEQUAL = CASES / "unequal_series.spice"
+STACK = CASES / "stack_join.spice"
 NOR = ROOT / "cells" / "cmos_nor2_x1.spice"
-TINV = ROOT / "cells" / "cmos_tinv_x2.spice"
-LIBRARY = ("cmos_nor2_x1", "cmos_nor2_x4", "cmos_srlatch_x1", "cmos_tinv_x2")
+TINV = ROOT / "cells" / "cmos_tinv_x1.spice"
+LIBRARY = ("cmos_nor2_x1", "cmos_nor2_x4", "cmos_srlatch_x1", "cmos_tinv_x1")
 BACKENDS = ("z3", "cpsat")
 LIMIT = {"z3": 200_000_000, "cpsat": 20.0}
 
@@ -276,6 +277,124 @@ def test_column_with_two_gate_nets_is_cut_into_two_poly_pieces(table):
     assert poly.space_check(table.rule("Gat.b")).is_empty()
     x = frame.x(3)
     assert poly.interacting(kdb.Region(kdb.Box(x, 0, x + 1, table.row_height))).count() == 2
+
+
+# STACKS OF SEVERAL FINGERS AND GATES JOINED IN POLY
+
+def _without_net_wires(parts, values, net):
+    """The same answer with the net's Metal1 kept only on its contacts, so its regions are not joined."""
+    cut = list(values)
+    kept = {(net, i, t) for (row, i, t), var in parts["contact"].items() if values[var.index]}
+    for key in ("hor", "ver"):
+        for (owner, *_), var in parts[key].items():
+            if owner == net:
+                cut[var.index] = 0
+    for (owner, i, t), var in parts["occ"].items():
+        if owner == net and (owner, i, t) not in kept:
+            cut[var.index] = 0
+    return cut
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_stack_internal_node_is_joined(table, backend):
+    """The internal node of a stack of several fingers lies in two diffusion regions. The routing that
+    joins them is accepted, and the same routing with the join removed is refused."""
+    cell, fingers = read(STACK, table)
+    routes = place.channel(cell, fingers, table)
+    assert "p" in routes.signals and "p" not in routes.series
+    placement = place.place(cell, fingers, table, limits(backend))
+    grid = route.Grid(cell, placement, table)
+    assert sum(region.net == "p" for region in grid.regions.values()) == 2
+
+    model, parts = route.routing_model(cell.name, grid)
+    answer = solve(model, limits(backend))
+    assert answer is not None and model.holds(answer.values)
+    assert route.islands(parts, answer.values) == []
+
+    cut = _without_net_wires(parts, answer.values, "p")
+    assert not model.holds(cut)
+    assert route.islands(parts, cut) == ["p"]
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_stack_without_its_join_is_an_error_naming_the_cell(table, backend, monkeypatch):
+    """With every wire of the internal node forbidden, routing ends unsat, as an error naming the cell."""
+    cell, fingers = read(STACK, table)
+    placement = place.place(cell, fingers, table, limits(backend))
+    build = route.routing_model
+
+    def no_join(name, grid):
+        model, parts = build(name, grid)
+        for key in ("hor", "ver"):
+            for (owner, *_), var in parts[key].items():
+                if owner == "p":
+                    model.linear([(1, var)], hi=0)
+        return model, parts
+
+    monkeypatch.setattr(route, "routing_model", no_join)
+    with pytest.raises(SolveError, match=f"^stack_join: routing in {placement.columns} columns: unsat with {backend}$"):
+        route.route(cell, placement, table, limits(backend))
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_stack_out_of_steps_names_the_cell(table, backend):
+    steps = {"z3": 50, "cpsat": 1e-9}[backend]
+    with pytest.raises(SolveError, match=f"^stack_join: placement in \\d+ columns: undecided by {backend}"):
+        generate(STACK, table, Limits(backend, steps))
+
+
+class OneRule:
+    """The rule table with one rule set to another value, for the spacing cases of a candidate."""
+
+    def __init__(self, rules, name, value):
+        self._rules, self._name, self._value = rules, name, value
+
+    def rule(self, name):
+        return self._value if name == self._name else self._rules.rule(name)
+
+    def __getattr__(self, name):
+        return getattr(self._rules, name)
+
+
+def _links(grid, rules):
+    original = grid.rules
+    grid.rules = rules
+    try:
+        return {(link.pieces, link.track) for link in grid._links()}
+    finally:
+        grid.rules = original
+
+
+def test_two_finger_gate_is_joined_in_poly_outside_the_diffusion(table):
+    """The two fingers of A are joined by a poly bar between the bands, which keeps Gat.d from every
+    diffusion: a bar at exactly Gat.d stays a candidate, and one grid step past it does not."""
+    cell, fingers = read(INVERTER_X2, table)
+    grid = route.Grid(cell, fixed_placement(fingers, INVERTER_X2_PLACEMENT), table)
+    links = grid.links
+    assert links and all(grid.pieces[a].net == grid.pieces[b].net == "A" for a, b in (l.pieces for l in links))
+    gaps = {(link.pieces, link.track): min(box_gap(box, activ) for box in link.poly for activ in grid.activ)
+            for link in links}
+    assert min(gaps.values()) >= table.rule("Gat.d") > 0
+    nearest = min(gaps, key=lambda key: (gaps[key], key))
+    assert _links(grid, OneRule(table, "Gat.d", gaps[nearest])) >= {nearest}
+    assert nearest not in _links(grid, OneRule(table, "Gat.d", gaps[nearest] + table.grid))
+
+
+def test_joined_gate_keeps_gat_b_from_the_other_net_of_a_split_column(table):
+    """EN joins the inverter's column to the N piece of the split column beside it. The bar on the
+    upper gate track passes under the ENB piece at 185 nm, just past Gat.b, so it is a candidate with
+    the kit's rule and not with one grid step more than that gap."""
+    cell, fingers = read(TINV, table)
+    grid = route.Grid(cell, fixed_placement(fingers, TINV_PLACEMENT), table)
+    upper = grid.tracks.index(table.middle_tracks[1])
+    joins = {(link.pieces, link.track) for link in grid.links if grid.pieces[link.pieces[0]].net == "EN"}
+    bar = next(key for key in joins if key[1] == upper)
+    other = next(k for k, piece in enumerate(grid.pieces) if piece.net == "ENB" and piece.column == 1)
+    link = next(l for l in grid.links if (l.pieces, l.track) == bar)
+    gap = min(box_gap(box, grid.base(other)) for box in link.poly)
+    assert table.rule("Gat.b") <= gap < table.rule("Gat.b") + 2 * table.grid
+    assert bar in _links(grid, OneRule(table, "Gat.b", gap))
+    assert bar not in _links(grid, OneRule(table, "Gat.b", gap + table.grid))
 
 
 # ROUTING MODEL

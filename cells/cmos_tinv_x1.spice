@@ -1,5 +1,5 @@
-* cmos_tinv_x2
-.subckt cmos_tinv_x2 A EN Z VDD VSS
+* cmos_tinv_x1
+.subckt cmos_tinv_x1 A EN Z VDD VSS
 XN0 ENB EN VSS VSS sg13_lv_nmos w=0.35u l=0.13u
 XP0 ENB EN VDD VDD sg13_lv_pmos w=0.56u l=0.13u
 XN1 mn EN VSS VSS sg13_lv_nmos w=0.56u l=0.13u

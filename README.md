@@ -14,18 +14,26 @@ On a fresh machine these two commands do all the set-up:
     make check     # installs, rebuilds, runs pytest, then `signoff run` on both configurations
 
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
-`make benchmark` generates every cell with both back ends side by side and writes the tables in
-doc/generation_figures.rst. `make probe-gap` runs the schematic-level probe of the windmill units'
+`make benchmark` generates every cell of the library and every draft under tests/cases (schematics
+of the library's functions with other sizes and device orders) with both back ends, one process a
+cell, and writes the tables in doc/generation_figures.rst. A draft that does not generate is listed
+there with its error. `make probe-gap` runs the schematic-level probe of the windmill units'
 output NOR (doc/cells.rst).
 
 ## Tools
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, extraction, LEF,
-abutment, originality and logic with the kit's decks. signoff/shwind.toml judges the z3 cells and
-signoff/shwind_cpsat.toml the CP-SAT cells, both against the same locked limits. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
-signoff/pending, which lists every unmet figure and every cell, bench, fault and study of the
-plan that is not built yet.
+abutment, originality and logic with the kit's decks. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every
+unmet figure and every cell, bench, fault and study of the plan that is not built yet.
+
+signoff/shwind.toml is the library: the z3 cells, run whole. signoff/shwind_cpsat.toml is a check
+of the second back end, not a second library. `make check` runs it with its checks named one by
+one (drc, abutment, lvs, pex, lef, original, logic and faults), so its last line is SIGNOFF
+PARTIAL, and any failure among them fails the run. It does not run liberty, arcs, routed or spec,
+because the shipped Liberty, the routed block and the benches are those of the z3 cells, and the
+routed check is named out because it belongs to the drawn group. The pending list holds no row for
+that configuration.
 
 It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI),
 ngspice for the probe, and the ihp-sg13g2 kit under $PDK_ROOT.
@@ -40,11 +48,15 @@ ngspice for the probe, and the ihp-sg13g2 kit under $PDK_ROOT.
 | cmos_wmlead_x1 | windmill lead unit: NOR latch forced armed by RST, Q = !(LO + E) | LO S R RST Q VDD VSS | 6.24 | 23.59 | sg13g2_nor3_1 + sg13g2_nor2_1 + sg13g2_nor2_2 | 27.22 |
 | cmos_wmunit_x1 | windmill unit: NOR latch forced disarmed by RST, Q = !(LO + E) | LO S R RST Q VDD VSS | 6.24 | 23.59 | sg13g2_nor3_1 + sg13g2_nor2_1 + sg13g2_nor2_2 | 27.22 |
 | cmos_mux2_x2 | X = S ? A1 : A0 | A0 A1 S X VDD VSS | 5.28 | 19.96 | sg13g2_mux2_1 | 18.14 |
-| cmos_tinv_x2 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
+| cmos_tinv_x1 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
 
 Ports are listed in the order of the schematic and the Verilog model. Both back ends give the same
 widths. The areas are signoff's figures from the run named in doc/generation.rst, which also gives
 the solver effort of each cell and the Via1 landing points of every pin. doc/cells.rst gives each
-cell's devices and sizing. cmos_tbuf_x4 of the plan is not in the library yet: no drafted schematic
-placed and routed (doc/design_review.rst, G9). Every signal pin offers at least two places where a block router's Via1 lands on a
-crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
+cell's devices and sizing. Every signal pin offers at least two places where a block router's Via1
+lands on a crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
+
+cmos_tinv_x2 and cmos_tbuf_x4 of the plan are not in the library. At their named drive their
+stacks have two and four fingers a device with one internal node, and no such stack routes on the
+row template, whose N band holds one contact track (doc/design_review.rst, G10). They stay on the
+pending list under their names, and their schematics are drafts under tests/cases.
