@@ -31,8 +31,11 @@ signoff: cells
 
 check: cells test signoff
 
+# JOBS cells at once, one process each; each cell's CPU seconds are its own process's
+JOBS ?= 2
+
 benchmark: install
-	$(PYTHON) -m shwind.benchmark --out build/benchmark --table doc/generation_figures.rst
+	$(PYTHON) -m shwind.benchmark --out build/benchmark --table doc/generation_figures.rst --jobs $(JOBS)
 
 clean:
 	rm -rf build

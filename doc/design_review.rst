@@ -175,7 +175,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G10
      - No tri-state cell at twice the x1 drive or more can be routed on the present row template, and cmos_tinv_x2 and cmos_tbuf_x4 are not drawn. The N band holds one contact track (0.84 um), so the Metal1 that joins two N regions of one net rises over everything between them. The internal node of an N stack of two or more fingers a device lies in at least two regions, and the output must not lie between two of them, because it rises to the P row. The only N orders left put an output region at each end of the stack (Z A mn EN VSS EN mn A Z, or the same with A and EN exchanged). The two output regions are then joined through the middle tracks, because the rails close the outside, and that Metal1 ring encloses the stack's inner columns. The enable inverter's N finger cannot share a diffusion with Z and lies outside the ring, so EN and ENB must both enter it. Metal1 cannot cross the ring, and a poly join must pass the column inside the wall, which holds a gate that needs its own contact (A, or EN with its second finger on the far wall).
      - serious
-     - None in this issue. The cells stay on the pending list under their names and are not drawn smaller. The fix needs a plan change with its own review (design review U5): a second N contact track, as the kit's 0.74 um N fingers give sg13g2_einvn_2, or Metal1 bridges in a second routing layer. The schematics at the named drive are kept as drafts (tests/cases/draft_tinv_x2.spice, draft_tbuf_x4.spice) and run in ``make benchmark``. The argument is reasoning from the template, not a proof by a run; the benchmark runs of the drafts are in doc/generation.rst.
+     - None in this issue. The cells stay on the pending list under their names and are not drawn smaller. The fix needs a plan change with its own review (design review U5): a second N contact track, as the kit's 0.74 um N fingers give sg13g2_einvn_2, or Metal1 bridges in a second routing layer. The schematics at the named drive are kept as drafts (tests/cases/draft_tinv_x2.spice, draft_tbuf_x4.spice) and run in ``make benchmark``. The argument is reasoning from the template, not a proof by a run. The benchmark runs agree with it: the placement model had no answer for draft_tinv_x2 in 5 to 10 columns or for draft_tbuf_x4 in 10 to 16, and both back ends left the next count undecided (doc/generation.rst).
      - ``shwind_plan:cell:cmos_tinv_x2`` and ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending; the draft rows of doc/generation.rst.
    * - U1
      - ``--only drawn,logic,faults`` would also run the routed check, which belongs to the drawn group. signoff/shwind_cpsat.toml has no [routed] section, so once its pending row was gone every CI run would end in SIGNOFF FAIL, and putting the row back would block every release.

@@ -118,7 +118,7 @@ nets and few flipped fingers.
 The first placement of every cell in the library routes with both back ends. A coarse model
 without connection (presence between terminals and track changes only) accepted a four-column
 latch that the router could not route, and a model that left out nets between two fingers
-accepted a cmos_tinv_x2 placement with its internal PMOS node in two regions. Both are now
+accepted a placement of the tri-state inverter (now cmos_tinv_x1) with its internal PMOS node in two regions. Both are now
 refused. A placement returned before the objective settled need not route either: CP-SAT stopped
 at 30 deterministic seconds returned a cmos_wmunit_x1 placement with two empty columns that the
 router could not route, and so did a stop at 60 once the constraint order was fixed (design review
@@ -166,11 +166,16 @@ Figures
 
 .. include:: generation_figures.rst
 
-The tables are written by ``make benchmark`` and name their run in the first line: 2026-12-23,
-on commit 4d8382e, with the two back ends side by side and each one cell at a time. The step
-counts and routing costs are the same on every run, and the CPU seconds are those of that
-machine. The area table is from the z3 cells, and both back ends give the same widths. Every
-model of every cell proved its least cost within its limit.
+The tables are written by the benchmark target and name their run in the first line. This run was
+the target's command with six cells at a time (``python -m shwind.benchmark --out build/benchmark
+--table doc/generation_figures.rst --jobs 6``, which ``make benchmark JOBS=6`` runs after
+installing), on 2026-12-23 on six cores of the 8-core host while CI ran on the other two, on the
+tree of the commit that brought this note. Its cells and generator are those of commit 63e4273. The
+step counts and routing costs are the same on every run, and the CPU seconds are each cell's own
+process on that machine. The area table takes the z3 cell where both back ends drew one, and both
+give the same widths. Every model of every library cell proved its least cost within its limit.
+The first table holds the drafts that generate, and the third the misses, with the CPU that each
+spent before its error.
 
 cmos_mux2_x2 is one column wider than sg13g2_mux2_1 (5.28 against 4.80 um). A draft with a
 one-finger output inverter (0.56 um N) placed in 8 columns in an earlier probe, on a draft not committed; with two
@@ -186,10 +191,71 @@ pass, as the kit's sg13g2_nor2_2 leaves out contacts on its output for the same 
 cmos_nor2_x4 keeps one internal node for all its PMOS pairs. Written as four separate pairs it had
 no routable placement in 8 columns, and 9 columns took CP-SAT five minutes.
 
-cmos_tinv_x2 is named as the plan names it, but its drive is about that of cmos_nor2_x1, not
-twice it. Its stacks are one finger each (0.56 um N, the full N band, and 1.19 um P). A stack of
-two fingers a device (1.12 um N and 1.92 um P) was undecided at 7 columns within 60 deterministic
-seconds.
+cmos_tinv_x1 has one finger a stack device, the x1 drive. Until this issue it was named
+cmos_tinv_x2 (design review G3). Of the tri-state cells only cmos_tinv_x1 is drawn: it takes
+10.89 um2, 0.67 of the 16.33 um2 of sg13g2_einvn_2, which has twice its drive. The kit's
+sg13g2_ebufn_2 and sg13g2_ebufn_4 take 18.14 and 27.22 um2 from the kit's cell LEF. cmos_tinv_x2
+and cmos_tbuf_x4 have no area to set beside them, because they are not drawn (design review G10).
+
+Drafts
+------
+
+A library designer writes the library's functions with other sizes and device orders than ours,
+so ``make benchmark`` also generates every draft under tests/cases (draft_*.spice) with both back
+ends, beside the library. A draft that does not generate stays in, with its error in the third
+table, and has a row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - draft
+     - what it tries
+   * - draft_nor2_b_outer
+     - NOR2 at 0.42 um N and 1.12 um P, B next to VDD and the ports in another order
+   * - draft_srlatch_inner
+     - NOR latch at 0.42 um N and 0.98 um P, with the outer inputs next to the outputs
+   * - draft_mux2_aoi
+     - mux2 as an AND-OR-invert with the data next to the output node (0.42 um N, 0.84 um P branch
+       devices, 0.70 um N output inverter)
+   * - draft_tinv_three_finger
+     - tri-state inverter with three-finger stacks (1.68 um N, 3.57 um P) and the enable devices next
+       to the output
+   * - draft_tinv_x2
+     - cmos_tinv_x2 at its named drive: two fingers a stack device, one internal node a stack
+   * - draft_tbuf_x4
+     - cmos_tbuf_x4 at its named drive: input and enable inverters, four fingers a stack device
+
+The NOR2 and latch drafts generate with both back ends at the widths of their library cells.
+draft_mux2_aoi is drawn by z3 in 11 columns (6.24 um, two columns wider than cmos_mux2_x2) after
+four models ran to their limits, so it is not proven least, and CP-SAT leaves 10 columns undecided.
+The three tri-state drafts do not generate with either back end. Because place tries the column
+counts from the widest row up and stops at the first undecided one, each miss also says that
+every smaller count had no answer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - draft
+     - no placement (unsat) in
+     - undecided at
+   * - draft_mux2_aoi
+     - 6 to 9 columns (CP-SAT)
+     - 10 columns (CP-SAT)
+   * - draft_tinv_three_finger
+     - 7 to 12 columns (CP-SAT), 7 to 13 (z3)
+     - 13 (CP-SAT), 14 (z3)
+   * - draft_tinv_x2
+     - 5 to 10 columns (both)
+     - 11 (both)
+   * - draft_tbuf_x4
+     - 10 to 16 columns (both)
+     - 17 (both)
+
+The placement model holds what every routing on the track grid needs, except that it refuses the S
+of design review G7, so these unsat results say that no layout of this generator fits in those
+widths. A tri-state inverter at twice the x1 drive in 11 columns, the first count left undecided,
+would be 6.24 um wide against the 4.32 um of sg13g2_einvn_2. Design review G10 gives the reason
+that we expect no width to route, which these runs agree with but do not prove.
 
 Faults
 ------
@@ -208,7 +274,8 @@ back end, and the logic check of that cell must fail.
      - the QN NOR of cmos_srlatch_x1 takes S where it took Q, so the latch cannot hold a 1
      - logic
    * - tinv_polarity
-     - the stack gates EN and ENB of cmos_tinv_x2 are swapped, so Z drives while EN is low
+     - the stack gates EN and ENB of cmos_tinv_x1 are swapped, so Z drives while EN is low. It moves
+       to cmos_tinv_x2 when that cell is drawn (``shwind_plan:fault:tinv_polarity``)
      - logic
    * - mux2_swapped
      - the data inputs of cmos_mux2_x2 are swapped against its select, so X = S ? A0 : A1
@@ -228,29 +295,53 @@ refused, and so is the S of design review G7. For cmos_mux2_x2 and both units, a
 column fewer than their widest row has fingers must end unsat, and a limit of a few steps
 undecided, each as an error that names the cell, with both back ends. The placement model of
 cmos_mux2_x2 and cmos_wmlead_x1 must be the same constraint list under three hash seeds. The
-library pin tests run on the four first cells only, because generating the later ones takes
-minutes; for those the drawing's own refusal of a pin with fewer than two landing points
-stands.
+library pin tests run on cmos_nor2_x1, cmos_nor2_x4, cmos_srlatch_x1 and cmos_tinv_x1 only, because
+generating the later ones takes minutes; for those the drawing's own refusal of a pin with fewer
+than two landing points stands.
+
+Stacks and poly joins are tested on small cases with both back ends:
+
+- tests/cases/stack_join.spice is a NOR2 whose series PMOS share one internal node over two fingers
+  of A. The node counts as a net that must be routed, it lies in two diffusion regions, and the
+  routing that joins them holds. The same routing with the node's Metal1 cut back to its contacts
+  breaks the constraint list and leaves the node in pieces. With every wire of the node forbidden,
+  routing ends unsat as an error that names the cell, and a limit of a few steps is undecided, also
+  naming it.
+- The two fingers of A in tests/cases/two_finger_inverter.spice are joined by poly bars between the
+  bands. The bar nearest a diffusion stays a candidate with Gat.d set to its gap and is refused one
+  grid step past it.
+- In cmos_tinv_x1, EN joins the inverter's column to the N piece of the split column beside it. The
+  bar on the upper gate track passes 185 nm under the ENB piece, 5 nm past Gat.b, so it is a
+  candidate with the kit's rule and not with Gat.b one grid step past that gap.
+
+tests/mutations/stack_series.patch lets a stack node of several fingers count as a net between two
+fingers, and link_spacing.patch takes the spacing checks off the poly links. The tests above catch
+both.
 
 Sign-off
 --------
 
-The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 4d8382e with an
-empty HOME, on 2026-12-23, held to two cores of the 8-core benchmark host with ``taskset -c 0,1``
-(the benchmark ran at the same time on the other six). The whole job took 21 minutes 58 seconds
-(29 minutes 39 seconds of CPU), against the 60-minute limit, and 201 pytest cases passed.
-``signoff run`` ended in SIGNOFF OPEN for both signoff/shwind.toml and signoff/shwind_cpsat.toml.
-In each, drc, abutment, lvs, pex, lef, original and logic passed for all seven cells, the three
-faults were caught, and routed, liberty, arcs and spec stand on the pending list. The lock check
-is not applicable in a clone that has no locked files beside it, and it passed in the working
-tree. Nothing here is signed off, because only SIGNOFF PASS is.
+The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 63e4273 with an
+empty HOME, on 2026-12-23, held to two cores of the 8-core host with ``taskset -c 0,1`` while the
+benchmark ran on the other six. The whole job took 12 minutes 38 seconds (17 minutes 0 seconds of
+CPU), against the 60-minute limit, and 210 pytest cases passed. That commit has every cell, fault
+and configuration of this note, and the commits after it change the benchmark's CPU count for a
+miss, its tests and the documents.
 
-A second run of ``.ci/run`` on a clean clone of commit 1a24b83 (the same code, with the design
-review brought up to date), with all eight cores free, took 21 minutes 28 seconds (32 minutes 31
-seconds of CPU), ended green with 201 pytest cases passed and the same verdicts. More cores do
-not shorten the job, because each back end solves one cell at a time and pytest and the two
-sign-off runs follow one another.
+- ``signoff run signoff/shwind.toml`` ended in SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+  original and logic passed for all seven cells (cmos_nor2_x1, cmos_nor2_x4, cmos_srlatch_x1,
+  cmos_wmlead_x1, cmos_wmunit_x1, cmos_mux2_x2 and cmos_tinv_x1), the three faults were caught, and
+  routed, liberty, arcs and spec stand on the pending list. The lock check is not applicable in a
+  clone that has no locked files beside it.
+- ``signoff run signoff/shwind_cpsat.toml --only drc,abutment,lvs,pex,lef,original,logic,faults``
+  ended in SIGNOFF PARTIAL, with all eight named checks passing for the same seven cells and the
+  three faults caught.
+
+Nothing here is signed off, because only SIGNOFF PASS is. The run was faster than the 22 minutes
+of the previous note's run on two cores, mostly in generation: z3 took 213 s of CPU for
+cmos_wmlead_x1 in this run against 357 s in the previous benchmark, for the same 1,249,322,259
+steps, so this host was faster. pytest took 98 s.
 
 Generation is the longest part: ``make cells`` runs the two back ends side by side, and the z3
-chain (812 s of CPU in that run, 650 s of it cmos_wmlead_x1 and cmos_wmunit_x1) sets its
-length. The fault builds then regenerate cmos_mux2_x2 once with each back end.
+chain (cmos_wmlead_x1 and cmos_wmunit_x1 above all) sets its length. The fault builds then
+regenerate cmos_mux2_x2 once with each back end.

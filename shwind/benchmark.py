@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from importlib import metadata
 from pathlib import Path
@@ -62,15 +63,11 @@ def run(out, cells, jobs):
 
     def one(task):
         (name, folder), backend = task
-        before = os.times()
-        done = subprocess.run([sys.executable, "-m", "shwind.cli", "cells", name, "--solver", backend,
-                               "--schematics", str(folder), "--out", str(out / backend)],
-                              capture_output=True, text=True)
-        after = os.times()
-        print(done.stdout, end="", flush=True)
-        if done.returncode:
-            lines = done.stderr.strip().splitlines() or [f"exit {done.returncode} with no message"]
-            cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        returncode, printed, errors, cpu = timed([sys.executable, "-m", "shwind.cli", "cells", name, "--solver",
+                                                  backend, "--schematics", str(folder), "--out", str(out / backend)])
+        print(printed, end="", flush=True)
+        if returncode:
+            lines = errors.strip().splitlines() or [f"exit {returncode} with no message"]
             miss = {"cell": name, "solver": backend, "error": lines[-1], "cpu_seconds": round(cpu, 1)}
             (out / backend / "misses" / f"{name}.json").write_text(json.dumps(miss, indent=2) + "\n")
             print(f"{name} ({backend}): not generated: {lines[-1]}", flush=True)
@@ -78,6 +75,18 @@ def run(out, cells, jobs):
     tasks = [(cell, backend) for cell in cells for backend in BACKENDS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, tasks))
+
+
+def timed(command):
+    """Exit code, output and CPU seconds of one command. wait4 gives the CPU of this process and the
+    processes that it waited for, whatever else runs beside it in other threads."""
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(command, stdout=stdout, stderr=stderr, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        return process.returncode, stdout.read(), stderr.read(), usage.ru_utime + usage.ru_stime
 
 
 def misses(out):

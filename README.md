@@ -16,7 +16,8 @@ On a fresh machine these two commands do all the set-up:
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
 `make benchmark` generates every cell of the library and every draft under tests/cases (schematics
 of the library's functions with other sizes and device orders) with both back ends, one process a
-cell, and writes the tables in doc/generation_figures.rst. A draft that does not generate is listed
+cell and JOBS cells at once (2 unless given, as in `make benchmark JOBS=6`), and writes the tables
+in doc/generation_figures.rst. A draft that does not generate is listed
 there with its error. `make probe-gap` runs the schematic-level probe of the windmill units'
 output NOR (doc/cells.rst).
 
@@ -31,8 +32,8 @@ signoff/shwind.toml is the library: the z3 cells, run whole. signoff/shwind_cpsa
 of the second back end, not a second library. `make check` runs it with its checks named one by
 one (drc, abutment, lvs, pex, lef, original, logic and faults), so its last line is SIGNOFF
 PARTIAL, and any failure among them fails the run. It does not run liberty, arcs, routed or spec,
-because the shipped Liberty, the routed block and the benches are those of the z3 cells, and the
-routed check is named out because it belongs to the drawn group. The pending list holds no row for
+because the shipped Liberty, the routed block and the benches are those of the z3 cells. The checks
+are named one by one because the drawn group also holds the routed check. The pending list holds no row for
 that configuration.
 
 It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI),
