@@ -1,19 +1,16 @@
 PYTHON ?= python3
 
-.PHONY: install cells cells-z3 cells-cpsat test signoff check benchmark probe-gap clean
+.PHONY: install cells test signoff check benchmark probe-gap clean
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-# The two back ends solve in parallel, one core each.
+# Every cell with both back ends, JOBS cells side by side, one process each, largest first
+JOBS ?= 2
+CELLS = shwind cells --solver both --jobs $(JOBS)
+
 cells: install
-	$(MAKE) -j2 cells-z3 cells-cpsat
-
-cells-z3:
-	shwind cells --solver z3 --out build
-
-cells-cpsat:
-	shwind cells --solver cpsat --out build/cpsat
+	$(CELLS)
 
 test: install
 	$(PYTHON) -m pytest -q tests
@@ -21,21 +18,27 @@ test: install
 # The library runs whole. The CP-SAT cells are judged by name in the drawn checks, logic and faults
 # only, because the drawn group also holds the routed check, which judges the z3 block.
 CPSAT_CHECKS = drc,abutment,lvs,pex,lef,original,logic,faults
+SIGNOFF_Z3 = signoff run signoff/shwind.toml
+SIGNOFF_CPSAT = signoff run signoff/shwind_cpsat.toml --only $(CPSAT_CHECKS)
 
 # Either run failing fails the target.
 signoff: cells
-	status=0; \
-	signoff run signoff/shwind.toml || status=1; \
-	signoff run signoff/shwind_cpsat.toml --only $(CPSAT_CHECKS) || status=1; \
+	status=0; $(SIGNOFF_Z3) || status=1; $(SIGNOFF_CPSAT) || status=1; exit $$status
+
+# The steps of CI one after another, each with its wall time, for the plan's budget table. A step
+# that fails stops the rest, except that both sign-off runs always run.
+NOW = $$(date +%s)
+check:
+	@t=$(NOW) && $(MAKE) --no-print-directory install && echo "step install: $$(($(NOW) - t)) s"
+	@t=$(NOW) && $(CELLS) && echo "step cells: $$(($(NOW) - t)) s"
+	@t=$(NOW) && $(PYTHON) -m pytest -q tests && echo "step pytest: $$(($(NOW) - t)) s"
+	@status=0; \
+	t=$(NOW); $(SIGNOFF_Z3) || status=1; echo "step signoff shwind.toml: $$(($(NOW) - t)) s"; \
+	t=$(NOW); $(SIGNOFF_CPSAT) || status=1; echo "step signoff shwind_cpsat.toml: $$(($(NOW) - t)) s"; \
 	exit $$status
 
-check: cells test signoff
-
-# JOBS cells at once, one process each; each cell's CPU seconds are its own process's
-JOBS ?= 2
-
 benchmark: install
-	$(PYTHON) -m shwind.benchmark --out build/benchmark --table doc/generation_figures.rst --jobs $(JOBS)
+	$(PYTHON) -m shwind.layout.benchmark --out build/benchmark --table doc/generation_figures.rst --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, and G10 while the tri-state cells were drafted at their named drive. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration. The architecture plan holds the fix for every R, S, T and U row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, and G11 to G14 while the generation was brought within its budget. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration. The architecture plan holds the fix for every R, S, T and U row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
 
@@ -190,17 +190,37 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - U3
      - Each step limit applies to one model, and placement builds a model for every column count from the widest row up, so a cell whose smaller column counts run to their limits pays several limits, and nothing the solvers enforce holds the five-minute generation budget.
      - serious
-     - The limit becomes an allowance for one cell and one back end over every column count and both models, and a cell that exhausts it without a routed answer is an error that names it. This is the work of the generation budget issue, which follows this one.
-     - Not built yet. The figures of doc/generation.rst give each cell's steps over all its models.
+     - The limit is an allowance for one cell and one back end over every column count and both models (600,000,000 z3 rlimit steps, 150 CP-SAT deterministic seconds), and the placement models leave a quarter of it to the routing. A cell that spends it without a routed answer is an error that names it, and an answer found before is used only if it routes, with its model listed as not proven least. The allowance bounds one cell, not the library: seven cells at their full allowance would take longer than the budget, and the library fits because its measured spend does (doc/generation.rst, section Cost).
+     - tests/test_generate.py (an allowance just large enough for stack_join generates and half of its placement model's spend ends in an error that names it, with both back ends) and tests/test_solve.py (the models of one cell share its allowance); the two-core library run named in doc/generation.rst.
    * - U4
      - The CI budget had no row for the CP-SAT sign-off run, and its rows already summed to 56 of 60 minutes.
      - serious
      - The plan gives the CP-SAT run 4 minutes and the z3 sign-off run 25, closing at 55 minutes.
-     - The CI step times, which the generation budget issue adds to doc/generation.rst. The CI run of this issue is named there with its whole time.
+     - The CI step times in doc/generation.rst, section Cost, each beside its row of the plan's budget.
    * - U5
      - A change of row template toward the kit's 0.74 um N fingers inside a work order would move the gate tracks, cap P fingers at 0.98 um and refold every 1.19 um PMOS.
      - serious
      - The row template stays. A change to it is a plan change with its own review. G10 names the case that asks for one.
      - None needed beyond the generation note.
+   * - G11
+     - z3 counts its steps over the whole process, not over one solver. Each model of a cell was charged every step of the models solved before it in the same process, so the z3 step figures of earlier notes summed running totals (1,249,322,259 for cmos_wmlead_x1, which spent about 460,000,000), and the limit meant for one model acted on the running total of the cell.
+     - serious
+     - A model is charged from the count when its solver starts.
+     - tests/test_solve.py::test_each_z3_model_is_charged_its_own_steps, which fails on a charge of twice the model's own.
+   * - G12
+     - The z3 translation of a sum of unit terms bounded below zero asked z3 for an at-most of a negative count, which z3 refuses with an exception. The descent reaches such a bound as soon as a tier of the objective is at zero.
+     - moderate
+     - Such a bound is false, as is a lower bound above the sum of the weights.
+     - tests/test_solve.py::test_tier_that_reaches_zero_closes_without_an_error, with both back ends.
+   * - G13
+     - Generating the seven cells took about 13 minutes on two cores, against 5. Most of it went to proving the least placement of the widest column count and, for z3, to the routing descent, and make cells ran each back end's cells one after another, so the z3 chain set its length.
+     - serious
+     - The objective is a list of tiers. z3 descends a tier at a time under assumptions, and a tier stops at its floor, the least value of the same tier in the placement model without the channel, which is proven without a proof of its own; CP-SAT takes the floors as a bound of its weighted sum. The tier that counted flipped fingers is gone, because a flip changes no count that the router ranks. A channel node may hang on more than one neighbour nearer its root, so the solvers no longer choose among equal trees. make cells solves all cells of both back ends side by side, largest first.
+     - The two-core library run named in doc/generation.rst, section Cost.
+   * - G14
+     - The generation budget issue reports a random draw of 30 one-line edits of the generator (seed 20261223) that left 12 uncaught by pytest; the draw was not repeated here. Nine are in rules that a test of ours should judge: the landing-site count of a port over every net, the wire-end rule of a node with two pieces (two edits), the tier weight, the N gate contact of a cut column in the channel, the Gat.d check of one band in the rule table, the landing-site clearance (two edits) and the upper bound of an offset integer in the z3 translation. The root of a routed net taken as the greatest required vertex changes nothing that a test can see. The issue leaves two edits, in the drawing of horizontal wires and the notch gap, to the kit's DRC in signoff run; no test of ours was written for them.
+     - moderate
+     - A short test for each of the nine, and each edit kept as a planted patch under tests/mutations/.
+     - tests/test_mutations.py, with the patches landing_count_net, wire_end_pieces, wire_end_landing, tier_weight, cut_column_head, gat_d_one_band, landing_clear_sign, landing_clear_edge and z3_offset_bound; the reason for the root in tests/test_generate.py.
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

@@ -7,7 +7,7 @@ refuses m, ng, any other parameter, a wrong body net and a malformed subcircuit 
 error. Each device is folded into fingers that fit the N or P band of the row, the fingers are
 placed in columns by a model that also routes the cell coarsely, the nets are then routed in full
 on the Metal1 tracks with gate contacts, poly links and rail stubs, and the result is drawn with
-klayout.db. Every dimension comes from the rule table in shwind/rules.py, which reads the kit's
+klayout.db. The generator is the package shwind/layout/. Every dimension comes from the rule table in shwind/layout/rules.py, which reads the kit's
 rule values, layer map, tech LEF, cell LEF and fill cell at run time.
 
 Row template
@@ -49,11 +49,14 @@ grid the block router really uses will be seen when the routed block is built.
 Constraint list and back ends
 -----------------------------
 
-The placement and routing models are written once, in shwind/place.py and shwind/route.py, as a
-neutral constraint list (shwind/model.py). It holds integer and Boolean variables, linear
-constraints with optional enabling literals, clauses and one objective to minimise. A back end in
-shwind/solve.py only translates that list, and every answer is checked against the list before it
-is used.
+The placement and routing models are written once, in shwind/layout/place.py and
+shwind/layout/route.py, as a neutral constraint list (shwind/layout/model.py). It holds integer and
+Boolean variables, linear constraints with optional enabling literals, clauses, and an objective
+to minimise given as a list of tiers, most significant first. The list also holds the objective as
+one weighted sum, in which each tier weighs one more than the whole range of the tiers below it,
+so that the least sum is the lexicographic least. A model may carry a floor for each tier, a
+proven lower bound from a relaxation of the same model. A back end in shwind/layout/solve.py only
+translates that list, and every answer is checked against the list before it is used.
 
 .. list-table::
    :header-rows: 1
@@ -61,23 +64,30 @@ is used.
    * - back end
      - translation
      - least cost
-     - limit for one model
    * - z3
      - QF_FD solver. Boolean sums become pseudo-Boolean constraints, integers become bit-vectors.
-     - descent. Each sat answer bounds the cost below itself until z3 answers unsat.
-     - 1,000,000,000 rlimit steps over all calls of the model
+     - descent, a tier at a time. Each sat answer bounds its tier below itself, as an assumption,
+       until z3 answers unsat or the tier reaches its floor; the tier is then fixed at its least.
    * - cpsat
      - CP-SAT model with enforcement literals
-     - one call, which proves the optimum where it can
-     - 120 deterministic seconds
+     - one call on the weighted sum, bounded below by the floors, which proves the optimum where
+       it can
 
-Both run with seed 1 and a single worker. unsat, unknown or a limit reached before any answer is a
-one-line error that names the cell, the model and the back end. An answer found when the limit
-is reached is used, and the cell's summary lists its model as not proven least. The constraint
-list is built in the same order in every process, whatever Python's string hashing (design
-review G8), so such an answer is the same on every run. Each cell is solved in a fresh
-process, because z3 shares one term table per process. The z3 cells go to build/ and are judged
-by signoff/shwind.toml, the CP-SAT cells go to build/cpsat/ and are judged by
+Both run with seed 1 and a single worker. Each cell has an allowance of solver steps for each back
+end, which covers every model of the cell: every column count tried, the relaxations that give the
+floors, and the routing. It is 600,000,000 rlimit steps for z3 and 150 deterministic seconds for
+CP-SAT (section Cost gives how it was sized). A model may spend what is left of the allowance, and
+the placement models leave a quarter of it to the routing. z3 counts its steps over the whole
+process, so each model is charged from the count when its solver starts (design review G11).
+unsat, or an allowance spent before any answer, is a one-line error that names the cell, the
+model and the back end. An answer found when the allowance runs out is used only if it routes and
+passes the checks, and the cell's summary lists its model as not proven least. The constraint
+list is built in the same order in every process, whatever Python's string hashing (design review
+G8), so such an answer is the same on every run. Each cell is solved in a fresh process, because
+z3 shares one term table per process. ``shwind cells --solver both --jobs 2``, which ``make
+cells`` runs, solves two cells at a time, one process each, the cells with the most devices first,
+and a cell solved beside others is drawn as when it is solved alone. The z3 cells go to build/ and
+are judged by signoff/shwind.toml, the CP-SAT cells go to build/cpsat/ and are judged by
 signoff/shwind_cpsat.toml. Both configurations include the same locked limits.
 
 Placement
@@ -99,12 +109,14 @@ routed. On the same positions and tracks as the router it holds:
   empty marker beside its nets, so that this is one clause a net and neighbour (a node of the net
   has its own net or nothing next to it) rather than one a pair of nets,
 - two landing sites for every signal port,
-- every node of a signal net in one tree of the net's nodes. The tree grows outward from its
-  root's position: a node left of it hangs on its right neighbour, a node right of it on its left
+- every node of a signal net joined to the net's one root. The net grows outward from its root's
+  position: a node left of it may hang on its right neighbour, a node right of it on its left
   neighbour, and any node on a neighbour at its own position, where two nodes never hang on each
-  other. Every chain of parents then ends at the root without depth labels. A net whose only tree
-  turns back toward the root's position twice, an S across its span, is refused although the
-  router would take it (design review G7),
+  other. Every node but the root hangs on at least one neighbour, so every chain of parents ends
+  at the root without depth labels. A node may hang on more than one: asking for exactly one, as
+  before this issue, only made the solvers choose among equal trees. A net whose only tree turns
+  back toward the root's position twice, an S across its span, is refused although the router
+  would take it (design review G7),
 - at each column boundary, the nets that span it and the supply contacts there within the six
   tracks.
 
@@ -112,8 +124,16 @@ It leaves out the exact poly shapes, contact counts and the wire ends that the f
 The boundary count is implied by the rest, and it is also checked on the answer in Python
 (place.boundary_demand). The cell takes the fewest columns for which this model has an answer,
 and among those the objective ranks, in this order, few columns with two gate nets, many columns
-with an N and a P finger, neighbouring columns of one gate net, few diffusion regions of signal
-nets and few flipped fingers.
+with an N and a P finger, neighbouring columns of one gate net, and few diffusion regions of signal
+nets. A tier that counted flipped fingers came last until this issue; it is gone, because a flip
+changes no count that the router ranks, and proving its least cost a large share of the steps.
+
+Before the whole model of a column count, the same model without the channel is solved for its
+lexicographic least. It holds a subset of the whole model's constraints, so its least value of each
+tier is a floor for the whole model, and a tier that reaches its floor needs no proof of its own.
+The relaxation takes at most a few seconds (4.5 s of CPU for cmos_wmlead_x1 with z3, in the run of section Cost). In cmos_wmunit_x1 every
+tier reaches its floor; in cmos_wmlead_x1 the channel costs one neighbouring pair of one gate net,
+so that tier and the one below it are proven by the solver.
 
 The first placement of every cell in the library routes with both back ends. A coarse model
 without connection (presence between terminals and track changes only) accepted a four-column
@@ -122,13 +142,14 @@ accepted a placement of the tri-state inverter (now cmos_tinv_x1) with its inter
 refused. A placement returned before the objective settled need not route either: CP-SAT stopped
 at 30 deterministic seconds returned a cmos_wmunit_x1 placement with two empty columns that the
 router could not route, and so did a stop at 60 once the constraint order was fixed (design review
-G6, G8). At 120 deterministic seconds and 1,000,000,000 z3 steps a model, every cell's placement
-proves its least cost, and that placement routes.
+G6, G8). Within the allowance of section Cost, every library cell's placement proves its least
+cost with both back ends, and that placement routes.
 
 With depth labels rooted at each net's leftmost node the model was too slow for the later cells:
 with a limit of 2,000,000,000 steps a model, z3 took 1,137 s and 4.2 billion steps for
 cmos_wmlead_x1 and did not prove its routing least. The empty markers and the outward tree bring
-it to the figures below, with every cell at its former width (G4). A flow formulation of the
+it to the figures of that time, with every cell at its former width (G4). Those step counts, like
+every z3 count before design review G11, summed running totals of the process. A flow formulation of the
 connection was slower on every cell tried (86 s against 5 s for the latch placement with
 CP-SAT).
 
@@ -317,6 +338,25 @@ Stacks and poly joins are tested on small cases with both back ends:
 tests/mutations/stack_series.patch lets a stack node of several fingers count as a net between two
 fingers, and link_spacing.patch takes the spacing checks off the poly links. The tests above catch
 both.
+
+The allowance and the back ends' bookkeeping are tested on small models and cells:
+
+- tests/cases/stack_join.spice, generated once with the full allowance, gives the least allowance
+  that lets it through: its placement models may spend all but the routing share, and the routing
+  what is left. That allowance and 1% generates the same cell, and half of what its whole
+  placement model spent ends in an error that names the cell, with both back ends. Each run is a
+  process of its own, as in the library.
+- Four small cells solved four at a time with both back ends are drawn, layer for layer
+  (klayout.db), as when each is solved alone.
+- The models of one cell share its allowance; z3 charges each model its own steps, not the running
+  total of the process (design review G11); a tier of the objective outweighs the whole range of
+  the tiers below it; a unit tier at zero closes without an error (G12); floors at or under the
+  least give the least, and a floor that is reached saves z3 its proof.
+- Nine one-line edits that a random draw left uncaught (design review G14) are planted patches,
+  each caught by a short test: a port's two landing sites counted over every net, the wire-end rule
+  (two edits), the tier weight, the N gate contact of a cut column, the Gat.d check of one band,
+  the landing-site clearance (two edits, one of them at exactly M1.b), and the upper bound of an
+  integer that starts above zero in the z3 translation.
 
 Sign-off
 --------

@@ -1,21 +1,28 @@
-"""Command line: shwind cells [--solver z3|cpsat] [CELL ...]."""
+"""Command line: shwind cells [--solver z3|cpsat|both] [--jobs N] [CELL ...]."""
 
 import argparse
 import multiprocessing
 import sys
 from pathlib import Path
 
-from . import rules as rule_table
-from .generate import directions, generate, staged, summary, summary_text
-from .lef import LefError, lef_text
-from .model import ModelError
-from .netlist import NetlistError
-from .rules import KitError
-from .solve import BACKENDS, STEP_UNITS, Limits, SolveError
+from .layout import rules as rule_table
+from .layout.generate import directions, generate, staged, summary, summary_text
+from .layout.lef import LefError, lef_text
+from .layout.model import ModelError
+from .layout.netlist import NetlistError
+from .layout.rules import KitError
+from .layout.solve import BACKENDS, STEP_UNITS, Limits, SolveError
+
+ERRORS = (KitError, NetlistError, SolveError, ModelError, LefError, ValueError, OSError)
 
 SEED = 1
-STEPS = {"z3": 1_000_000_000, "cpsat": 120.0}   # a model's limit: rlimit steps, or deterministic seconds
+# A cell's allowance over all of its models, with both back ends sized in doc/generation.rst
+STEPS = {"z3": 600_000_000, "cpsat": 150.0}
 OUT = {"z3": "build", "cpsat": "build/cpsat"}
+
+
+class CellError(Exception):
+    """One cell or more did not generate; each has printed its own line."""
 
 
 def _cells(args):
@@ -23,15 +30,29 @@ def _cells(args):
     names = args.cells or sorted(path.stem for path in folder.glob("*.spice"))
     if not names:
         raise NetlistError(f"no schematics in {folder}")
+    missing = [name for name in names if not (folder / f"{name}.spice").is_file()]
+    if missing:
+        raise NetlistError(f"no schematic {folder / missing[0]}.spice")
     return [(name, folder / f"{name}.spice") for name in names]
 
 
-def _build(name, schematic, args):
+def _size(schematic):
+    """Devices in a schematic, to start the largest cells first; 0 where it does not read."""
+    try:
+        return sum(1 for line in Path(schematic).read_text().splitlines() if line[:1].upper() in ("X", "M"))
+    except OSError:
+        return 0
+
+
+def _build(name, schematic, args, solver=None):
+    solver = solver or args.solver
     rules = rule_table.table(args.kit)
-    limits = Limits(args.solver, args.steps, args.seed)
+    limits = Limits(solver, args.steps if args.steps is not None else STEPS[solver], args.seed)
     generated, cell = generate(schematic, rules, limits)
     data = summary(generated, rules)
-    out = Path(args.out)
+    out = Path(args.out or OUT[solver])
+    if args.out and args.solver == "both" and solver != BACKENDS[0]:
+        out = out / solver
     gds, lef, record = out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef", out / "cells" / f"{name}.json"
 
     # GDS, LEF and summary land together or not at all
@@ -40,6 +61,15 @@ def _build(name, schematic, args):
         part[lef].write_text(lef_text(part[gds], name, rules, directions(cell)))
         part[record].write_text(summary_text(data))
     return data
+
+
+def _task(task):
+    """One cell with one back end, in a process of its own: the summary, or the one-line error."""
+    name, schematic, args, solver = task
+    try:
+        return name, solver, _build(name, schematic, args, solver), None
+    except ERRORS as error:
+        return name, solver, None, str(error)
 
 
 def line(data):
@@ -51,15 +81,26 @@ def line(data):
 
 def cells(args):
     rule_table.table(args.kit)
-    Limits(args.solver, args.steps, args.seed)
+    solvers = BACKENDS if args.solver == "both" else (args.solver,)
+    for solver in solvers:
+        Limits(solver, args.steps if args.steps is not None else STEPS[solver], args.seed)
+    found = _cells(args)
+    tasks = [(name, schematic, args, solver) for name, schematic in found for solver in solvers]
+    tasks.sort(key=lambda task: (-_size(task[1]), task[0], task[3]))
 
-    # Each cell is solved in a fresh process. z3 shares one term table per process, so its
-    # answers for a cell would otherwise depend on which cells were solved before it.
+    # Each cell is solved in a fresh process, as many at once as jobs. z3 shares one term table per
+    # process, so its answers for a cell would otherwise depend on which cells were solved before it.
+    failed = 0
     spawn = multiprocessing.get_context("spawn")
-    for name, schematic in _cells(args):
-        with spawn.Pool(1) as pool:
-            data = pool.apply(_build, (name, schematic, args))
-        print(line(data), flush=True)
+    with spawn.Pool(max(1, min(args.jobs, len(tasks))), maxtasksperchild=1) as pool:
+        for name, solver, data, error in pool.imap_unordered(_task, tasks):
+            if error is None:
+                print(line(data), flush=True)
+            else:
+                failed += 1
+                print(f"shwind: {solver}: {error}", file=sys.stderr, flush=True)
+    if failed:
+        raise CellError(f"{failed} of {len(tasks)} cells did not generate")
 
 
 def main(argv=None):
@@ -67,20 +108,25 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     generate_cells = commands.add_parser("cells", help="generate GDS and LEF from cells/NAME.spice")
     generate_cells.add_argument("cells", nargs="*")
-    generate_cells.add_argument("--solver", default="z3", choices=BACKENDS)
+    generate_cells.add_argument("--solver", default="z3", choices=BACKENDS + ("both",))
     generate_cells.add_argument("--steps", type=float,
-                                help="limit for each model: " + ", ".join(
+                                help="allowance of one cell over all of its models: " + ", ".join(
                                     f"{STEPS[name]:g} {STEP_UNITS[name]} for {name}" for name in BACKENDS))
+    generate_cells.add_argument("--jobs", type=int, default=1, help="cells solved side by side, one process each")
     generate_cells.add_argument("--kit", default="ihp-sg13g2")
     generate_cells.add_argument("--seed", type=int, default=SEED)
     generate_cells.add_argument("--schematics", default="cells")
-    generate_cells.add_argument("--out", help="build folder: " + ", ".join(f"{OUT[name]} for {name}" for name in BACKENDS))
+    generate_cells.add_argument("--out", help="build folder: " + ", ".join(f"{OUT[name]} for {name}" for name in BACKENDS)
+                                + "; with both, CP-SAT in its cpsat folder")
     args = parser.parse_args(argv)
-    args.steps = args.steps if args.steps is not None else STEPS[args.solver]
-    args.out = args.out or OUT[args.solver]
     try:
+        if args.solver == "both" and args.steps is not None:
+            raise ValueError("--steps is an allowance of one back end: give --solver z3 or --solver cpsat with it")
         cells(args)
-    except (KitError, NetlistError, SolveError, ModelError, LefError, ValueError, OSError) as error:
+    except CellError as error:
+        print(f"shwind: {error}", file=sys.stderr)
+        return 1
+    except ERRORS as error:
         print(f"shwind: {error}", file=sys.stderr)
         return 1
     return 0

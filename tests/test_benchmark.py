@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from shwind import benchmark, rules
+from shwind.layout import benchmark, rules
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,15 +30,15 @@ def ran(tmp_path_factory):
 
 
 def test_a_cell_that_does_not_generate_is_a_miss_and_the_others_go_on(ran):
-    found = benchmark.rows(ran)
+    found = benchmark.rows(benchmark.drafted(ran))
     assert sorted((row[0], row[1]) for row in found) == [("tiny_inverter", "cpsat"), ("tiny_inverter", "z3")]
-    missed = benchmark.misses(ran)
+    missed = benchmark.misses(benchmark.drafted(ran))
     assert [(row[0], row[1]) for row in missed] == [("unfoldable", "cpsat"), ("unfoldable", "z3")]
     assert all("unfoldable" in row[3] and "\n" not in row[3] for row in missed)
 
 
 def test_misses_are_tabulated(ran):
-    text = benchmark.table(benchmark.rows(ran), [], benchmark.misses(ran))
+    text = benchmark.table(benchmark.rows(benchmark.drafted(ran)), [], benchmark.misses(benchmark.drafted(ran)))
     assert text.count("   * - unfoldable") == 2 and "     - error" in text
 
 
@@ -51,7 +52,7 @@ def test_a_cell_with_no_kit_partner_is_refused(tmp_path):
     (tmp_path / "z3" / "cells" / "lonely.json").write_text(json.dumps({"cell": "lonely", "solver": "z3",
                                                                        "area_um2": 1.0}))
     with pytest.raises(SystemExit, match="no kit cell named beside lonely"):
-        benchmark.areas(tmp_path, rules.table())
+        benchmark.areas(benchmark.drafted(tmp_path), rules.table())
 
 
 @pytest.mark.parametrize("first, second", [("z3", "cpsat"), ("cpsat", "z3")])
@@ -60,7 +61,7 @@ def test_area_is_the_z3_cell_where_both_drew_it(tmp_path, first, second):
         (tmp_path / backend / "cells").mkdir(parents=True)
         (tmp_path / backend / "cells" / "cmos_nor2_x1.json").write_text(
             json.dumps({"cell": "cmos_nor2_x1", "solver": backend, "area_um2": area}))
-    (row,) = benchmark.areas(tmp_path, rules.table())
+    (row,) = benchmark.areas(benchmark.drafted(tmp_path), rules.table())
     expected = 7.0 if first == "z3" else 9.0
     assert row[:3] == ("cmos_nor2_x1", "z3", f"{expected:.2f}")
 
@@ -69,7 +70,7 @@ def test_garbled_summary_fails(tmp_path):
     (tmp_path / "z3" / "cells").mkdir(parents=True)
     (tmp_path / "z3" / "cells" / "cmos_nor2_x1.json").write_text("{not json")
     with pytest.raises(json.JSONDecodeError):
-        benchmark.areas(tmp_path, rules.table())
+        benchmark.areas(benchmark.drafted(tmp_path), rules.table())
 
 
 def test_cpu_of_a_command_is_its_own():
@@ -86,3 +87,71 @@ def test_cpu_of_a_command_is_its_own():
 def test_exit_code_and_error_of_a_failing_command():
     code, printed, errors, cpu = benchmark.timed([sys.executable, "-c", "import sys; sys.exit('broken')"])
     assert (code, printed, errors.strip()) == (1, "", "broken")
+
+
+# THE LIBRARY RUN: `make cells`'s own command, held to two cores
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("library")
+    shutil.copy(CASES / "tiny_inverter.spice", folder)
+    (folder / "unfoldable.spice").write_text(UNFOLDABLE)
+    out = tmp_path_factory.mktemp("run") / "library"
+    return out, benchmark.library(out, folder, jobs=2)
+
+
+def test_library_run_is_timed_and_its_misses_name_cell_and_back_end(library):
+    out, record = library
+    assert record["exit"] == 1 and record["cores"] == sorted(os.sched_getaffinity(0))[:2]
+    assert record["wall_seconds"] > 0
+    assert "--solver both --jobs 2" in record["command"]
+    assert [row[0] for row in benchmark.rows(benchmark.built(out))] == ["tiny_inverter", "tiny_inverter"]
+    missed = benchmark.misses([out])
+    assert [(row[0], row[1]) for row in missed] == [("unfoldable", "cpsat"), ("unfoldable", "z3")]
+    assert all(row[3].startswith(f"shwind: {row[1]}: unfoldable: ") for row in missed)
+
+
+def test_library_run_refuses_cores_that_are_not_there(tmp_path):
+    with pytest.raises(SystemExit, match="not 2 cores available"):
+        benchmark.library(tmp_path / "library", CASES, cores=(min(os.sched_getaffinity(0)), 100_000))
+
+
+# GROWTH: steps and CPU against size, misses included
+
+def summary(cell, solver, cpu, proven=True):
+    return {"cell": cell, "solver": solver, "routing_proven_least": proven, "unproven_models": [],
+            "steps": 10.0, "step_unit": "rlimit steps", "cpu_seconds": cpu}
+
+
+@pytest.mark.parametrize("order", [("big", "small"), ("small", "big")])
+def test_growth_is_ordered_by_devices_whatever_the_order_read(tmp_path, order):
+    (tmp_path / "cells").mkdir()
+    for name in order:
+        (tmp_path / "cells" / f"{name}.json").write_text(json.dumps(summary(name, "z3", 2.0 if name == "big" else 1.0)))
+    size = {"big": (30, 40), "small": (2, 2), "lost": (26, 26)}
+    found = benchmark.growth([tmp_path], [("lost", "cpsat", "", "shwind: cpsat: lost: undecided")], size)
+    assert [(row[0], row[2], row[4]) for row in found] == [("small", 2, "least"), ("lost", 26, "miss"),
+                                                           ("big", 30, "least")]
+    assert found[1][6] is None
+
+
+def test_unproven_cell_is_not_called_least(tmp_path):
+    (tmp_path / "cells").mkdir()
+    data = summary("late", "cpsat", 3.0)
+    data["unproven_models"] = ["routing"]
+    (tmp_path / "cells" / "late.json").write_text(json.dumps(data))
+    (row,) = benchmark.growth([tmp_path], [], {"late": (4, 4)})
+    assert row[4] == "not proven least"
+
+
+def test_plot_is_a_png(tmp_path):
+    rows = [("a", "z3", 2, 2, "least", "1", 1.0), ("b", "cpsat", 26, 26, "miss", "", 120.0),
+            ("c", "cpsat", 8, 9, "least", "1", None)]
+    benchmark.plot(rows, tmp_path / "growth.png")
+    assert (tmp_path / "growth.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_sizes_of_a_garbled_schematic_fail(tmp_path):
+    (tmp_path / "garbled.spice").write_text(".subckt garbled A Y VDD VSS\nXN0 Y A VSS sg13_lv_nmos\n")
+    with pytest.raises(Exception, match="garbled"):
+        benchmark.sizes([("garbled", tmp_path)], rules.table())

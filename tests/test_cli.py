@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from shwind import cli
-from shwind.lef import LefError
+from shwind.layout.lef import LefError
 
 CASES = Path(__file__).parent / "cases"
 

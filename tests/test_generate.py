@@ -1,6 +1,8 @@
 import copy
+import json
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -9,11 +11,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from shwind import draw, netlist, place, route, rules
-from shwind.generate import generate
-from shwind.place import Placement
-from shwind.model import Model
-from shwind.solve import Limits, SolveError, solve
+from shwind.layout import draw, netlist, place, route, rules
+from shwind.layout.generate import generate
+from shwind.layout.place import Placement
+from shwind.layout.model import Model
+from shwind.layout.solve import Limits, SolveError, solve
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -727,7 +729,7 @@ def test_later_cell_out_of_steps_names_the_cell(table, backend, name):
 
 MODEL_DIGEST = """
 import hashlib, sys
-from shwind import netlist, place, route, rules
+from shwind.layout import netlist, place, route, rules
 table = rules.table()
 cell = netlist.read_cell(sys.argv[1], table.gate_length)
 fingers = place.fold(cell, table)
@@ -750,3 +752,138 @@ def test_placement_model_is_the_same_under_any_hash_seed(name, columns):
                                 capture_output=True, text=True, check=True)
         digests.add(result.stdout.strip())
     assert len(digests) == 1
+
+
+# ROUTING AND CHANNEL RULES THAT A RANDOM DRAW OF ONE-LINE EDITS LEFT UNTESTED
+#
+# The routing model's root is the least required vertex of each net. Taking the greatest instead
+# changes nothing that a test could see: the root only anchors the depth labels, every required vertex
+# is used and connected in any answer, so any of them may be the root of the same tree, and the set of
+# answers and the least cost are the same.
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_each_port_needs_two_landing_sites_of_its_own(table, backend):
+    """Landing sites of the other ports do not count toward a port's two."""
+    cell, fingers = read(NOR, table)
+    grid = route.Grid(cell, fixed_placement(fingers, NOR_PLACEMENT), table)
+    results = []
+    for most in (1, 2):
+        model, parts = route.routing_model(cell.name, grid)
+        model.minimize([])
+        model.linear([(1, v) for (net, _, _), v in parts["land"].items() if net == "A"], hi=most)
+        results.append(solve(model, limits(backend)) is not None)
+    assert results == [False, True]
+
+
+def _corners(grid, parts, net):
+    """Nodes of the net with two places for a wire or contact, one of them a wire along the track, each
+    with the wire and the landing sites that could end there."""
+    touching = {}
+    for var, a, b in parts["edges"][net]:
+        for end in (a, b):
+            touching.setdefault(end, []).append(var)
+    for (n, i, t), var in sorted(parts["occ"].items()):
+        pieces = touching.get(("node", i, t), [])
+        wires = [w for key, w in sorted(parts["hor"].items()) if key[0] == net and key[2] == t and key[1] in (i - 1, i)]
+        if n == net and len(pieces) == 2 and wires:
+            ends = [v for (m, s, u), v in parts["land"].items() if m == net and u == t and grid.sites[s].nearest == i]
+            yield (i, t), pieces, wires[0], ends
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_wire_may_not_end_on_a_node_with_two_pieces(table, backend):
+    """A used node with two places for wire is passed through or is a landing site, never a stub end,
+    even when the net has landing sites elsewhere. The first such node of Y that the net can pass
+    through is tried with its other piece forbidden. Such nodes lie at the corners of the grid, where
+    the empty right-hand column of this placement of cmos_tinv_x1 leaves Z room."""
+    cell, fingers = read(TINV, table)
+    grid = route.Grid(cell, fixed_placement(fingers, TINV_PLACEMENT), table)
+    model, parts = route.routing_model(cell.name, grid)
+    tried = []
+    for where, pieces, wire, ends in _corners(grid, parts, "Z"):
+        results = []
+        for dangling in (False, True):
+            model, parts = route.routing_model(cell.name, grid)
+            model.minimize([])
+            found = {key: value for key, *value in _corners(grid, parts, "Z")}[where]
+            pieces, wire, ends = found
+            model.clause([parts["occ"]["Z", *where]])
+            model.clause([wire])
+            for end in ends:
+                model.linear([(1, end)], hi=0)
+            if dangling:
+                model.linear([(1, piece) for piece in pieces if piece is not wire], hi=0)
+            results.append(solve(model, limits(backend)) is not None)
+        tried.append((where, results))
+        if results[0]:
+            assert results == [True, False], where
+            return
+    raise AssertionError(f"no node of Z with two pieces that the net can pass through: {tried}")
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_channel_keeps_the_n_gate_contact_of_a_cut_column_on_the_low_track(table, backend):
+    """In a column cut between two gate nets, the N gate may take its contact on the low track only: here
+    beside the first column of a four-column nor2, which has room for the rest."""
+    cell, fingers = read(NOR, table)
+    rows = rows_of(fingers)
+    routes = place.channel(cell, fingers, table)
+    low, high = sorted(routes.heads["n"])[:2]
+    results = []
+    for track in (high, low):
+        model, _ = place.placement_model(cell.name, rows, 4, routes)
+        model.minimize([])
+        named = model._names
+        model.clause([named[f"at_n{finger(rows, 'n', 'XN0')}_0"]])
+        model.clause([named[f"at_p{finger(rows, 'p', 'XP1')}_0"]])
+        model.clause([named[f"hd_0n_0_{track}"]])
+        results.append(solve(model, limits(backend)) is not None)
+    assert results == [False, True]
+
+
+# THE ALLOWANCE OF ONE CELL, AND CELLS SIDE BY SIDE
+
+def shwind_cells(*arguments, out):
+    return subprocess.run([sys.executable, "-m", "shwind.cli", "cells", *arguments, "--schematics", str(CASES),
+                           "--out", str(out)], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_allowance_just_large_enough_generates_and_a_short_one_names_the_cell(tmp_path, backend):
+    """stack_join, a cut-down tri-state stack, is generated once with the full allowance. Its placement
+    models may spend all but the routing share, and the routing what is left, so the least allowance
+    that lets it through is read off its models' spend. Each run is a fresh process, as in the library."""
+    assert shwind_cells("stack_join", "--solver", backend, out=tmp_path / "full").returncode == 0
+    data = json.loads((tmp_path / "full" / "cells" / "stack_join.json").read_text())
+    placing = sum(model["steps"] for model in data["models"] if model["model"].startswith("placement"))
+    need = max(placing / (1 - place.ROUTING_SHARE), data["steps"])
+    enough = math.ceil(need * 1.01) if backend == "z3" else round(need * 1.01, 3)
+    ran = shwind_cells("stack_join", "--solver", backend, "--steps", str(enough), out=tmp_path / "enough")
+    assert ran.returncode == 0, ran.stderr
+    again = json.loads((tmp_path / "enough" / "cells" / "stack_join.json").read_text())
+    assert again["routing_cost"] == data["routing_cost"] and again["columns"] == data["columns"]
+
+    # half of what the whole placement model spent: that model, or the routing after it, runs out
+    short = next(model["steps"] for model in data["models"] if model["model"].startswith("placement in ")) / 2
+    ran = shwind_cells("stack_join", "--solver", backend, "--steps", str(short), out=tmp_path / "short")
+    assert ran.returncode == 1
+    assert re.search(f"^shwind: {backend}: stack_join: (placement in|routing).*: undecided by {backend}",
+                     ran.stderr, re.M), ran.stderr
+    assert not (tmp_path / "short" / "cells" / "stack_join.json").exists()
+
+
+def test_cells_side_by_side_are_drawn_as_when_alone(tmp_path):
+    """Four cells with both back ends, four processes at once, against each cell alone."""
+    names = ["tiny_inverter", "two_finger_inverter", "stack_join", "unequal_series"]
+    together = shwind_cells(*names, "--solver", "both", "--jobs", "4", out=tmp_path / "together")
+    assert together.returncode == 0, together.stderr
+    for name in names:
+        for backend, folder in (("z3", ""), ("cpsat", "cpsat")):
+            alone = tmp_path / "alone" / name / backend
+            assert shwind_cells(name, "--solver", backend, out=alone).returncode == 0
+            first = layers(tmp_path / "together" / folder / "gds" / f"{name}.gds")
+            second = layers(alone / "gds" / f"{name}.gds")
+            assert first.keys() == second.keys()
+            for key in first:
+                assert (first[key][0] ^ second[key][0]).is_empty(), (name, backend, key)
+                assert first[key][1] == second[key][1], (name, backend, key)

@@ -3,8 +3,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from shwind import rules
-from shwind.lef import LefError, write_lef
+from shwind.layout import rules
+from shwind.layout.lef import LefError, write_lef
 
 WIDTH, HEIGHT, RAIL = 1920, 3780, 220
 PIN_A = kdb.Box(400, 1500, 700, 1850)

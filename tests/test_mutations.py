@@ -27,6 +27,17 @@ CAUGHT_BY = {
                      "tests/test_netlist.py::test_bad_nmos_is_refused[ng2]"],
     "netlist_w_l": ["tests/test_netlist.py::test_bad_nmos_is_refused[missing_w]",
                     "tests/test_netlist.py::test_bad_nmos_is_refused[missing_l]"],
+    # one-line edits that a random draw of thirty (seed 20261223) found uncaught
+    "landing_count_net": ["tests/test_generate.py::test_each_port_needs_two_landing_sites_of_its_own"],
+    "wire_end_pieces": ["tests/test_generate.py::test_wire_may_not_end_on_a_node_with_two_pieces"],
+    "wire_end_landing": ["tests/test_generate.py::test_wire_may_not_end_on_a_node_with_two_pieces"],
+    "tier_weight": ["tests/test_solve.py::test_each_tier_outweighs_the_whole_range_below_it",
+                    "tests/test_solve.py::test_upper_tier_wins_over_all_of_the_lower"],
+    "cut_column_head": ["tests/test_generate.py::test_channel_keeps_the_n_gate_contact_of_a_cut_column_on_the_low_track"],
+    "gat_d_one_band": ["tests/test_rules.py::test_gate_heads_against_one_band_at_and_past_gat_d"],
+    "landing_clear_sign": ["tests/test_rules.py::test_landing_site_clearance_at_and_one_step_inside_m1_b"],
+    "landing_clear_edge": ["tests/test_rules.py::test_landing_site_clearance_at_and_one_step_inside_m1_b"],
+    "z3_offset_bound": ["tests/test_solve.py::test_integer_above_zero_keeps_its_upper_bound"],
 }
 
 

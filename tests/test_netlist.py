@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from shwind.netlist import NetlistError, parse, read_cell
+from shwind.layout.netlist import NetlistError, parse, read_cell
 
 GATE_LENGTH = 130
 ROOT = Path(__file__).parents[1]

@@ -4,8 +4,8 @@ import shutil
 
 import pytest
 
-from shwind import rules
-from shwind.rules import KitError, RuleTable
+from shwind.layout import rules
+from shwind.layout.rules import KitError, RuleTable
 
 KIT = "ihp-sg13g2"
 
@@ -110,3 +110,43 @@ def test_drawn_sizes_come_from_the_rules():
     assert table.head_half == table.rule("Cnt.a") // 2 + table.rule("Cnt.d")
     assert table.channel + table.contact_reach == table.half_pitch
     assert table.gate_length == 130
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+@pytest.mark.parametrize("past, refused", [(0, False), (1, True)])
+def test_gate_heads_against_one_band_at_and_past_gat_d(side, past, refused):
+    """Either band alone coming closer than Gat.d to the gate contact heads stops the template."""
+    table = RuleTable(KIT)
+    k, n_band, p_band = table._split
+    low, high = table.middle_tracks
+    head, least, step = table.head_half, table.rule("Gat.d"), table.grid
+    if side == "n":
+        n_band = rules.Span(n_band.lo, low - head - least + past * step)
+    else:
+        p_band = rules.Span(high + head + least - past * step, p_band.hi)
+    table.__dict__["_split"] = (k, n_band, p_band)
+    if refused:
+        with pytest.raises(KitError, match="too close to the diffusion"):
+            table.check_row()
+    else:
+        assert table.check_row()
+
+
+# LANDING SITES: a position whose wire would come closer than M1.b to the Via1 pad must stay clear
+
+class _Frame:
+    def __init__(self, xs, width):
+        self.xs, self.width, self.positions = xs, width, len(xs)
+
+    def x(self, i):
+        return self.xs[i]
+
+
+def test_landing_site_clearance_at_and_one_step_inside_m1_b():
+    from shwind.layout.frame import landing_sites
+    table = rules.table()
+    # by hand: pad half width 145, M1.b 180 and half a wire 80 give 405 nm from the Metal2 track at 960
+    reach = table.via_pad[0] // 2 + table.rule("M1.b") + table.half_wire
+    assert reach == 405
+    sites = landing_sites(table, _Frame([960 - reach, 960 - reach + table.grid, 960], 1920))
+    assert [(site.x, site.nearest, site.clear) for site in sites] == [(480, 0, (0, 1)), (960, 2, (1, 2))]

@@ -2,9 +2,9 @@ import random
 
 import pytest
 
-from shwind import solve as solvers
-from shwind.model import Model, ModelError, Variable
-from shwind.solve import Limits, SolveError, solve
+from shwind.layout import solve as solvers
+from shwind.layout.model import Model, ModelError, Variable
+from shwind.layout.solve import Limits, SolveError, solve
 
 BACKENDS = ("z3", "cpsat")
 LIMIT = {"z3": 50_000_000, "cpsat": 10.0}
@@ -159,10 +159,107 @@ def test_missing_step_count_is_an_error():
 
 
 def test_answer_that_breaks_the_list_is_an_error(monkeypatch):
-    def wrong(model, limits):
+    def wrong(model, limits, available):
         values = [1] * len(model.variables)
         return solvers.Answer(values, model.cost(values), True), 1, 0
 
     monkeypatch.setattr(solvers, "_cpsat", wrong)
     with pytest.raises(SolveError, match="breaks the constraint list"):
         solve(knapsack()[0], limits("cpsat"))
+
+
+# TIERS AND FLOORS
+
+def contact_and_wires(wires):
+    """A contact that needs every wire: taking it is worth more than all the wire it costs."""
+    model = Model("case", "contact and wires")
+    contact = model.boolean("contact")
+    lines = [model.boolean(f"wire{k}") for k in range(wires)]
+    for line in lines:
+        model.implies(contact, line)
+    model.minimize([(-1, contact)], [(1, line) for line in lines])
+    return model, contact, lines
+
+
+def test_each_tier_outweighs_the_whole_range_below_it():
+    model, contact, lines = contact_and_wires(4)
+    assert model.objective == ((-5, contact),) + tuple((1, line) for line in lines)
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_upper_tier_wins_over_all_of_the_lower(backend):
+    model, contact, lines = contact_and_wires(4)
+    answer = solve(model, limits(backend))
+    assert answer.proven and answer.values[contact.index] == 1 and answer.cost == -1
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_tier_that_reaches_zero_closes_without_an_error(backend):
+    """A unit tier at 0 is bounded below 0 by the descent, which must be plain false, not a bad constraint."""
+    model = Model("case", "zero tier")
+    x, y = model.boolean("x"), model.boolean("y")
+    model.linear([(1, x)], hi=0)
+    model.clause([y])
+    model.minimize([(1, x)], [(-1, y)])
+    answer = solve(model, limits(backend))
+    assert answer.proven and (answer.values[x.index], answer.values[y.index]) == (0, 1)
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_integer_above_zero_keeps_its_upper_bound(backend):
+    """An integer from 5 to 9 is three bits of offset in z3, which must still stop at 9."""
+    model = Model("case", "offset integer")
+    value = model.integer("value", 5, 9)
+    model.minimize([(-1, value)])
+    answer = solve(model, limits(backend))
+    assert answer.proven and answer.values[value.index] == 9
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("floors", [(-1, 4), (-1, 0), (-1, 3)])
+def test_floors_at_or_under_the_least_give_the_least(backend, floors):
+    model, contact, lines = contact_and_wires(4)
+    model.floors = floors
+    answer = solve(model, limits(backend))
+    assert answer.proven and answer.cost == -1 and answer.values[contact.index] == 1
+
+
+def test_floor_that_is_reached_saves_the_proof():
+    """With the floor at the least, z3 stops at the first answer that reaches it: fewer calls."""
+    calls = []
+    for floors in (None, (-1, 4)):
+        model, _, _ = contact_and_wires(4)
+        model.floors = floors
+        effort = solvers.Effort()
+        solve(model, limits("z3"), effort)
+        calls.append(effort.calls)
+    assert calls[1] < calls[0]
+
+
+def test_floors_of_the_wrong_count_are_refused():
+    model, _, _ = contact_and_wires(2)
+    model.floors = (-1,)
+    with pytest.raises(ModelError, match="1 floors for 2 objective tiers"):
+        solve(model, limits("cpsat"))
+
+
+@pytest.mark.parametrize("backend", BACKENDS)
+def test_allowance_is_shared_by_the_models_of_one_cell(backend):
+    """What one model spends is gone for the next; a model left nothing is an error naming it."""
+    effort = solvers.Effort()
+    budget = limits(backend)
+    solve(knapsack()[0], budget, effort)
+    assert solve(knapsack()[0], budget, effort).proven
+    spent = effort.steps
+    with pytest.raises(SolveError, match=f"^case: knapsack: undecided by {backend}: the allowance .* is spent"):
+        solve(knapsack()[0], budget, effort, keep=budget.steps - spent)
+    assert effort.steps == spent and len(effort.models) == 2
+
+
+def test_each_z3_model_is_charged_its_own_steps():
+    """z3 counts steps over the process: the second of two equal models must not be charged the first's."""
+    effort = solvers.Effort()
+    for _ in range(2):
+        solve(knapsack()[0], limits("z3"), effort)
+    first, second = (model[2] for model in effort.models)
+    assert 0 < second < 1.5 * first and effort.steps == first + second

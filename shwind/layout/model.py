@@ -59,7 +59,9 @@ class Model:
     purpose: str
     variables: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
-    objective: tuple = ()     # (coefficient, Variable), minimised
+    objective: tuple = ()     # (coefficient, Variable), minimised: the tiers as one weighted sum
+    tiers: tuple = ()         # the same terms a tier, most significant first
+    floors: tuple | None = None   # a proven lower bound of each tier, from a relaxation, or None
     _names: dict = field(default_factory=dict)
 
     @property
@@ -98,8 +100,20 @@ class Model:
     def implies(self, condition, consequence):
         self.clause([consequence], when=[condition])
 
-    def minimize(self, terms):
-        self.objective = tuple(terms)
+    def minimize(self, *tiers):
+        """Lexicographic objective, most significant tier first. Each tier's weight in the sum exceeds the
+        whole range of the tiers below it, so the least sum is the lexicographic least."""
+        self.tiers = tuple(tuple(tier) for tier in tiers)
+        self.objective = tuple((weight * coefficient, variable) for tier, weight in zip(self.tiers, self.weights())
+                               for coefficient, variable in tier)
+
+    def weights(self):
+        """The weight of each tier in the sum: one more than the whole range of the tiers below it."""
+        weight, found = 1, []
+        for tier in reversed(self.tiers):
+            found.insert(0, weight)
+            weight *= sum(abs(coefficient) for coefficient, _ in tier) + 1
+        return found
 
     # CHECK BEFORE TRANSLATION
 
@@ -142,7 +156,21 @@ class Model:
             else:
                 literals(constraint.literals, where)
         terms(self.objective, "the objective")
+        for number, tier in enumerate(self.tiers):
+            terms(tier, f"objective tier {number}")
+        if self.floors is not None:
+            if len(self.floors) != len(self.tiers):
+                raise ModelError(f"{self.title}: {len(self.floors)} floors for {len(self.tiers)} objective tiers")
+            for floor in self.floors:
+                whole(floor, "a floor")
         return True
+
+    def tier_values(self, values):
+        return tuple(sum(coefficient * values[variable.index] for coefficient, variable in tier) for tier in self.tiers)
+
+    def floor_cost(self):
+        """The objective's value at the floors: a lower bound of the least cost."""
+        return sum(weight * floor for weight, floor in zip(self.weights(), self.floors))
 
     def cost(self, values):
         return sum(coefficient * values[variable.index] for coefficient, variable in self.objective)

@@ -23,6 +23,8 @@ class Generated:
     seconds: float
     landings: dict
     contacts: tuple
+    devices: int
+    fingers: int
 
 
 def directions(cell):
@@ -49,7 +51,7 @@ def generate(schematic, rules, limits):
     landings = draw.pin_landings(layout, cell, rules)
     contacts = _contacts(grid, routing)
     return Generated(cell.name, layout, frame.width, placement, routing, limits, effort, seconds,
-                     landings, contacts), cell
+                     landings, contacts, len(cell.devices), len(fingers)), cell
 
 
 def _contacts(grid, routing):
@@ -91,9 +93,13 @@ def summary(generated, rules):
         "unproven_models": effort.unproven,
         "solver_calls": effort.calls,
         "step_unit": STEP_UNITS[limits.backend],
-        "step_limit_per_model": limits.steps,
+        "allowance": limits.steps,
         "steps": round(effort.steps, 3),
         "steps_most_in_one_model": round(effort.most, 3),
+        "models": [{"model": purpose, "calls": calls, "steps": round(steps, 3), "cpu_seconds": round(seconds, 2)}
+                   for purpose, calls, steps, seconds in effort.models],
+        "devices": generated.devices,
+        "fingers": generated.fingers,
         "seed": limits.seed,
         "cpu_seconds": round(generated.seconds, 2),
         "pin_landing_points": dict(sorted(generated.landings.items())),

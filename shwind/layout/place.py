@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from .frame import Frame, landing_sites
 from .model import Model, apart
 from .netlist import SUPPLIES, NetlistError
-from .solve import SolveError, solve
+from .solve import SolveError, Undecided, solve
 
 
 @dataclass(frozen=True)
@@ -137,6 +137,10 @@ def channel(cell, fingers, rules):
     return Channel(tracks, heads, free, contacts, tuple(signals), tuple(series), frozenset(narrow), ports, rules)
 
 
+# The placement models leave this share of the cell's allowance to the routing model.
+ROUTING_SHARE = 0.25
+
+
 def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
     """Fewest columns that the channel can route; complementary gates share a column wherever the solver can."""
     rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
@@ -145,7 +149,8 @@ def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
     most = most if most is not None else len(fingers) + 1
     for count in ([columns] if columns is not None else range(least, most + 1)):
         model, slots = placement_model(cell.name, rows, count, routes)
-        answer = solve(model, limits, effort)
+        model.floors = floors(cell.name, rows, count, limits, effort)
+        answer = solve(model, limits, effort, keep=limits.steps * ROUTING_SHARE)
         if answer is not None:
             placement = read_placement(rows, slots, answer, count)
             over = [entry for entry in boundary_demand(placement, routes) if entry["demand"] > entry["tracks"]]
@@ -156,6 +161,23 @@ def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
     raise SolveError(f"{cell.name}: no placement of {least} to {most} columns routes in the channel "
                      f"({limits.backend})" if columns is None else
                      f"{cell.name}: placement in {count} columns: unsat with {limits.backend}")
+
+
+def floors(name, rows, count, limits, effort=None):
+    """The least value of each objective tier with the channel left out, as floors for the whole model.
+
+    The model without the channel holds a subset of the whole model's constraints, so its lexicographic
+    least is never above the whole model's. A back end that reaches a floor has proven that tier least
+    without a proof of its own. None where the bound is not proven."""
+    relaxed, _ = placement_model(name, rows, count)
+    relaxed.purpose = f"placement bound in {count} columns"
+    try:
+        answer = solve(relaxed, limits, effort, keep=limits.steps * ROUTING_SHARE)
+    except Undecided:
+        return None
+    if answer is None or not answer.proven:
+        return None
+    return relaxed.tier_values(answer.values)
 
 
 def placement_model(name, rows, count, routes=None):
@@ -228,7 +250,8 @@ def placement_model(name, rows, count, routes=None):
     if routes is not None:
         _channel_model(model, rows, count, routes, at, flip, holds, occupied, same)
 
-    # OBJECTIVE: fewest split columns, then shared columns, runs of one gate net, few signal regions, few flips
+    # OBJECTIVE: fewest split columns, then shared columns, runs of one gate net, and few signal regions.
+    # Flipping a finger is free: its orientation changes no count that the router ranks.
     shared, runs = [], []
     for column in range(count):
         both = model.boolean(f"shared_{column}")
@@ -259,14 +282,8 @@ def placement_model(name, rows, count, routes=None):
                                 model.clause([~at[row, k, column], flip[row, k] if not flipped else ~flip[row, k],
                                               region])
                 regions.append(region)
-    flips = list(flip.values())
-    region_weight = len(flips) + 1
-    run_weight = region_weight * (len(regions) + 1)
-    shared_weight = run_weight * (len(runs) + 1)
-    split_weight = shared_weight * (len(shared) + 1)
-    model.minimize([(split_weight, v) for v in split.values()]
-                   + [(-shared_weight, v) for v in shared] + [(region_weight, v) for v in regions]
-                   + [(-run_weight, v) for v in runs] + [(1, v) for v in flips])
+    model.minimize([(1, v) for v in split.values()], [(-1, v) for v in shared], [(-1, v) for v in runs],
+                   [(1, v) for v in regions])
     return model, {"at": at, "flip": flip}
 
 
@@ -457,11 +474,14 @@ def _nodes(model, nets, positions, span):
 
 
 def _tree(model, nets, positions, span, node):
-    """Each net's nodes form one tree. The tree grows outward from its root's position: a node left of
-    that position hangs on its right neighbour, a node right of it on its left neighbour, and any node
-    on a neighbour at its own position, where two nodes never hang on each other. Every chain of parents
-    then ends at the root, with no depth labels. A net whose only tree turns back toward its root's
-    position twice, as an S across the whole span does, is refused, which the router would allow."""
+    """Each net's nodes reach one root. The net grows outward from its root's position: a node left of
+    that position may hang on its right neighbour, a node right of it on its left neighbour, and any
+    node on a neighbour at its own position, where two nodes never hang on each other. Every node other
+    than the root hangs on at least one neighbour. A step along a parent moves toward the root's position
+    or, within one position, on in one direction, so every chain of parents ends at the root, with no
+    depth labels. A node may hang on more than one neighbour: asking for exactly one would only make the
+    solver choose among equal trees. A net whose only tree turns back toward its root's position twice,
+    as an S across the whole span does, is refused, which the router would allow."""
     for net in nets:
         past = {position: model.boolean(f"past_{net}_{position}") for position in positions}
         for position in positions[1:]:
@@ -495,7 +515,6 @@ def _tree(model, nets, positions, span, node):
                         parents.append(parent)
                 for parent in parents:
                     model.implies(parent, here)
-                model.linear([(1, parent) for parent in parents] + [(1, root)], hi=1)
                 model.clause([root] + parents, when=[here])
         for (position, track, other), parent in vertical.items():
             if other > track:

@@ -431,8 +431,7 @@ def routing_model(name, grid):
             model.linear([(1, v) for v in incident] + [(2, v) for v in ends], lo=2, when=[var])
 
     # COST: as many contacts as fit, then least wire
-    weight = len(occ) + 1
-    model.minimize([(1, v) for v in occ.values()] + [(-weight, v) for v in contact.values()])
+    model.minimize([(-1, v) for v in contact.values()], [(1, v) for v in occ.values()])
     parts = {"occ": occ, "hor": hor, "ver": ver, "contact": contact, "head": head, "link": link,
              "stub": stub, "land": land, "edges": edges, "required": required, "root": root}
     return model, parts

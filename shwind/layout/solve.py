@@ -1,5 +1,6 @@
 """Solver back ends. Each only translates a constraint list from shwind.model."""
 
+import time
 from dataclasses import dataclass, field
 
 from .model import Clause, Linear, ModelError
@@ -9,34 +10,40 @@ STEP_UNITS = {"z3": "rlimit steps", "cpsat": "deterministic seconds"}
 
 
 class SolveError(Exception):
-    """unsat, unknown or an exhausted step limit, naming the cell, the model and the back end."""
+    """unsat, unknown or an exhausted allowance, naming the cell, the model and the back end."""
+
+
+class Undecided(SolveError):
+    """A model that the back end left undecided within what was left of the cell's allowance."""
 
 
 @dataclass
 class Limits:
     backend: str
-    steps: float      # for one model: z3 rlimit summed over its calls, or CP-SAT deterministic time
+    steps: float      # the allowance of one cell over all of its models: z3 rlimit steps, or CP-SAT deterministic seconds
     seed: int = 1
 
     def __post_init__(self):
         if self.backend not in BACKENDS:
             raise SolveError(f"unknown solver back end '{self.backend}': use one of {', '.join(BACKENDS)}")
         if not self.steps > 0:
-            raise SolveError(f"the step limit of the {self.backend} back end must be positive, not {self.steps}")
+            raise SolveError(f"the allowance of the {self.backend} back end must be positive, not {self.steps}")
 
 
 @dataclass
 class Effort:
-    """Solver calls and steps spent on one cell."""
+    """Solver calls and steps spent on one cell, against its allowance."""
     calls: int = 0
     steps: float = 0
     most: float = 0       # largest spend of one model
     unproven: list = field(default_factory=list)
+    models: list = field(default_factory=list)    # (purpose, calls, steps, CPU seconds) of each model solved
 
-    def add(self, calls, steps):
+    def add(self, calls, steps, purpose="", seconds=0.0):
         self.calls += calls
         self.steps += steps
         self.most = max(self.most, steps)
+        self.models.append((purpose, calls, steps, seconds))
 
 
 @dataclass
@@ -46,13 +53,21 @@ class Answer:
     proven: bool      # least cost proven, or no objective
 
 
-def solve(model, limits, effort=None):
-    """Least-cost answer, or None when the model is infeasible. An undecided model is an error."""
+def solve(model, limits, effort=None, keep=0):
+    """Least-cost answer, or None when the model is infeasible. The model may spend what is left of the
+    cell's allowance after effort, less keep for the models still to come. An undecided model is an error."""
     model.check()
+    spent = effort.steps if effort is not None else 0
+    available = limits.steps - spent - keep
+    if available <= 0:
+        raise Undecided(f"{model.title}: undecided by {limits.backend}: the allowance of {limits.steps:g} "
+                        f"{STEP_UNITS[limits.backend]} for the cell is spent ({spent:g} used, {keep:g} kept "
+                        f"for the models to come)")
     run = _z3 if limits.backend == "z3" else _cpsat
-    answer, calls, steps = run(model, limits)
+    start = time.process_time()
+    answer, calls, steps = run(model, limits, available)
     if effort is not None:
-        effort.add(calls, steps)
+        effort.add(calls, steps, model.purpose, time.process_time() - start)
         if answer is not None and not answer.proven:
             effort.unproven.append(model.purpose)
     if answer is not None and not model.holds(answer.values):
@@ -60,9 +75,9 @@ def solve(model, limits, effort=None):
     return answer
 
 
-def _undecided(model, limits, reason):
-    return SolveError(f"{model.title}: undecided by {limits.backend} ({reason}) within {limits.steps:g} "
-                      f"{STEP_UNITS[limits.backend]}")
+def _undecided(model, limits, available, reason):
+    return Undecided(f"{model.title}: undecided by {limits.backend} ({reason}) within {available:g} "
+                      f"{STEP_UNITS[limits.backend]} of the cell's allowance of {limits.steps:g}")
 
 
 def _spread(terms):
@@ -72,14 +87,16 @@ def _spread(terms):
 
 # Z3
 
-def _z3(model, limits):
-    """z3 proves the least cost by descent: each sat answer tightens the cost until unsat or the steps run out."""
+def _z3(model, limits, available):
+    """z3 proves the least cost by descent, a tier at a time, until unsat or the steps run out."""
     import z3
 
     z3.set_param("parallel.enable", False)
     z3.set_param("smt.random_seed", int(limits.seed))
     z3.set_param("sat.random_seed", int(limits.seed))
     solver = z3.SolverFor("QF_FD")
+    # z3 counts steps over the whole process, so a model is charged from the count when it starts.
+    start = _z3_count(solver, model, before=True)
 
     # Integers become unsigned bit-vectors holding value - lo, which z3 blasts into compact comparators.
     terms = []
@@ -110,6 +127,8 @@ def _z3(model, limits):
                 return z3.BoolVal((lo is None or constant >= lo) and (hi is None or constant <= hi))
             lo = None if lo is None else lo - constant
             hi = None if hi is None else hi - constant
+            if hi is not None and hi < 0 or lo is not None and lo > sum(weight for _, weight in weighted):
+                return z3.BoolVal(False)
             if lo == hi:
                 return z3.PbEq(weighted, lo)
             parts = []
@@ -180,41 +199,70 @@ def _z3(model, limits):
             body = z3.Implies(z3.And([literal(item) for item in constraint.when]), body)
         solver.add(body)
 
-    best, calls, spent = None, 0, 0
-    while True:
-        remaining = int(limits.steps) - spent
-        if remaining <= 0:
-            break
-        solver.set("rlimit", remaining)
-        result = solver.check()
-        calls += 1
-        spent = _z3_count(solver, model)
-        if result == z3.sat:
-            found = solver.model()
-            values = [_z3_value(z3, found, term, variable) for term, variable in zip(terms, model.variables)]
-            best = Answer(values, model.cost(values), not model.objective)
-            if not model.objective:
+    # Lexicographic descent: each sat answer bounds its tier below itself, until z3 answers unsat or the
+    # tier reaches its floor, and the tier is fixed at its least; or the steps run out. A bound is assumed,
+    # never asserted, so that the unsat answer that closes a tier leaves the solver usable for the next.
+    # A floor holds only while every tier above it ended at its own floor.
+    budget = int(available)
+    floors = model.floors if model.floors is not None else [None] * len(model.tiers)
+    tiers = [(tier, floor) for tier, floor in zip(model.tiers, floors) if tier] or [((), None)]
+    best, calls, spent, proven, floored = None, 0, 0, True, model.floors is not None
+
+    def tighten(number, values):
+        """The tier's value in an answer, and an assumption that bounds the tier below it."""
+        value = sum(coefficient * values[variable.index] for coefficient, variable in tiers[number][0])
+        guard = z3.Bool(f"bound_{number}_{calls}")
+        solver.add(z3.Implies(guard, bounded(tiers[number][0], None, value - 1)))
+        return value, guard
+
+    least = bound = None
+    for number, (tier, floor) in enumerate(tiers):
+        floor = floor if floored else None
+        if best is not None and tier:
+            least, bound = tighten(number, best.values)
+        while least is None or floor is None or least > floor:
+            if budget - spent <= 0:
+                proven = False
                 break
-            solver.add(bounded(model.objective, None, best.cost - 1))
-        elif result == z3.unsat:
-            if best is None:
-                return None, calls, spent
-            best.proven = True
+            solver.set("rlimit", budget - spent)
+            result = solver.check(*([bound] if bound is not None else []))
+            calls += 1
+            spent = _z3_count(solver, model) - start
+            if result == z3.sat:
+                found = solver.model()
+                values = [_z3_value(z3, found, term, variable) for term, variable in zip(terms, model.variables)]
+                best = Answer(values, model.cost(values), False)
+                if not tier:
+                    break
+                least, bound = tighten(number, values)
+            elif result == z3.unsat:
+                if best is None:
+                    return None, calls, spent
+                break
+            else:
+                # z3 names an exhausted rlimit in more than one way, so the count decides.
+                if best is None or spent < budget:
+                    raise _undecided(model, limits, available, solver.reason_unknown())
+                proven = False
+                break
+        if not proven:
             break
-        else:
-            # z3 names an exhausted rlimit in more than one way, so the count decides.
-            if best is None or spent < int(limits.steps):
-                raise _undecided(model, limits, solver.reason_unknown())
-            break
+        if tier:
+            floored = floored and floor is not None and least == floor
+            solver.add(bounded(tier, least, least))
     if best is None:
-        raise _undecided(model, limits, "no steps left")
+        raise _undecided(model, limits, available, "no steps left")
+    best.proven = proven
     return best, calls, spent
 
 
-def _z3_count(solver, model):
-    """Steps spent by this solver so far; z3 counts them over the solver's life."""
+def _z3_count(solver, model, before=False):
+    """Steps that z3 has counted in this process so far, over every solver. z3 leaves the count out of
+    the statistics while it is 0, which only a solver that has not yet been asked can show."""
     statistics = solver.statistics()
     if "rlimit count" not in statistics.keys():
+        if before:
+            return 0
         raise SolveError(f"{model.title}: z3 statistics give no rlimit count, so the steps cannot be counted")
     return statistics.get_key_value("rlimit count")
 
@@ -228,7 +276,7 @@ def _z3_value(z3, found, term, variable):
 
 # CP-SAT
 
-def _cpsat(model, limits):
+def _cpsat(model, limits, available):
     """CP-SAT proves the least cost in one call where its deterministic time allows."""
     from ortools.sat.python import cp_model
 
@@ -254,12 +302,15 @@ def _cpsat(model, limits):
         if constraint.when:
             added.OnlyEnforceIf([literal(item) for item in constraint.when])
     if model.objective:
-        program.Minimize(sum(coefficient * terms[v.index] for coefficient, v in model.objective))
+        objective = sum(coefficient * terms[v.index] for coefficient, v in model.objective)
+        program.Minimize(objective)
+        if model.floors is not None:
+            program.Add(objective >= model.floor_cost())
 
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = int(limits.seed)
-    solver.parameters.max_deterministic_time = float(limits.steps)
+    solver.parameters.max_deterministic_time = float(available)
     solver.parameters.log_search_progress = False
     status = solver.Solve(program)
     steps = solver.ResponseProto().deterministic_time
@@ -268,6 +319,6 @@ def _cpsat(model, limits):
     if status == cp_model.INFEASIBLE:
         return None, 1, steps
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise _undecided(model, limits, solver.StatusName(status))
+        raise _undecided(model, limits, available, solver.StatusName(status))
     values = [int(solver.Value(term)) for term in terms]
     return Answer(values, model.cost(values), status == cp_model.OPTIMAL), 1, steps

@@ -10,16 +10,29 @@ build/cpsat/ (CP-SAT) and are never committed.
 
 On a fresh machine these two commands do all the set-up:
 
-    make cells     # installs the package, then runs `shwind cells` with each back end
+    make cells     # installs the package, then generates every cell with both back ends
     make check     # installs, rebuilds, runs pytest, then `signoff run` on both configurations
 
+`make cells` runs `shwind cells --solver both --jobs 2`: each cell with each back end in a process
+of its own, two at a time, the cells with the most devices first. Each cell has an allowance of
+solver steps over all of its models (600,000,000 z3 rlimit steps, or 150 CP-SAT deterministic
+seconds); a cell that spends it without a routed answer is an error that names it. The plan's
+budget for this step is 5 minutes on two cores, and doc/generation.rst names the run that measured
+it.
+
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
-`make benchmark` generates every cell of the library and every draft under tests/cases (schematics
-of the library's functions with other sizes and device orders) with both back ends, one process a
-cell and JOBS cells at once (2 unless given, as in `make benchmark JOBS=6`), and writes the tables
-in doc/generation_figures.rst. A draft that does not generate is listed
-there with its error. `make probe-gap` runs the schematic-level probe of the windmill units'
-output NOR (doc/cells.rst).
+`make benchmark` runs the library exactly as `make cells` does, held to two cores (CPU 0 and 1),
+and records its wall time; then it generates every draft under tests/cases (schematics of the
+library's functions with other sizes and device orders) with both back ends, one process a cell and
+JOBS at once (2 unless given, as in `make benchmark JOBS=6`). It writes the tables in
+doc/generation_figures.rst and the plot doc/generation_growth.png of CPU seconds against fingers.
+A draft that does not generate is listed there with its error. `make probe-gap` runs the
+schematic-level probe of the windmill units' output NOR (doc/cells.rst).
+
+The Python package has a folder per stage. shwind/layout/ holds the generator (rule table,
+schematic reader, placement and routing models, the two solver back ends, drawing, LEF) and its
+benchmark; shwind/cli.py is the command line above it. The characteriser, benches, slices and tile
+of the plan get folders of their own beside it when they are built.
 
 ## Tools
 
@@ -36,8 +49,9 @@ because the shipped Liberty, the routed block and the benches are those of the z
 are named one by one because the drawn group also holds the routed check. The pending list holds no row for
 that configuration.
 
-It also needs Python 3.11 with klayout, z3-solver and ortools (installed by `make` from PyPI),
-ngspice for the probe, and the ihp-sg13g2 kit under $PDK_ROOT.
+It also needs Python 3.11 with klayout, z3-solver and ortools, and pytest and matplotlib for the
+tests and the benchmark's plot (all installed by `make` from PyPI), ngspice for the probe, and the
+ihp-sg13g2 kit under $PDK_ROOT.
 
 ## Cells
 
