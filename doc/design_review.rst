@@ -144,7 +144,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G4
      - The placement model is slow for the later cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds. With depth labels, z3 took 1,137 s and 4.2 billion steps for cmos_wmlead_x1 without proving its routing least.
      - serious
-     - Each node of the coarse routing has an empty marker, so that the rule against another net on the next node is one clause a net and neighbour instead of one a pair of nets, and each net's nodes form a tree that grows outward from its root's position, with no depth labels. The limits of a model are 1,000,000,000 z3 steps and 120 deterministic seconds. cmos_wmlead_x1 then took z3 1.25 billion steps over all its models (647 million in the largest) and 357 s, and CP-SAT 85 deterministic seconds, both proving every model least.
+     - Each node of the coarse routing has an empty marker, so that the rule against another net on the next node is one clause a net and neighbour instead of one a pair of nets, and each net's nodes form a tree that grows outward from its root's position, with no depth labels. The limits of a model are 1,000,000,000 z3 steps and 120 deterministic seconds. cmos_wmlead_x1 then took z3 1.25 billion steps over all its models (647 million in the largest) and 357 s, and CP-SAT 85 deterministic seconds, both proving every model least. Those z3 counts summed running totals of the process (G11), and the limits of one model became the allowance of one cell (U3).
      - ``make cells`` and the figures in doc/generation.rst. tests/test_generate.py (channel nodes and trees).
    * - G5
      - The ORFS platform's track file for ihp-sg13g2 sets Metal1 at 0.48 um and Metal2 at 0.42 um, the reverse of the kit's tech LEF, so the landing points counted on the tech LEF's grid may not be those that the block router uses.

@@ -182,27 +182,157 @@ drawing then counts the landing points again on the finished pin shape, as a blo
 and refuses the cell if any signal pin offers fewer than two or has its sites on more than one
 Metal1 piece. The table below gives the count for every pin.
 
+Cost
+----
+
+The plan gives generation 5 minutes on two cores for every cell and slice with both back ends
+(architecture plan, section Sign-off and CI). ``make benchmark`` runs the library exactly as ``make
+cells`` does (``shwind cells --solver both --jobs 2``) held to two cores, and records its wall
+time. In the run named in section Figures, on CPU 0 and 1 of the 8-core host with nothing else on
+them, the seven cells with both back ends took 220.0 s of wall time and 421.2 s of CPU, against 300
+s and the 600 s of CPU that two cores give in that time. Before this issue the same step took about
+13 minutes on two cores (the run of 4d8382e named in the generation budget issue).
+
+.. list-table::
+   :header-rows: 1
+
+   * - back end
+     - library steps
+     - library CPU (s)
+     - largest cell
+     - its placement / routing steps
+     - its CPU (s)
+   * - z3
+     - 1,039,149,595 rlimit steps
+     - 298.7
+     - cmos_wmlead_x1
+     - 173,741,641 / 283,370,235
+     - 143.2
+   * - cpsat
+     - 130.745 deterministic seconds
+     - 117.7
+     - cmos_wmlead_x1
+     - 87.889 / 2.585
+     - 73.9
+
+The allowance of one cell is sized from the largest cell of each back end. For z3 it is 600,000,000
+rlimit steps, 1.3 times the 457,111,876 that cmos_wmlead_x1 spends. For CP-SAT the placement of
+cmos_wmlead_x1 spends 87.889 deterministic seconds, which must fit in the three quarters of the
+allowance that placement may use, so the allowance must be at least 117.2; it is 150, 1.28 times
+that. At the slowest step rate of the cells whose solvers run for more than 10 s (3.22 million z3
+steps a CPU second of the solver for cmos_wmlead_x1, and 1.06 CP-SAT deterministic seconds for
+cmos_wmunit_x1; the small cells spend most of their solver time translating the model), one cell
+at its full allowance takes about 186 s (z3) or 142 s (CP-SAT) of CPU in its solvers, so
+the largest cell of each back end, side by side on two cores, ends within the 5 minutes. The
+allowance bounds a cell, not the library: seven cells at their full allowances would take far
+longer. The library fits because what it spends does, and the 179 s of CPU left in the budget on
+two cores are what every cell still to come (the mux4, the SCL cells, the slices) must share. No
+allowance was raised to let a cell through.
+
+The cost came down from about 13 minutes in four ways (design review G13). The z3 back end descends
+the objective one tier at a time. Each placement tier stops at its floor, the least value of the
+same tier without the channel, where that is reached: in cmos_wmunit_x1 all of them, in
+cmos_wmlead_x1 all but the tier of neighbouring columns of one gate net. The tier of flipped
+fingers is gone. A channel node may hang on more than one neighbour nearer its root. And ``make
+cells`` solves the cells of both back ends two at a time, largest first, where it ran each back
+end's cells one after another and the z3 chain set the length. z3's routing is now the largest part
+that is left: 87.2 s of the 143.2 s of cmos_wmlead_x1 in the same run (its summary lists the CPU of
+each model). Two changes were tried on single cells and left out, because they did not lower the
+cost: floors for the routing from the routing without its tree order (cmos_nor2_x4 took 64 s with
+z3 against 22 s), and depth labels bounded by each net's own vertex count (within a few seconds
+either way on cmos_nor2_x4, cmos_mux2_x2 and cmos_wmunit_x1). Solver times vary by tens of percent
+under small changes of a model, so the changes were judged on runs of all seven cells with both back
+ends, each cell in its own process on 8 cores of the same host: 614 s of CPU in the benchmark of
+5ebf540, 573 s with the tiers, floors and no flip tier, 473 s with the parent change as well, and
+420 s in the next run, after z3's step count was corrected (G11), with the same widths and routing
+costs. That correction changes no answer, and the cause of the last difference was not looked for.
+The tiers and the dropped flip tier were not measured apart on the whole library.
+
+CI step times
+~~~~~~~~~~~~~
+
+``make check`` prints the wall time of each of its steps. These come from the CI run named in
+section Sign-off, held to two cores, beside the plan's budget for each step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - plan's budget on two cores
+     - this run
+   * - install
+     - 3 min
+     - 5 s. The packages were already in the site folder of this host, so pip only checked them; a
+       fresh machine downloads them, which this run does not measure.
+   * - generate every cell and slice, both back ends
+     - 5 min
+     - 223 s (``make cells``, seven cells)
+   * - extract and characterise at two corners
+     - 10 min
+     - no such step yet
+   * - route the block
+     - 5 min
+     - no such step yet
+   * - pytest
+     - 3 min
+     - 160 s (267 cases)
+   * - signoff run of signoff/shwind.toml, benches and faults included
+     - 25 min
+     - 88 s (no benches yet; the three fault builds regenerate their cells with z3)
+   * - signoff run of signoff/shwind_cpsat.toml: drawn checks, logic and faults
+     - 4 min
+     - 51 s
+   * - the whole of .ci/run
+     - 60 min
+     - 527 s
+
+Growth
+~~~~~~
+
+The fourth table of section Figures gives, for every cell and draft and both back ends, the steps
+and CPU seconds against the device and finger count, and doc/generation_growth.png, drawn by
+shwind/layout/benchmark.py from the growth rows of the same run (``make benchmark`` writes both),
+plots the CPU against the fingers
+(open markers for a draft that did not generate, at the CPU it spent before its error).
+
+.. image:: generation_growth.png
+   :alt: CPU seconds of each cell and draft against its finger count, both back ends
+
+Against the fingers, the library's CPU grows from about a second at 4 fingers to 25 to 143 s at
+17 (cmos_wmunit_x1 and cmos_wmlead_x1), z3 taking two to six times the CPU of CP-SAT. Cells of
+nearly one finger count differ far more: with CP-SAT, cmos_nor2_x4 takes 3.6 s at 16 fingers of 4
+devices and cmos_wmlead_x1 73.9 s at 17 fingers of 14 devices, and cmos_wmunit_x1 24.5 s at the
+same 17. The device count, which sets the number of gate nets and diffusion nets to route, is the
+better guide, and neither is a close one. Every draft that does not generate stops at its
+allowance, which is where the open markers lie, between 64 and 176 s. The one-hot mux4 draft, 26
+devices and 26 fingers as cmos_mux4_x1 of the plan would have, does not generate with either back
+end: both find no placement in 13 columns and leave 14 undecided, z3 after 175.6 s of CPU and
+CP-SAT after 64.9 s. With the present models the plan's mux4 would be a miss at the present
+allowance, and from the rise between 14 and 17 fingers its cost, if it generated at all, would be
+well past what the budget leaves (179 s of CPU on two cores).
+
 Figures
 -------
 
 .. include:: generation_figures.rst
 
 The tables are written by the benchmark target and name their run in the first line. This run was
-the target's command with six cells at a time (``python -m shwind.benchmark --out build/benchmark
---table doc/generation_figures.rst --jobs 6``, which ``make benchmark JOBS=6`` runs after
-installing), on 2026-12-23 on six cores of the 8-core host while CI ran on the other two, on the
-tree of the commit that brought this note. Its cells and generator are those of commit 63e4273. The
+``make benchmark JOBS=6`` on 2026-12-23 on the tree of commit 2b28800, whose cells, generator and
+allowances are those of this note. The library ran first, held to CPU 0 and 1 with nothing else on
+them, exactly as ``make cells`` runs it. The drafts ran after it, six at a time; from a few minutes
+in they were held to CPU 2 to 7, while the CI run named in section Sign-off ran on CPU 0 and 1. The
 step counts and routing costs are the same on every run, and the CPU seconds are each cell's own
 process on that machine. The area table takes the z3 cell where both back ends drew one, and both
-give the same widths. Every model of every library cell proved its least cost within its limit.
-The first table holds the drafts that generate, and the third the misses, with the CPU that each
-spent before its error.
+give the same widths. Every model of every library cell proved its least cost within the allowance.
+The first table holds the drafts that generate, the third the misses, with the CPU that each spent
+before its error, and the fourth the growth of section Cost.
 
 cmos_mux2_x2 is one column wider than sg13g2_mux2_1 (5.28 against 4.80 um). A draft with a
 one-finger output inverter (0.56 um N) placed in 8 columns in an earlier probe, on a draft not committed; with two
 N fingers, for twice the drive of cmos_nor2_x1, the model finds no routable placement in 8. The windmill units take 0.87 of
-the area of the three kit cells that would build one. The two back ends place cmos_wmlead_x1
-differently at the same placement cost, so its routing costs and contact counts differ.
+the area of the three kit cells that would build one. Both back ends now give cmos_wmlead_x1 the same routing
+cost, with 26 of the 29 contacts that fit. The z3 cell of the previous benchmark drew 27 of 30 on
+another placement of the same placement cost, which the descent of this issue no longer picks.
 cmos_wmunit_x1 draws 23 of the 29 contacts that fit, the lowest share of the library; which
 contacts its routing leaves out, and what they cost in delay, has not been looked at.
 
@@ -245,13 +375,17 @@ table, and has a row on the pending list.
      - cmos_tinv_x2 at its named drive: two fingers a stack device, one internal node a stack
    * - draft_tbuf_x4
      - cmos_tbuf_x4 at its named drive: input and enable inverters, four fingers a stack device
+   * - draft_mux4_onehot
+     - a one-hot mux4 of 26 devices: four tri-state inverter branches at the x1 sizes on one node,
+       each with its own select inverter, and an output inverter
 
-The NOR2 and latch drafts generate with both back ends at the widths of their library cells.
-draft_mux2_aoi is drawn by z3 in 11 columns (6.24 um, two columns wider than cmos_mux2_x2) after
-four models ran to their limits, so it is not proven least, and CP-SAT leaves 10 columns undecided.
-The three tri-state drafts do not generate with either back end. Because place tries the column
-counts from the widest row up and stops at the first undecided one, each miss also says that
-every smaller count had no answer:
+The NOR2 and latch drafts generate with both back ends at the widths of their library cells. The
+other five do not generate with either back end within the allowance of one cell. Place tries the
+column counts from the widest row up and stops at the first that it cannot decide, so each miss
+also says that every smaller count had no answer. Since the allowance now covers every count, a
+draft reaches a smaller count before it runs out than it did under the limit of one model (the
+benchmark of 5ebf540): draft_mux2_aoi, which z3 drew then in 11 columns after four models ran to
+their limits, is now undecided at 10.
 
 .. list-table::
    :header-rows: 1
@@ -260,22 +394,25 @@ every smaller count had no answer:
      - no placement (unsat) in
      - undecided at
    * - draft_mux2_aoi
-     - 6 to 9 columns (CP-SAT)
-     - 10 columns (CP-SAT)
+     - 7 to 9 columns (both)
+     - 10 columns (both)
    * - draft_tinv_three_finger
-     - 7 to 12 columns (CP-SAT), 7 to 13 (z3)
-     - 13 (CP-SAT), 14 (z3)
+     - 8 to 12 columns (both)
+     - 13 (both)
    * - draft_tinv_x2
-     - 5 to 10 columns (both)
-     - 11 (both)
+     - 5 to 9 columns (both)
+     - 10 (both)
    * - draft_tbuf_x4
-     - 10 to 16 columns (both)
-     - 17 (both)
+     - 12 to 14 columns (z3), 12 to 15 (CP-SAT)
+     - 15 (z3); the allowance is spent at 16 (CP-SAT)
+   * - draft_mux4_onehot
+     - 13 columns (both)
+     - 14 (both)
 
 The placement model holds what every routing on the track grid needs, except that it refuses the S
 of design review G7, so these unsat results say that no layout of this generator fits in those
-widths. A tri-state inverter at twice the x1 drive in 11 columns, the first count left undecided,
-would be 6.24 um wide against the 4.32 um of sg13g2_einvn_2. Design review G10 gives the reason
+widths. A tri-state inverter at twice the x1 drive in 10 columns, the first count left undecided,
+would be 5.76 um wide against the 4.32 um of sg13g2_einvn_2. Design review G10 gives the reason
 that we expect no width to route, which these runs agree with but do not prove.
 
 Faults
@@ -361,12 +498,12 @@ The allowance and the back ends' bookkeeping are tested on small models and cell
 Sign-off
 --------
 
-The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 63e4273 with an
+The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit 2b28800 with an
 empty HOME, on 2026-12-23, held to two cores of the 8-core host with ``taskset -c 0,1`` while the
-benchmark ran on the other six. The whole job took 12 minutes 38 seconds (17 minutes 0 seconds of
-CPU), against the 60-minute limit, and 210 pytest cases passed. That commit has every cell, fault
-and configuration of this note, and the commits after it change the benchmark's CPU count for a
-miss, its tests and the documents.
+benchmark's drafts ran on the other six. The whole job took 8 minutes 47 seconds, against the
+60-minute limit, and 267 pytest cases passed. That commit has every cell, fault and configuration
+of this note; the commits after it change the documents, the figures, signoff/pending, a comment
+in tests/test_rules.py and the software name written into the benchmark's plot.
 
 - ``signoff run signoff/shwind.toml`` ended in SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
   original and logic passed for all seven cells (cmos_nor2_x1, cmos_nor2_x4, cmos_srlatch_x1,
@@ -377,11 +514,5 @@ miss, its tests and the documents.
   ended in SIGNOFF PARTIAL, with all eight named checks passing for the same seven cells and the
   three faults caught.
 
-Nothing here is signed off, because only SIGNOFF PASS is. The run was faster than the 22 minutes
-of the previous note's run on two cores, mostly in generation: z3 took 213 s of CPU for
-cmos_wmlead_x1 in this run against 357 s in the previous benchmark, for the same 1,249,322,259
-steps, so this host was faster. pytest took 98 s.
-
-Generation is the longest part: ``make cells`` runs the two back ends side by side, and the z3
-chain (cmos_wmlead_x1 and cmos_wmunit_x1 above all) sets its length. The fault builds then
-regenerate cmos_mux2_x2 once with each back end.
+Nothing here is signed off, because only SIGNOFF PASS is. The previous note's run, of 63e4273 on
+the same host, took 12 minutes 38 seconds on two cores; its steps were not timed apart.

@@ -145,7 +145,8 @@ class _Frame:
 def test_landing_site_clearance_at_and_one_step_inside_m1_b():
     from shwind.layout.frame import landing_sites
     table = rules.table()
-    # by hand: pad half width 145, M1.b 180 and half a wire 80 give 405 nm from the Metal2 track at 960
+    # worked from the rule values: pad half width 145, M1.b 180 and half a wire 80 give 405 nm from the
+    # Metal2 track at 960
     reach = table.via_pad[0] // 2 + table.rule("M1.b") + table.half_wire
     assert reach == 405
     sites = landing_sites(table, _Frame([960 - reach, 960 - reach + table.grid, 960], 1920))

@@ -218,7 +218,7 @@ def plot(found, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize="small")
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
+    figure.savefig(path, metadata={"Software": "make benchmark (shwind/layout/benchmark.py)"})
     pyplot.close(figure)
 
 
