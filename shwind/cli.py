@@ -5,7 +5,7 @@ import multiprocessing
 import sys
 from pathlib import Path
 
-from .layout import rules as rule_table
+from .layout import netlist, rules as rule_table
 from .layout.generate import directions, generate, staged, summary, summary_text
 from .layout.lef import LefError, lef_text
 from .layout.model import ModelError
@@ -36,11 +36,12 @@ def _cells(args):
     return [(name, folder / f"{name}.spice") for name in names]
 
 
-def _size(schematic):
-    """Devices in a schematic, to start the largest cells first; 0 where it does not read."""
+def _size(schematic, rules):
+    """Devices in a schematic, to start the largest cells first. A schematic that does not read counts
+    0 here, and its own task then fails with the reader's error."""
     try:
-        return sum(1 for line in Path(schematic).read_text().splitlines() if line[:1].upper() in ("X", "M"))
-    except OSError:
+        return len(netlist.read_cell(schematic, rules.gate_length).devices)
+    except (NetlistError, OSError):
         return 0
 
 
@@ -80,13 +81,13 @@ def line(data):
 
 
 def cells(args):
-    rule_table.table(args.kit)
+    rules = rule_table.table(args.kit)
     solvers = BACKENDS if args.solver == "both" else (args.solver,)
     for solver in solvers:
         Limits(solver, args.steps if args.steps is not None else STEPS[solver], args.seed)
     found = _cells(args)
     tasks = [(name, schematic, args, solver) for name, schematic in found for solver in solvers]
-    tasks.sort(key=lambda task: (-_size(task[1]), task[0], task[3]))
+    tasks.sort(key=lambda task: (-_size(task[1], rules), task[0], task[3]))
 
     # Each cell is solved in a fresh process, as many at once as jobs. z3 shares one term table per
     # process, so its answers for a cell would otherwise depend on which cells were solved before it.

@@ -172,12 +172,13 @@ def rows(folders):
 def sizes(cells, rules):
     """Devices and fingers of each schematic, as the generator folds it."""
     from . import netlist, place
+    from .solve import SolveError
     found = {}
     for name, folder in cells:
         cell = netlist.read_cell(Path(folder) / f"{name}.spice", rules.gate_length)
         try:
             fingers = len(place.fold(cell, rules))
-        except Exception as error:      # a cell that cannot be folded has no finger count
+        except (SolveError, netlist.NetlistError) as error:      # a cell that cannot be folded has no finger count
             fingers = None
             print(f"benchmark: {name}: {error}", flush=True)
         found[name] = (len(cell.devices), fingers)

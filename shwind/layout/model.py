@@ -45,6 +45,11 @@ class Clause:
     when: tuple
 
 
+def value_of(terms, values):
+    """A linear form's value in an assignment."""
+    return sum(coefficient * values[variable.index] for coefficient, variable in terms)
+
+
 def literal(item):
     if isinstance(item, Literal):
         return item
@@ -166,14 +171,14 @@ class Model:
         return True
 
     def tier_values(self, values):
-        return tuple(sum(coefficient * values[variable.index] for coefficient, variable in tier) for tier in self.tiers)
+        return tuple(value_of(tier, values) for tier in self.tiers)
 
     def floor_cost(self):
         """The objective's value at the floors: a lower bound of the least cost."""
         return sum(weight * floor for weight, floor in zip(self.weights(), self.floors))
 
     def cost(self, values):
-        return sum(coefficient * values[variable.index] for coefficient, variable in self.objective)
+        return value_of(self.objective, values)
 
     def holds(self, values):
         """Whether an assignment meets every constraint: read back after each answer."""
@@ -190,7 +195,7 @@ class Model:
                 if not any(true(item) for item in constraint.literals):
                     return False
             else:
-                total = sum(coefficient * values[variable.index] for coefficient, variable in constraint.terms)
+                total = value_of(constraint.terms, values)
                 if (constraint.lo is not None and total < constraint.lo) or (constraint.hi is not None and total > constraint.hi):
                     return False
         return True

@@ -3,7 +3,7 @@
 import time
 from dataclasses import dataclass, field
 
-from .model import Clause, Linear, ModelError
+from .model import Clause, Linear, ModelError, value_of
 
 BACKENDS = ("z3", "cpsat")
 STEP_UNITS = {"z3": "rlimit steps", "cpsat": "deterministic seconds"}
@@ -210,7 +210,7 @@ def _z3(model, limits, available):
 
     def tighten(number, values):
         """The tier's value in an answer, and an assumption that bounds the tier below it."""
-        value = sum(coefficient * values[variable.index] for coefficient, variable in tiers[number][0])
+        value = value_of(tiers[number][0], values)
         guard = z3.Bool(f"bound_{number}_{calls}")
         solver.add(z3.Implies(guard, bounded(tiers[number][0], None, value - 1)))
         return value, guard
