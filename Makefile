@@ -1,8 +1,15 @@
-PYTHON ?= python3
+# Every step runs from the checkout's own virtual environment, so two clones never run each other's code
+BASE_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: install cells extract characterise lib compare test signoff check benchmark probe-gap clean
 
-install:
+$(PYTHON):
+	$(BASE_PYTHON) -m venv $(VENV)
+
+install: $(PYTHON)
 	$(PYTHON) -m pip install -q -e ".[test]"
 
 # Every cell with both back ends, JOBS cells side by side, one process each, largest first
@@ -30,7 +37,7 @@ lib: characterise
 
 # The characteriser on the kit's partner cells beside the kit's Liberty, and our cells beside them:
 # doc/characterisation_figures.rst
-KIT_PARTNERS = sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_mux2_1 sg13g2_einvn_2 sg13g2_ebufn_2
+KIT_PARTNERS = sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_mux2_1 sg13g2_einvn_2 sg13g2_ebufn_2 sg13g2_ebufn_4
 
 compare: extract
 	$(EXTRACT) $(KIT_PARTNERS)

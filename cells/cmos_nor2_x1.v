@@ -3,7 +3,7 @@
 module cmos_nor2_x1 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.0936, 0.0919);
+    (A => Y) = (0.0938, 0.0920);
     (B => Y) = (0.0898, 0.0867);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module cmos_nor2_x4 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.0519, 0.0538);
-    (B => Y) = (0.0452, 0.0471);
+    (A => Y) = (0.0515, 0.0535);
+    (B => Y) = (0.0450, 0.0469);
   endspecify
 endmodule

@@ -4,6 +4,6 @@ module cmos_tinv_x1 (input A, input EN, output Z);
   assign Z = ~EN ? 1'bz : ~A;
   specify
     (A => Z) = (0.0891, 0.0931);
-    (EN => Z) = (0.1199, 0.0903, 0.0092, 0.1199, 0.0641, 0.0903);
+    (EN => Z) = (0.1197, 0.0904, 0.0093, 0.1197, 0.0639, 0.0904);
   endspecify
 endmodule

@@ -96,21 +96,80 @@ cmos_tinv_x1
 
 Ports A EN Z VDD VSS. Z = !A while EN is high, else high impedance. An inverter makes ENB, and the
 output stack has EN and ENB next to the supplies and A next to Z, one finger a device (0.56 um N,
-1.19 um P). This is the x1 drive of the plan's drive rule. Until the rename of this issue the cell
-was named cmos_tinv_x2 (design review G3).
+1.19 um P). This is the x1 drive of the plan's drive rule.
 
-cmos_tinv_x2, cmos_tbuf_x4
---------------------------
+cmos_tinv_x2
+------------
 
-Not in the library yet, and both stand on the pending list under their names. Their schematics at
-the named drive are kept as drafts under tests/cases and run in ``make benchmark``:
+Ports A EN Z VDD VSS, the function of cmos_tinv_x1. The output is two x1 stacks side by side on Z,
+each N and each P stack on an inner node of its own (mn0, mn1, mp0, mp1), so that no Metal1 has to
+join two N regions of one inner node (design review G10). The enable inverter drives both P stacks
+and is written as two x1 inverters in parallel (0.35 um N, 0.56 um P each), so its drive scales with
+the stacks (design review V3). The two parallel inverters fold into two equal fingers a row; one
+inverter of 0.70 um N and 1.12 um P would fold its PMOS into three narrow fingers, because the
+folding matches the finger counts of a gate net across the rows.
 
-- draft_tinv_x2: the stack devices of cmos_tinv_x1 at twice the width (1.12 um N, 2.38 um P), each
-  folded into two fingers, one device a stack position and one internal node a stack, as the kit
-  writes sg13g2_einvn_2.
-- draft_tbuf_x4: an input inverter (A to AN) and an enable inverter (0.56 um N, 1.19 um P each), and
-  output stacks at four times the x1 widths (2.24 um N, 4.76 um P), four fingers a device.
+cmos_tbuf_x4
+------------
 
-No stack of two or more fingers a device with one internal node can be routed on the present row
-template, which has one N contact track. The reasoning is in design review G10, and the runs of the
-drafts are in doc/generation.rst. Neither cell is drawn smaller under its name.
+Not in the library, and it stands on the pending list under its name. Its schematic at the named
+drive is the draft tests/cases/draft_tbuf_x4.spice: Z = A while EN is high, four x1 output stacks
+side by side on Z with their own inner nodes, and four x1 input inverters (A to AN) and four x1
+enable inverters (EN to ENB) in parallel. Neither back end finds a placement for it within the
+allowance of one cell (design review G15), and it is not drawn smaller under its name. The draft
+tests/cases/draft_tbuf_x4_fingers.spice keeps the earlier form with stacks of four fingers a device
+on one inner node.
+
+Enable path at schematic level
+------------------------------
+
+We timed both tri-state schematics before generation in the fmax fixture of shwind/bench/fmax.py,
+because a cell with both A and EN on the LO floats for half of each cycle (design review R6). Two
+copies of the cell drive one 10 fF node. One has its enable on LOP and its data tied to one rail,
+the other has its enable on LOM and its data tied to the other rail. The kit's partners are enabled
+by TE_B low, so their copies take the opposite phase. The LO is ideal and differential, with edges
+of one ninth of the period from rail to rail as in the output NOR probe, and the last four of eight
+LO periods are judged against the fmax criterion (high above 90% and low below 10% of VDD, a flat
+top above 90% for at least 20% of the time above VDD/2, no overshoot past 10% of VDD).
+
+.. list-table:: Least flat top of the four judged cycles, in % of the time above VDD/2 (pass at 20)
+   :header-rows: 1
+
+   * - schematic
+     - 2 GHz LO, slow
+     - 3 GHz LO, typical
+   * - cmos_tinv_x2, two x1 enable inverters
+     - 22.0 (pass)
+     - 24.1 (pass)
+   * - the same with one x1 enable inverter (0.35/0.56 um)
+     - 10.3 (fail)
+     - 14.1 (fail)
+   * - draft_tbuf_x4, four x1 enable inverters
+     - 37.9 (pass)
+     - 40.4 (pass)
+   * - the same with one x1 enable inverter
+     - 4.7 (fail)
+     - 14.6 (fail)
+   * - the same with one 0.56/1.12 um enable inverter
+     - 24.4 (pass)
+     - 28.4 (pass)
+   * - sg13g2_einvn_2
+     - 46.4 (pass)
+     - 47.6 (pass)
+   * - sg13g2_ebufn_2
+     - 41.4 (pass)
+     - 42.8 (pass)
+   * - sg13g2_ebufn_4
+     - 59.5 (pass)
+     - 60.0 (pass)
+
+The figures come from ngspice 45 runs of ``python -m shwind.bench.fmax`` on 2026-12-23 at
+schematic level, with the kit's SPICE netlists for its cells. With the x1 enable inverter
+cmos_tinv_x2 also stayed at 91.8% of VDD at 2 GHz slow. The review's figures for the same case
+(91.9% and a 12% flat top) agree within 2 points. Our outputs rise later than they fall in this
+fixture (cmos_tinv_x2 at 2 GHz slow: 147 ps rise, 128 ps fall), and the kit's fall later than they
+rise (sg13g2_einvn_2: 116 ps rise, 137 ps fall). Our enable reaches the pull-up through the
+inverter and the kit's reaches the pull-down through theirs, which fits, but no run was made to
+show that this is the cause. These runs leave out wiring and the load that the larger enable inverters put on the LO, so
+the extracted fmax benches (``shwind_plan:bench:fmax_cmos_tinv_x2``) are expected to show less
+margin.

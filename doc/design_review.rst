@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, and G11 to G14 while the generation was brought within its budget. C1 to C6 were found while the combinational cells were characterised. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration. The architecture plan holds the fix for every R, S, T and U row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
-The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. None of these runs has been repeated in this project.
+The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). None of the other runs has been repeated in this project.
 
 A case is closed when the testbench or run in the last column exists and passes. Where that run is not built yet, the column names its row in the pending list.
 
@@ -173,10 +173,10 @@ A case is closed when the testbench or run in the last column exists and passes.
      - None yet. The cell is not in the library, and its pending row says so. The leads are a second routing layer inside the cell, which the plan's row template keeps for the block router, gate contacts further than one position from their column, and a row template with a third middle track.
      - ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending.
    * - G10
-     - No tri-state cell at twice the x1 drive or more can be routed on the present row template, and cmos_tinv_x2 and cmos_tbuf_x4 are not drawn. The N band holds one contact track (0.84 um), so the Metal1 that joins two N regions of one net rises over everything between them. The internal node of an N stack of two or more fingers a device lies in at least two regions, and the output must not lie between two of them, because it rises to the P row. The only N orders left put an output region at each end of the stack (Z A mn EN VSS EN mn A Z, or the same with A and EN exchanged). The two output regions are then joined through the middle tracks, because the rails close the outside, and that Metal1 ring encloses the stack's inner columns. The enable inverter's N finger cannot share a diffusion with Z and lies outside the ring, so EN and ENB must both enter it. Metal1 cannot cross the ring, and a poly join must pass the column inside the wall, which holds a gate that needs its own contact (A, or EN with its second finger on the far wall).
+     - No tri-state cell with an N stack of two or more fingers a device on one inner node can be routed on the present row template. The N band holds one contact track (0.84 um), so the Metal1 that joins two N regions of one net rises over everything between them. The internal node of such a stack lies in at least two regions, and the output must not lie between two of them, because it rises to the P row. The only N orders left put an output region at each end of the stack (Z A mn EN VSS EN mn A Z, or the same with A and EN exchanged). The two output regions are then joined through the middle tracks, because the rails close the outside, and that Metal1 ring encloses the stack's inner columns. The enable inverter's N finger cannot share a diffusion with Z and lies outside the ring, so EN and ENB must both enter it. Metal1 cannot cross the ring, and a poly join must pass the column inside the wall, which holds a gate that needs its own contact.
      - serious
-     - None in this issue. The cells stay on the pending list under their names and are not drawn smaller. The fix needs a plan change with its own review (design review U5): a second N contact track, as the kit's 0.74 um N fingers give sg13g2_einvn_2, or Metal1 bridges in a second routing layer. The schematics at the named drive are kept as drafts (tests/cases/draft_tinv_x2.spice, draft_tbuf_x4.spice) and run in ``make benchmark``. The argument is reasoning from the template, not a proof by a run. The benchmark runs agree with it: the placement model had no answer for draft_tinv_x2 in 5 to 10 columns or for draft_tbuf_x4 in 10 to 16, and both back ends left the next count undecided (doc/generation.rst).
-     - ``shwind_plan:cell:cmos_tinv_x2`` and ``shwind_plan:cell:cmos_tbuf_x4`` in signoff/pending; the draft rows of doc/generation.rst.
+     - The plan writes the tri-state cells as x1 stacks side by side on one output, each N stack on an inner node of its own. cmos_tinv_x2 is drawn that way in 8 columns with both back ends. The schematics with one inner node a stack stay drafts (tests/cases/draft_tinv_x2.spice, draft_tbuf_x4_fingers.spice). The argument is reasoning from the template, not a proof by a run; the placement model has no answer for those drafts up to the counts in doc/generation_figures.rst.
+     - signoff run of both configurations (cmos_tinv_x2 in drc, abutment, lvs, pex, lef, original and logic); the draft rows of doc/generation_figures.rst.
    * - U1
      - ``--only drawn,logic,faults`` would also run the routed check, which belongs to the drawn group. signoff/shwind_cpsat.toml has no [routed] section, so once its pending row was gone every CI run would end in SIGNOFF FAIL, and putting the row back would block every release.
      - serious
@@ -185,8 +185,8 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - U2
      - Renaming the tri-state inverter to cmos_tinv_x1 with its fault and rows following it would leave the new cmos_tinv_x2 without its planted fault, drop its ring, fmax and phase-steered rows, break the fault patch, and point the library pin tests at a two-finger cell that takes minutes to solve.
      - serious
-     - The pin tests use cmos_tinv_x1, and fmax_cmos_tinv_x1 is a row of its own. The ring, fmax and phase-steered rows stay on cmos_tinv_x2. cmos_tinv_x2 is not drawn (G10), so the tinv_polarity patch is written against cmos_tinv_x1 in both configurations, and its row on the pending list says that it moves to cmos_tinv_x2 with that cell.
-     - tinv_polarity caught on cmos_tinv_x1 in both configurations; ``shwind_plan:fault:tinv_polarity`` in signoff/pending.
+     - The pin tests use cmos_tinv_x1, and fmax_cmos_tinv_x1 is a row of its own. The ring, fmax and phase-steered rows stay on cmos_tinv_x2. The tinv_polarity patch is written against cmos_tinv_x2, whose two stacks it inverts, in both configurations.
+     - tinv_polarity caught on cmos_tinv_x2 by the logic check of both configurations.
    * - U3
      - Each step limit applies to one model, and placement builds a model for every column count from the widest row up, so a cell whose smaller column counts run to their limits pays several limits, and nothing the solvers enforce holds the five-minute generation budget.
      - serious
@@ -222,6 +222,41 @@ A case is closed when the testbench or run in the last column exists and passes.
      - moderate
      - A short test for each of the nine, and each edit kept as a planted patch under tests/mutations/.
      - tests/test_mutations.py, with the patches landing_count_net, wire_end_pieces, wire_end_landing, tier_weight, cut_column_head, gat_d_one_band, landing_clear_sign, landing_clear_edge and z3_offset_bound; the reason for the root in tests/test_generate.py.
+   * - G15
+     - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end. Both back ends proved 16 and 17 columns empty and left 18 undecided. A CP-SAT probe at four times the allowance (600 deterministic seconds, one cell) also left 18 undecided, and single column counts of 20, 22 and 24 found no placement within 142 deterministic seconds each; the 26-device one-hot mux4 draft behaved the same at 16, 18 and 20. The order rule of V2 did not change this. No count was proven empty above 17, so the cells may be placeable and too costly, or not placeable on this template at all. Our reading of the template is that each of the four N stacks puts EN on a gate whose column holds ENB in the P row, so EN and ENB both need contacts on the two middle tracks at the same columns, while the output's N and P regions must be joined across those tracks.
+     - serious
+     - None in this issue. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``.
+     - ``shwind_plan:cell:cmos_tbuf_x4`` and the draft rows of doc/generation_figures.rst.
+   * - G16
+     - The placement model let an N gate alone in its column take a contact on the free P track (2.10 um) beside a wide P finger in the next column. The poly that rises to that track passes within Gat.d of the next column's P diffusion, and the router has no such contact, so CP-SAT returned a cmos_tinv_x2 placement in 8 columns whose routing was unsat. The three-stack tri-state inverter of the issue (draft_tinv_x3_shared_p) failed in the same way at 10 columns on the landed generator.
+     - serious
+     - A contact on the free track of an N gate with no P finger above it also needs narrow P fingers around the gate's own column. Both cells now place and route at the same column counts.
+     - tests/test_symmetry.py::test_gate_contact_on_the_free_track_beside_a_wide_p_finger_is_refused and test_placement_that_the_router_cannot_complete_is_refused, with both back ends; the planted patch tests/mutations/narrow_gate_reach.patch.
+   * - G17
+     - A second random draw of 30 one-line edits of shwind/ (seed 20261224), judged by pytest alone, left 12 uncaught: the rail clearance of the track list, the variable index check of the constraint list, the free-track test and the narrow-finger limit in the channel, the disable arc and the kit group in the comparison, the kit area and the miss column of the benchmark, the cell of a Liberty arc, a true bound in the z3 translation, the width of a rail stub, and the settle and sense tests of the arc tables. The draw was not repeated here. Two edits (the rail clearance and one reading of the free-track line) change nothing with the kit's own rule values, so their tests change one derived value of a fresh rule table.
+     - moderate
+     - A short test for each, and each edit kept as a planted patch under tests/mutations/. The free-track edit was read two ways, and both are kept.
+     - tests/test_mutations.py, with the patches rail_clearance_third, model_index_bound, free_track_head, narrow_limit_head, compare_disable_arc, kit_group_pin, kit_area_height, plot_miss_column, liberty_arc_cell, z3_true_bound, stub_width, settle_rail and unate_sense.
+   * - V1
+     - Replaying the library's per-cell CPU on two workers left 12 s of the five-minute generation row for every cell still to come once cmos_tinv_x2 was added, and the step rate of z3 on the largest drafts was 1.8 million steps a second, not the 3.2 million that sized the allowance.
+     - serious
+     - The plan's generation row is 8 minutes and its characterisation row 7. The allowance is said to bound one cell only, and the budget is judged by a two-core run of the whole library.
+     - The two-core ``make benchmark`` run named in doc/generation.rst, section Cost.
+   * - V2
+     - The order rule of the plan covered only stacks that repeat with the same nets apart from their inner nodes. The branches of the mux4 draft each have their own data, select and inner nets, so none qualified and the model was unchanged.
+     - serious
+     - Fingers, stacks and branches that become identical once their own nets are renamed are found by colour refinement of the graph of fingers and nets, with supplies fixed, and are checked finger for finger (shwind/layout/symmetry.py). The first fingers of each such set keep one order in the placement model. The mirror rule holds a finger that no exchange moves, or the first of an ordered set, in the left half. The mux4 draft still does not generate (G15).
+     - tests/test_symmetry.py: two identical stacks and two mux branches keep one order and the exchange is refused, with both back ends, and the exchanged stacks still route; the planted patch tests/mutations/order_rule.patch.
+   * - V3
+     - With the x1 enable inverter, the two-stack cmos_tinv_x2 failed the fmax criterion at 2 GHz slow and 3 GHz typical at schematic level.
+     - serious
+     - The enable inverter, and the tri-state buffer's input inverter, scale with the stacks they drive: cmos_tinv_x2 has two x1 enable inverters in parallel, and draft_tbuf_x4 four of each. At schematic level cmos_tinv_x2 passes both points with a least flat top of 22.0% and 24.1%, and fails both with one x1 inverter (10.3% and 14.1%).
+     - The schematic-level runs of shwind/bench/fmax.py in doc/cells.rst and tests/test_fmax.py; the extracted benches are ``shwind_plan:bench:fmax_cmos_tinv_x2`` and ``fmax_cmos_tbuf_x4``.
+   * - V4
+     - The plan said the P band holds three contact tracks; it holds two (2.52 and 2.94 um), and a P stack with one inner node over four regions had never been tried.
+     - moderate
+     - Two contact tracks. A P stack of two fingers may share one node, and more stays a draft until it generates.
+     - The drafts draft_tinv_x2_p_pair (two N stacks, a two-finger P stack on one node) and draft_tinv_x3_shared_p (three N stacks, a three-finger P stack on one node) in ``make benchmark``.
    * - C1
      - A three-state output has no edge of its own when its driver turns off, and a purely capacitive load holds its level, so no crossing of the output measures the disable delay. OpenSTA also warns of a disable arc without transition tables.
      - moderate

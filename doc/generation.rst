@@ -95,8 +95,21 @@ Placement
 
 Each finger takes exactly one column in its row, and a row holds one finger a column.
 Neighbouring fingers in a row must meet on one diffusion net, whatever their orientation. A
-column holds one gate net, or one in each row with the poly cut between the rows. Equal fingers
-keep their order and the first N finger lies in the left half.
+column holds one gate net, or one in each row with the poly cut between the rows.
+
+Fingers, stacks and branches that become identical once their own nets are renamed are
+interchangeable, and the model keeps them in one order (shwind/layout/symmetry.py, design review
+V2). Colour refinement of the graph of fingers and nets, with the supplies fixed and ports kept
+apart from inner nets, gives every finger and net a colour; a net whose colour no other net shares
+is shared by the whole cell, and the rest may be renamed. Fingers joined through renamable nets
+form components, and components with the same colours are checked finger for finger, with the
+sides of a finger in either order, before they form a set. Equal fingers of one device, the x1
+stacks of cmos_tinv_x2 and the branches of the mux4 draft with their own data, select and inner
+nets are such sets, and the AND-OR-invert branches of cmos_mux2_x2, which take S and SN the other
+way round, are not. The first finger of each component lies left of the first finger of the next
+one in its set. One N finger lies in the left half, so that a placement and its mirror are not
+both searched: a finger that no exchange moves where there is one, or else the first finger of an
+ordered set, which the mirror of a placement can always be put back in front of.
 
 The placement model also routes the cell coarsely, so that the placement it returns can be
 routed. On the same positions and tracks as the router it holds:
@@ -372,9 +385,26 @@ table, and has a row on the pending list.
      - tri-state inverter with three-finger stacks (1.68 um N, 3.57 um P) and the enable devices next
        to the output
    * - draft_tinv_x2
-     - cmos_tinv_x2 at its named drive: two fingers a stack device, one internal node a stack
+     - a tri-state inverter at twice the x1 drive with two fingers a stack device, one internal node a
+       stack, as the kit writes sg13g2_einvn_2
+   * - draft_tinv_x2_p_pair
+     - the same drive as two N stacks side by side and the P stack as one device a position on one
+       inner node, with one enable inverter at twice the x1 size
+   * - draft_tinv_x2_en_outer
+     - the same drive as two parallel stacks with A next to the rails and the enable devices next to
+       the output, the devices and ports written in another order
+   * - draft_tinv_x3_shared_p
+     - three N stacks side by side and a three-finger P stack on one inner node, with the x1 enable
+       inverter
+   * - draft_tbuf_x2
+     - a tri-state buffer at twice the x1 drive: two x1 output stacks, two x1 input and two x1 enable
+       inverters
    * - draft_tbuf_x4
-     - cmos_tbuf_x4 at its named drive: input and enable inverters, four fingers a stack device
+     - cmos_tbuf_x4 at its named drive: four x1 output stacks on their own inner nodes, four x1 input
+       and four x1 enable inverters (32 devices)
+   * - draft_tbuf_x4_fingers
+     - cmos_tbuf_x4 at its named drive with input and enable inverters and four fingers a stack
+       device on one inner node, the earlier draft
    * - draft_mux4_onehot
      - a one-hot mux4 of 26 devices: four tri-state inverter branches at the x1 sizes on one node,
        each with its own select inverter, and an output inverter
@@ -432,8 +462,8 @@ back end, and the logic check of that cell must fail.
      - the QN NOR of cmos_srlatch_x1 takes S where it took Q, so the latch cannot hold a 1
      - logic
    * - tinv_polarity
-     - the stack gates EN and ENB of cmos_tinv_x1 are swapped, so Z drives while EN is low. It moves
-       to cmos_tinv_x2 when that cell is drawn (``shwind_plan:fault:tinv_polarity``)
+     - the stack gates EN and ENB of both stacks of cmos_tinv_x2 are swapped, so Z drives while EN
+       is low
      - logic
    * - mux2_swapped
      - the data inputs of cmos_mux2_x2 are swapped against its select, so X = S ? A0 : A1
@@ -476,6 +506,25 @@ tests/mutations/stack_series.patch lets a stack node of several fingers count as
 fingers, and link_spacing.patch takes the spacing checks off the poly links. The tests above catch
 both.
 
+The order rule and the refusals of the placement model are tested in tests/test_symmetry.py, with
+both back ends where a solver runs:
+
+- Two identical stacks (tests/cases/two_stacks.spice) form one set finger for finger, and so do the
+  two branches of a one-hot mux2 with their own pins (two_branches.spice). Stacks one grid step
+  apart in width do not, nor do the branches of cmos_mux2_x2, and stacks whose sides are written the
+  other way round do.
+- A placement of two_stacks and the same placement with the stacks exchanged: the model keeps the
+  first and refuses the second, and the router completes the second all the same. The two branches
+  of two_branches, exchanged with their data and select pins, are kept and refused in the same way.
+- The placement that the landed generator returned for draft_tinv_x3_shared_p in 10 columns is
+  refused by the placement model, and the router proves it unsat.
+- An N gate alone in its column beside a wide P finger (tests/cases/lone_gate.spice) has no contact
+  on the free track in the router's grid, and the placement model refuses one there while it keeps
+  the placement otherwise (design review G16).
+
+The planted patches order_rule.patch and narrow_gate_reach.patch take out the order rule and the
+narrow fingers around a lone N gate, and these tests catch them.
+
 The allowance and the back ends' bookkeeping are tested on small models and cells:
 
 - tests/cases/stack_join.spice, generated once with the full allowance, gives the least allowance
@@ -489,6 +538,10 @@ The allowance and the back ends' bookkeeping are tested on small models and cell
   total of the process (design review G11); a tier of the objective outweighs the whole range of
   the tiers below it; a unit tier at zero closes without an error (G12); floors at or under the
   least give the least, and a floor that is reached saves z3 its proof.
+- Twelve more one-line edits from a second random draw (design review G17) are planted patches
+  under tests/mutations/, each caught by a short test in tests/test_rules.py,
+  tests/test_edits_layout.py, tests/test_benchmark.py, tests/test_characterise.py or
+  tests/test_second.py.
 - Nine one-line edits that a random draw left uncaught (design review G14) are planted patches,
   each caught by a short test: a port's two landing sites counted over every net, the wire-end rule
   (two edits), the tier weight, the N gate contact of a cut column, the Gat.d check of one band,

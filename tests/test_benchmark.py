@@ -155,3 +155,45 @@ def test_sizes_of_a_garbled_schematic_fail(tmp_path):
     (tmp_path / "garbled.spice").write_text(".subckt garbled A Y VDD VSS\nXN0 Y A VSS sg13_lv_nmos\n")
     with pytest.raises(Exception, match="garbled"):
         benchmark.sizes([("garbled", tmp_path)], rules.table())
+
+
+# KIT AREAS AND THE PLOT
+
+class _Kit:
+    _cell_lef = """MACRO sg13g2_wide
+  CLASS CORE ;
+  SIZE 2.4 BY 3.78 ;
+END sg13g2_wide
+MACRO sg13g2_narrow
+  CLASS CORE ;
+  SIZE 0.48 BY 3.78 ;
+END sg13g2_narrow
+"""
+
+
+def test_kit_area_is_width_by_height_of_each_macro():
+    found = benchmark.kit_areas(_Kit())
+    assert sorted(found) == ["sg13g2_narrow", "sg13g2_wide"]
+    assert found["sg13g2_wide"] == pytest.approx(2.4 * 3.78)
+    assert found["sg13g2_narrow"] == pytest.approx(0.48 * 3.78)
+
+
+def test_plot_draws_a_miss_open_and_a_generated_cell_filled(tmp_path, monkeypatch):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    close, figures = pyplot.close, []
+    monkeypatch.setattr(pyplot, "close", figures.append)
+    rows = [("a", "z3", 2, 2, "least", "1", 1.0), ("b", "cpsat", 26, 26, "miss", "", 120.0),
+            ("c", "z3", 8, 9, "miss", "", 30.0), ("d", "cpsat", 4, 4, "not proven least", "1", 3.0)]
+    benchmark.plot(rows, tmp_path / "growth.png")
+    (figure,) = figures
+    try:
+        found = {markers.get_label(): (markers.get_offsets().tolist(), len(markers.get_facecolors()))
+                 for markers in figure.axes[0].collections}
+    finally:
+        close(figure)
+    assert {label: points for label, (points, _) in found.items()} == {
+        "z3, generated": [[2, 1.0]], "z3, miss": [[9, 30.0]],
+        "cpsat, generated": [[4, 3.0]], "cpsat, miss": [[26, 120.0]]}
+    assert found["z3, generated"][1] == 1 and found["z3, miss"][1] == 0

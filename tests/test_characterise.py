@@ -446,3 +446,86 @@ def test_crossing_interpolates_within_a_step():
     assert measure.crossing(trace, "y", 0.25 * VDD, "rise") / NS == pytest.approx(0.25)
     trace = waves([0, NS, 2 * NS], y=[VDD, 0, 0])
     assert measure.crossing(trace, "y", 0.25 * VDD, "fall") / NS == pytest.approx(0.75)
+
+
+# ARC TABLES FROM WRDATA FILES
+# Each point's output moves a set time after the input's 50% crossing: a rise 30 ps after it over 100 ps
+# rail to rail, a fall 40 ps after it over 50 ps, so every table has its own value.
+
+CORNER = run.Corner("typ", "tt", VDD, 25.0)
+ONE_POINT = ((0.04,), (0.01,))
+OUTPUT_EDGES = {"rise": (30e-12, 100e-12), "fall": (40e-12, 50e-12)}
+
+
+def write_point(job, point, reach=1.0):
+    arc, start = job.extra["arc"], job.extra["start"]
+    t0, t1, stop = point["times"]
+    ramp = run.ramp(point["slew"])
+    pin = [(0, start), (t0, start), (t0 + ramp, 1 - start), (t1, 1 - start), (t1 + ramp, start), (stop, start)]
+    rising = (1 - start) if arc.sense == "positive_unate" else start
+    output = [(0, 1 - rising)]
+    for begin, level in ((t0, rising), (t1, 1 - rising)):
+        late, span = OUTPUT_EDGES["rise" if level else "fall"]
+        middle = begin + ramp / 2 + late
+        output += [(middle - span / 2, output[-1][1]), (middle + span / 2, level * reach)]
+    output.append((stop, output[-1][1]))
+    time = numpy.unique(numpy.concatenate([numpy.linspace(0, stop, 801), [t for t, _ in pin + output]]))
+    columns = [ramps(time, [(t, value * VDD) for t, value in pin]),
+               ramps(time, [(t, value * VDD) for t, value in output]), numpy.full(len(time), -1e-6)]
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / point["file"]).write_text("".join(
+        " ".join(f"{t:.9e} {column[index]:.9e}" for column in columns) + "\n" for index, t in enumerate(time)))
+
+
+def arc_of(cells, name, pin):
+    return next(arc for arc in functions.arcs(cells[name]) if arc.pin == pin and arc.kind == "combinational")
+
+
+@pytest.mark.parametrize("name, pin", [("char_mux2", "A0"), ("char_nor2", "A")])
+def test_arc_tables_time_each_output_edge_of_either_sense(tmp_path, cells, name, pin):
+    arc = arc_of(cells, name, pin)
+    job = run.arc_job(cells[name], arc, CORNER, CASES / f"{name}.spice", "models.lib", "", tmp_path, ONE_POINT)
+    for point in job.extra["points"]:
+        write_point(job, point)
+    tables = run.arc_tables(job, VDD)
+    assert {key: round(rows[0][0], 6) for key, rows in tables.items() if "power" not in key} == {
+        "cell_rise": 0.03, "rise_transition": 0.06, "cell_fall": 0.04, "fall_transition": 0.03}
+
+
+def test_arc_tables_refuse_an_output_short_of_its_rail(tmp_path, cells):
+    arc = arc_of(cells, "char_nor2", "A")
+    job = run.arc_job(cells["char_nor2"], arc, CORNER, CASES / "char_nor2.spice", "models.lib", "", tmp_path,
+                      ONE_POINT)
+    for point in job.extra["points"]:
+        write_point(job, point, reach=0.97)
+    with pytest.raises(MeasureError, match="not within"):
+        run.arc_tables(job, VDD)
+
+
+# LIBERTY ENTRIES: two cells whose outputs share a name, with every simulation stood in for
+
+TWO_OUTPUTS_NAMED_Y = """
+[char_nor2.Y]
+function = "!(A | B)"
+
+[tiny_inverter.Y]
+function = "!A"
+"""
+
+
+def test_liberty_pin_holds_the_arcs_of_its_own_cell_only(tmp_path, monkeypatch):
+    from shwind.characterise import library
+    path = tmp_path / "functions.toml"
+    path.write_text(TWO_OUTPUTS_NAMED_Y)
+    cells = functions.read(path, CASES)
+    monkeypatch.setattr(run, "run_all", lambda jobs, processes, report=print: jobs)
+    monkeypatch.setattr(run, "hidden_energy", lambda job, vdd: {})
+    monkeypatch.setattr(library, "pin_capacitance", lambda job, vdd: (0.001, 0.002))
+    monkeypatch.setattr(library, "leakage", lambda job, vdd: [("", 1.0)])
+    monkeypatch.setattr(library, "arc_tables", lambda job, vdd: {"cell_rise": [[0.01]]})
+    data, _ = library.characterise_corner(list(cells.values()), CORNER, CASES, dict.fromkeys(cells, 1.0),
+                                          "models.lib", "", tmp_path, 1, report=lambda text: None,
+                                          grid=ONE_POINT)
+    found = {entry["name"]: [(pin["name"], [timing["pin"] for timing in pin["timing"]])
+                             for pin in entry["outputs"]] for entry in data["cells"]}
+    assert found == {"char_nor2": [("Y", ["A", "B"])], "tiny_inverter": [("Y", ["A"])]}

@@ -44,6 +44,23 @@ CAUGHT_BY = {
     "turn_off_share": ["tests/test_characterise.py::test_turn_off"],
     "lookup_axes": ["tests/test_liberty.py::test_lookup"],
     "verilog_turn_off": ["tests/test_liberty.py::test_verilog_three_state"],
+    "narrow_gate_reach": ["tests/test_symmetry.py::test_gate_contact_on_the_free_track_beside_a_wide_p_finger_is_refused"],
+    "order_rule": ["tests/test_symmetry.py::test_two_identical_stacks_keep_one_order_and_the_exchange_is_refused",
+                   "tests/test_symmetry.py::test_two_mux_branches_keep_one_order_and_the_exchange_with_their_pins_is_refused"],
+    # one-line edits that a random draw of thirty (seed 20261224) found uncaught
+    "rail_clearance_third": ["tests/test_rules.py::test_track_contact_keeps_m1_b_from_each_rail_at_and_one_step_past"],
+    "model_index_bound": ["tests/test_edits_layout.py::test_variable_numbered_like_the_last_or_one_past_it_is_not_in_the_model"],
+    "free_track_head": ["tests/test_edits_layout.py::test_track_above_the_top_of_the_p_band_is_not_free"],
+    "narrow_limit_head": ["tests/test_edits_layout.py::test_p_finger_is_narrow_up_to_head_clearance_below_the_free_track"],
+    "compare_disable_arc": ["tests/test_second.py::test_compare_simulates_every_arc_but_the_disable_arc"],
+    "kit_group_pin": ["tests/test_second.py::test_kit_group_is_the_one_of_the_arcs_own_pin"],
+    "kit_area_height": ["tests/test_benchmark.py::test_kit_area_is_width_by_height_of_each_macro"],
+    "plot_miss_column": ["tests/test_benchmark.py::test_plot_draws_a_miss_open_and_a_generated_cell_filled"],
+    "liberty_arc_cell": ["tests/test_characterise.py::test_liberty_pin_holds_the_arcs_of_its_own_cell_only"],
+    "z3_true_bound": ["tests/test_edits_layout.py::test_boolean_sum_bounded_at_or_under_its_least_value_holds_for_any_answer"],
+    "stub_width": ["tests/test_edits_layout.py::test_rail_stubs_join_each_supply_contact_to_its_rail"],
+    "settle_rail": ["tests/test_characterise.py::test_arc_tables_time_each_output_edge_of_either_sense"],
+    "unate_sense": ["tests/test_characterise.py::test_arc_tables_time_each_output_edge_of_either_sense"],
 }
 
 

@@ -151,3 +151,16 @@ def test_landing_site_clearance_at_and_one_step_inside_m1_b():
     assert reach == 405
     sites = landing_sites(table, _Frame([960 - reach, 960 - reach + table.grid, 960], 1920))
     assert [(site.x, site.nearest, site.clear) for site in sites] == [(480, 0, (0, 1)), (960, 2, (1, 2))]
+
+
+# TRACKS: a contact on a track keeps M1.b from each rail
+
+@pytest.mark.parametrize("rail", ["VSS", "VDD"])
+@pytest.mark.parametrize("past, usable", [(0, True), (1, False)])
+def test_track_contact_keeps_m1_b_from_each_rail_at_and_one_step_past(rail, past, usable):
+    table = RuleTable(KIT)
+    # worked from the rule values: half the rail 220, M1.b 180 and the contact cap 130 give 530 nm
+    assert (table.rail_width // 2, table.rule("M1.b"), table.contact_cap) == (220, 180, 130)
+    y = 530 - past * table.grid if rail == "VSS" else table.row_height - 530 + past * table.grid
+    table.__dict__["router_grid"] = {**table.router_grid, "y_offset": y}
+    assert (y in table.tracks) == usable

@@ -27,6 +27,23 @@ def checks(cells, tmp_path_factory):
                          tmp_path_factory.mktemp("second"), os.environ["PDK_ROOT"])
 
 
+@pytest.fixture(scope="module")
+def two_stack_checks(cells, tmp_path_factory):
+    netlists = ROOT / "build" / "extracted"
+    assert (netlists / "cmos_tinv_x2.spice").is_file(), "run make extract first"
+    corner = run.corners(ROOT / "signoff" / "shwind.limits.toml")[0]
+    return second.checks(cells["cmos_nor2_x1"], cells["cmos_tinv_x2"], corner, netlists, TYPICAL,
+                         tmp_path_factory.mktemp("second_x2"), os.environ["PDK_ROOT"])
+
+
+def test_two_stack_tristate_output_capacitance_and_disable_delay_agree_with_the_liberty(two_stack_checks):
+    found = [check for check in two_stack_checks if check.cell == "cmos_tinv_x2"]
+    assert {check.figure for check in found} == {"capacitance with the driver off", "disable delay"}
+    failed = [f"{check.what}: {check.liberty:.4g} against {check.second:.4g} {check.unit}"
+              for check in found if not check.passed]
+    assert not failed
+
+
 def test_every_kind_of_figure_has_a_second_simulation(checks):
     kinds = {check.figure for check in checks}
     assert kinds == {"energy", "hidden energy", "leakage", "pin capacitance", "capacitance with the driver off",
@@ -132,3 +149,50 @@ def test_worst_takes_the_greatest_score_in_either_order():
 
 def test_middles_lie_between_neighbours():
     assert compare.middles((0.01, 0.04, 0.16)) == (0.02, 0.08)
+
+
+# KIT GROUPS AND THE ARCS SIMULATED BESIDE THEM
+
+KIT_TWO_PINS = """library (kit) {
+  cell (and2) {
+    pin (X) {
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_kit_group_is_the_one_of_the_arcs_own_pin(pin):
+    group = liberty.parse(KIT_TWO_PINS).one("cell", "and2")
+    arc = functions.Arc("and2", "X", pin, "combinational", "positive_unate", ())
+    assert [timing.attributes["related_pin"] for timing in compare.kit_group(group, arc)] == [pin]
+
+
+def test_compare_simulates_every_arc_but_the_disable_arc(cells, tmp_path, monkeypatch):
+    cell = cells["cmos_tinv_x1"]
+    monkeypatch.setattr(run, "run_all", lambda jobs, processes, report=print: jobs)
+    monkeypatch.setattr(run, "arc_tables", lambda job, vdd: {"cell_rise": [[0.01]]})
+    corner = run.corners(ROOT / "signoff" / "shwind.limits.toml")[0]
+    found = compare.run_arcs([cell], corner, ROOT / "cells", tmp_path, os.environ["PDK_ROOT"],
+                             lambda item, arc: ((0.05,), (0.01,)), 1)
+    kinds = sorted(arc.kind for arc in functions.arcs(cell))
+    assert "three_state_disable" in kinds
+    assert sorted(arc.kind for arc in found) == [kind for kind in kinds if kind != "three_state_disable"]
+
+
+def test_compare_without_an_extracted_netlist_fails(cells, tmp_path):
+    corner = run.corners(ROOT / "signoff" / "shwind.limits.toml")[0]
+    with pytest.raises(compare.CharacteriseError, match="no extracted netlist .*cmos_tinv_x1.spice"):
+        compare.run_arcs([cells["cmos_tinv_x1"]], corner, tmp_path, tmp_path, os.environ["PDK_ROOT"],
+                         lambda item, arc: ((0.05,), (0.01,)), 1)

@@ -13,7 +13,8 @@ from .run import CharacteriseError
 
 PARTNERS = (("cmos_nor2_x1", "sg13g2_nor2_1", {}), ("cmos_nor2_x4", "sg13g2_nor2_2", {}),
             ("cmos_mux2_x2", "sg13g2_mux2_1", {}), ("cmos_tinv_x1", "sg13g2_einvn_2", {"EN": "TE_B"}),
-            ("cmos_tbuf_x4", "sg13g2_ebufn_2", {"EN": "TE_B"}))
+            ("cmos_tinv_x2", "sg13g2_einvn_2", {"EN": "TE_B"}), ("cmos_tbuf_x4", "sg13g2_ebufn_2", {"EN": "TE_B"}),
+            ("cmos_tbuf_x4", "sg13g2_ebufn_4", {"EN": "TE_B"}))
 KIT_LIBERTY = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 # One grid point of the kit's tables: the second slew and the second load
 KIT_POINT = (1, 1)
@@ -275,7 +276,7 @@ def main(argv=None):
                  "its own with PULSE sources and .meas. Energies are judged against the sum of rise and fall.", ""]
         corner = corners[0]
         rows = []
-        for check in second.checks(ours["cmos_nor2_x1"], ours["cmos_tinv_x1"], corner, args.netlists,
+        for check in second.checks(ours["cmos_nor2_x1"], ours["cmos_tinv_x2"], corner, args.netlists,
                                    args.liberty.format(corner=corner.name), Path(args.run) / "second", pdk_root):
             rows.append((check.figure, check.cell, check.what, f"{check.liberty:.4g}", f"{check.second:.4g}",
                          check.unit, f"{check.error * 100:+.2f}", f"{check.tolerance * 100:g}",

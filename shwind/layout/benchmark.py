@@ -45,6 +45,11 @@ PARTNERS = {
     "draft_tinv_x2": ("sg13g2_einvn_2",),
     "draft_tinv_three_finger": ("sg13g2_einvn_4",),
     "draft_tbuf_x4": ("sg13g2_ebufn_4",),
+    "draft_tbuf_x4_fingers": ("sg13g2_ebufn_4",),
+    "draft_tbuf_x2": ("sg13g2_ebufn_2",),
+    "draft_tinv_x2_p_pair": ("sg13g2_einvn_2",),
+    "draft_tinv_x2_en_outer": ("sg13g2_einvn_2",),
+    "draft_tinv_x3_shared_p": ("sg13g2_einvn_4",),
     "draft_mux4_onehot": ("sg13g2_mux4_1",),
 }
 # the library run is held to two cores, as on the two-core machine of the plan's budget

@@ -7,6 +7,7 @@ from .frame import Frame, landing_sites
 from .model import Model, apart
 from .netlist import SUPPLIES, NetlistError
 from .solve import SolveError, Undecided, solve
+from .symmetry import interchangeable
 
 
 @dataclass(frozen=True)
@@ -239,13 +240,18 @@ def placement_model(name, rows, count, routes=None):
         split[column] = cut = model.boolean(f"split_{column}")
         model.linear([(1, cut), (-1, occupied["n", column]), (-1, occupied["p", column]), (1, agree)], lo=-1)
 
-    # SYMMETRY: equal fingers in order, and the first N finger in the left half
-    for row, fingers in rows.items():
-        for k in range(1, len(fingers)):
-            if fingers[k] == fingers[k - 1]:
-                model.linear([(1, slot[row, k - 1]), (-1, slot[row, k])], hi=-1)
-    if rows["n"]:
-        model.linear([(2, slot["n", 0])], hi=count - 1)
+    # SYMMETRY: interchangeable components in order of their first fingers, and one N finger in the
+    # left half. That finger is one that no exchange moves, or else the first of an ordered set, so
+    # that the mirror of a placement can always be put back in order.
+    sets = interchangeable(rows)
+    for components in sets:
+        for earlier, later in zip(components, components[1:]):
+            model.linear([(1, slot[earlier[0]]), (-1, slot[later[0]])], hi=-1)
+    moved = {key for components in sets for component in components for key in component}
+    anchors = [("n", k) for k in range(len(rows["n"])) if ("n", k) not in moved]
+    anchors += [components[0][0] for components in sets if components[0][0][0] == "n"]
+    if anchors:
+        model.linear([(2, slot[anchors[0]])], hi=count - 1)
 
     if routes is not None:
         _channel_model(model, rows, count, routes, at, flip, holds, occupied, same)
@@ -371,6 +377,8 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
                         model.clause([~variable, ~occupied["n", column]])
                     if track in routes.free:
                         _narrow_only(model, variable, rows, count, routes, at, place)
+                        if row == "n":
+                            _narrow_only(model, variable, rows, count, routes, at, gate, occupied["p", column])
                     if place != gate:
                         _jog_clear(model, variable, rows, count, holds, occupied, row, column,
                                    column - 1 if place < gate else column + 1, track, low)
@@ -552,14 +560,16 @@ def boundary_demand(placement, routes):
     return result
 
 
-def _narrow_only(model, variable, rows, count, routes, at, place):
-    """A contact on the free P track needs every P finger within reach of it to be narrow."""
+def _narrow_only(model, variable, rows, count, routes, at, place, unless=None):
+    """A contact on the free P track needs every P finger within reach of its poly at a position to be
+    narrow. An N gate with no P finger above it also rises alone past its neighbours' P diffusion, which
+    the caller asks for at the gate's own position, unless the column holds a P finger."""
     for k, f in enumerate(rows["p"]):
         if k in routes.narrow:
             continue
         for column in range(count):
             if 2 * column - 1 <= place <= 2 * column + 3:
-                model.forbid(variable, at["p", k, column])
+                model.clause([~variable, ~at["p", k, column]] + ([unless] if unless is not None else []))
 
 
 def _jog_clear(model, variable, rows, count, holds, occupied, row, column, far, track, low):

@@ -12,8 +12,12 @@ ngspice on the netlists that `signoff extract` writes, into Liberty at the typic
 
 On a fresh machine these two commands do all the set-up:
 
-    make cells     # installs the package, then generates every cell with both back ends
-    make check     # installs, rebuilds, runs pytest, then `signoff run` on both configurations
+    make cells     # makes .venv, installs the package into it, then generates every cell with both back ends
+    make check     # the same set-up, then rebuilds, runs pytest and `signoff run` on both configurations
+
+Every step runs from the checkout's own virtual environment, .venv, which `make` creates with
+`python3 -m venv` and fills from PyPI, and whose bin/ the Makefile puts first on PATH. Two clones on
+one machine therefore never run each other's code.
 
 `make check` runs, with the wall time of each step: install, `make cells`, `signoff extract` and
 `shwind characterise` into build/lib/, pytest, then both sign-off runs.
@@ -33,6 +37,11 @@ JOBS at once (2 unless given, as in `make benchmark JOBS=6`). It writes the tabl
 doc/generation_figures.rst and the plot doc/generation_growth.png of CPU seconds against fingers.
 A draft that does not generate is listed there with its error. `make probe-gap` runs the
 schematic-level probe of the windmill units' output NOR (doc/cells.rst).
+
+`python -m shwind.bench.fmax CELL --corner NAME --rate HZ` runs the tri-state fmax fixture at
+schematic level (two copies of the cell on one 10 fF node, enables on LOP and LOM) and judges it
+against the plan's fmax criterion; doc/cells.rst gives its results for cmos_tinv_x2 and the
+cmos_tbuf_x4 draft beside the kit's cells.
 
 `make lib` regenerates the committed views: it characterises the cells of cells/functions.toml at
 the corners of signoff/shwind.limits.toml (one ngspice process a table, JOBS at once), copies the
@@ -63,14 +72,15 @@ because the shipped Liberty, the routed block and the benches are those of the z
 are named one by one because the drawn group also holds the routed check. The pending list holds no row for
 that configuration.
 
-It also needs Python 3.11 with klayout, z3-solver, ortools, jinja2 and numpy, and pytest and
-matplotlib for the tests and the benchmark's plot (all installed by `make` from PyPI), ngspice for
+It also needs Python 3.11 with the venv module, and klayout, z3-solver, ortools, jinja2 and numpy,
+and pytest and matplotlib for the tests and the benchmark's plot (all installed by `make` into
+.venv from PyPI), ngspice for
 the characteriser and the probe, OpenSTA (`sta`) for a test that reads our Liberty template back,
 and the ihp-sg13g2 kit under $PDK_ROOT.
 
 signoff/shwind.toml points its two corners at the committed Liberty and holds it equal, in the
 rebuilt check, to what CI has just characterised into build/lib/. liberty and arcs pass for the
-four combinational cells. The latch and the windmill units have no Liberty yet, and their rows of
+five combinational cells. The latch and the windmill units have no Liberty yet, and their rows of
 both checks stand on signoff/pending.
 
 ## Cells
@@ -84,6 +94,7 @@ both checks stand on signoff/pending.
 | cmos_wmunit_x1 | windmill unit: NOR latch forced disarmed by RST, Q = !(LO + E) | LO S R RST Q VDD VSS | 6.24 | 23.59 | sg13g2_nor3_1 + sg13g2_nor2_1 + sg13g2_nor2_2 | 27.22 |
 | cmos_mux2_x2 | X = S ? A1 : A0 | A0 A1 S X VDD VSS | 5.28 | 19.96 | sg13g2_mux2_1 | 18.14 |
 | cmos_tinv_x1 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
+| cmos_tinv_x2 | Z = !A while EN, else high impedance, two x1 stacks | A EN Z VDD VSS | 4.80 | 18.14 | sg13g2_einvn_2 | 16.33 |
 
 Ports are listed in the order of the schematic and the Verilog model. Both back ends give the same
 widths. The areas are signoff's figures from the run named in doc/generation.rst, which also gives
@@ -91,7 +102,7 @@ the solver effort of each cell and the Via1 landing points of every pin. doc/cel
 cell's devices and sizing. Every signal pin offers at least two places where a block router's Via1
 lands on a crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
 
-cmos_tinv_x2 and cmos_tbuf_x4 of the plan are not in the library. At their named drive their
-stacks have two and four fingers a device with one internal node, and no such stack routes on the
-row template, whose N band holds one contact track (doc/design_review.rst, G10). They stay on the
-pending list under their names, and their schematics are drafts under tests/cases.
+cmos_tbuf_x4 of the plan is not in the library. Its schematic at the named drive, four x1 output
+stacks with four x1 input and enable inverters, is the draft tests/cases/draft_tbuf_x4.spice, and
+neither back end finds a placement for it within the allowance of one cell (doc/design_review.rst,
+G15). It stays on the pending list under its name.
