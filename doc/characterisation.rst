@@ -1,13 +1,13 @@
 Characterisation
 ================
 
-The combinational cells (cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2 and cmos_tinv_x1) have Liberty
-at the two corners of the specification, lib/shwind_typ_1p20V_25C.lib and
+The combinational cells (cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2, cmos_tinv_x1 and cmos_tinv_x2)
+have Liberty at the two corners of the specification, lib/shwind_typ_1p20V_25C.lib and
 lib/shwind_slow_1p08V_125C.lib. Both are written by ``shwind characterise`` from ngspice runs on
 the netlists that ``signoff extract`` writes (C-only extraction, the same netlist that signoff
 simulates), with the kit's PSP models of each corner. The latch and the windmill units get their
-sequential views later, and cmos_tinv_x2 and cmos_tbuf_x4 are not drawn (design review G10), so
-these six stand on signoff/pending.
+sequential views later, and cmos_tbuf_x4 is not drawn (design review G15), so these four stand on
+signoff/pending.
 
 The characteriser is the package shwind/characterise/. It reads the output functions from
 cells/functions.toml and finds every timing arc from them: for each input and output, the states
@@ -96,9 +96,12 @@ simulation, an ngspice deck of its own with PULSE sources and ngspice's ``.meas`
 PWL points and waveform code (shwind/characterise/second.py). tests/test_second.py runs these in
 ``make check``. It also checks that rise and fall differ by more than twice the bound wherever
 they differ at all, so that a swapped edge would fail. The table of the second simulations in
-doc/characterisation_figures.rst came from ``make compare`` on the trees of commits eda6d75 and
-2533f6d, which gave the same values, and every figure was within its bound (energy and hidden power 3% of the rise and fall sum, leakage 1%, capacitance 2%,
-disable delay 3%).
+doc/characterisation_figures.rst came from ``make compare`` on the tree of commit e8f4a6a, in which
+the three-state cell of the second simulations is cmos_tinv_x2, and every figure was within its
+bound (energy and hidden power 3% of the rise and fall sum, leakage 1%, capacitance 2%, disable
+delay 3%). The output capacitance of cmos_tinv_x2 with its driver off is 5.48 fF rising and
+4.98 fF falling in both, and tests/test_second.py also runs the output capacitance and disable
+delay of cmos_tinv_x1 against the second simulation.
 
 The waveform measurements, the function reader, the Liberty reader and the Verilog writer have
 unit tests in tests/test_characterise.py and tests/test_liberty.py, among them a Liberty of one arc
@@ -119,22 +122,22 @@ Between grid points
 
 Signoff judges a cell library's tables at grid points. ``make compare`` also simulates every table
 of our cells at the geometric middle of each pair of neighbouring slews and loads, and compares it
-with the Liberty's bilinear value. In ``make compare`` on the tree of commit 2533f6d, the worst
+with the Liberty's bilinear value. In ``make compare`` on the tree of commit e8f4a6a, the worst
 point of every arc at both corners was inside 5% or 2 ps. The worst was the enable fall of
-cmos_tinv_x1 at 453 ps and 1 fF, typical corner (92.8 ps in the table against 96.9 ps), at 0.84
-of the tolerance. Most of the worst points lie between the two slowest slews.
+cmos_tinv_x1 at 453 ps and 1 fF, typical corner (92.9 ps in the table against 97.0 ps), at 0.84
+of the tolerance, and that of cmos_tinv_x2 at the same point was at 0.73. Most of the worst points lie between the two slowest slews.
 
 Kit cells
 ---------
 
 The same characteriser was run on the kit's extracted sg13g2_nor2_1, sg13g2_nor2_2,
-sg13g2_mux2_1, sg13g2_einvn_2 and sg13g2_ebufn_2 at one grid point of the kit's own tables (the
-second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
-doc/characterisation_figures.rst, from ``make compare`` on the trees of commits 55d72bc, eda6d75 and
-2533f6d, which gave the same kit and partner tables. At both corners rising delays agree
+sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_ebufn_2 and sg13g2_ebufn_4 at one grid point of the kit's own
+tables (the second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
+doc/characterisation_figures.rst, from ``make compare`` on the tree of commit e8f4a6a; the runs of
+55d72bc, eda6d75 and 2533f6d gave the same tables for the first five cells. At both corners rising delays agree
 within 9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14%
 (the NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of
-sg13g2_ebufn_2 is 30% faster at typical and 35% at slow. We found no reason in our setup for either gap (the thresholds, the ramp and the load are as
+sg13g2_ebufn_2 is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no reason in our setup for either gap (the thresholds, the ramp and the load are as
 the kit's Liberty states them), and it is reported as it is, not tuned. sg13g2_einvn_2 has no
 enable arc for a falling output in the kit's Liberty, so only its rise is compared. Disable arcs
 are not compared, because the kit's disable tables are flat in load and copy their delays into
@@ -150,7 +153,14 @@ At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
   when A0 & !A1 (171 against 161 ps), although its name gives it twice the drive (design review C5).
 - cmos_tinv_x1 has half the drive of sg13g2_einvn_2 and two thirds of its area, and it is slower
   (89 / 93 ps against 63 / 52 ps from A).
-- cmos_tbuf_x4 is not drawn. Its partner's figures are in the table.
+- cmos_tinv_x2 takes 1.11 times the area of sg13g2_einvn_2 (18.14 against 16.33 um2). From A it
+  rises and falls in 61 / 64 ps against the kit's 63 / 52 ps. On the enable path, which the phases
+  steer, it is 88 / 65 ps against 66 / 95 ps: our rise is the slower edge, because the enable
+  reaches the pull-up through the inverter, and the kit's fall is. The worst edge is 0.93 of the
+  kit's at typical (88 against 95 ps) and at slow (130 against 140 ps). It draws 5.1 fJ per enable
+  transition against 13.0 fJ.
+- cmos_tbuf_x4 is not drawn (design review G15). The figures of sg13g2_ebufn_2 and sg13g2_ebufn_4,
+  with their areas, are in the table.
 
 Cost
 ----

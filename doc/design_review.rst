@@ -223,10 +223,10 @@ A case is closed when the testbench or run in the last column exists and passes.
      - A short test for each of the nine, and each edit kept as a planted patch under tests/mutations/.
      - tests/test_mutations.py, with the patches landing_count_net, wire_end_pieces, wire_end_landing, tier_weight, cut_column_head, gat_d_one_band, landing_clear_sign, landing_clear_edge and z3_offset_bound; the reason for the root in tests/test_generate.py.
    * - G15
-     - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end. Both back ends proved 16 and 17 columns empty and left 18 undecided. A CP-SAT probe at four times the allowance (600 deterministic seconds, one cell) also left 18 undecided, and single column counts of 20, 22 and 24 found no placement within 142 deterministic seconds each; the 26-device one-hot mux4 draft behaved the same at 16, 18 and 20. The order rule of V2 did not change this. No count was proven empty above 17, so the cells may be placeable and too costly, or not placeable on this template at all. Our reading of the template is that each of the four N stacks puts EN on a gate whose column holds ENB in the P row, so EN and ENB both need contacts on the two middle tracks at the same columns, while the output's N and P regions must be joined across those tracks.
+     - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end: both prove 16 columns empty and spend the allowance at 17. A CP-SAT probe at four times the allowance proved 17 empty too and left 18 undecided. Probes of a variant that also made the two fingers of every stack share their inner node (not adopted, because it cost cmos_tinv_x2 a column) found no placement at 20, 22 or 24 columns within 142 deterministic seconds each. draft_tbuf_x2, the same cell with two stacks, is undecided at 11 columns, while cmos_tinv_x2, which lacks only the input inverters, draws in 8. No count above the least was proven empty, so these cells may be placeable and too costly, or not placeable on this template at all. Our reading, not tested by a run, is that each N stack puts EN on a gate whose column holds ENB in the P row, so that EN and ENB need contacts on the two middle tracks at the same columns, while AN must reach every stack's A gates on the same tracks and the output's N and P regions must be joined across them.
      - serious
-     - None in this issue. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``.
-     - ``shwind_plan:cell:cmos_tbuf_x4`` and the draft rows of doc/generation_figures.rst.
+     - None in this issue. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``. The one-hot mux4 draft is in the same state (14 columns now proven empty, 15 undecided).
+     - ``shwind_plan:cell:cmos_tbuf_x4`` and the draft rows of signoff/pending and doc/generation.rst.
    * - G16
      - The placement model let an N gate alone in its column take a contact on the free P track (2.10 um) beside a wide P finger in the next column. The poly that rises to that track passes within Gat.d of the next column's P diffusion, and the router has no such contact, so CP-SAT returned a cmos_tinv_x2 placement in 8 columns whose routing was unsat. The three-stack tri-state inverter of the issue (draft_tinv_x3_shared_p) failed in the same way at 10 columns on the landed generator.
      - serious

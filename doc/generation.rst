@@ -198,13 +198,16 @@ Metal1 piece. The table below gives the count for every pin.
 Cost
 ----
 
-The plan gives generation 5 minutes on two cores for every cell and slice with both back ends
-(architecture plan, section Sign-off and CI). ``make benchmark`` runs the library exactly as ``make
-cells`` does (``shwind cells --solver both --jobs 2``) held to two cores, and records its wall
-time. In the run named in section Figures, on CPU 0 and 1 of the 8-core host with nothing else on
-them, the seven cells with both back ends took 220.0 s of wall time and 421.2 s of CPU, against 300
-s and the 600 s of CPU that two cores give in that time. Before this issue the same step took about
-13 minutes on two cores (the run of 4d8382e named in the generation budget issue).
+The plan gives generation 8 minutes on two cores for every cell and slice with both back ends
+(architecture plan, section Sign-off and CI; design review V1 raised it from 5). ``make benchmark``
+runs the library exactly as ``make cells`` does (``shwind cells --solver both --jobs 2``) held to
+two cores, and records its wall time. In the run named in section Figures, on CPU 0 and 1 of the
+8-core host, the eight cells with both back ends took 312.4 s of wall time and 624.2 s of CPU,
+against 480 s and the 960 s of CPU that two cores give in that time. The library of the previous
+note, seven cells, took 220.0 s and 421.2 s. cmos_tinv_x2 adds 94 s of CPU, and most of the rest
+is the cost of the new rule of design review G16 on the windmill units (cmos_wmlead_x1 179 s
+against 143 s with z3, cmos_wmunit_x1 113 s against 83 s, and 89 s against 74 s for cmos_wmlead_x1
+with CP-SAT).
 
 .. list-table::
    :header-rows: 1
@@ -216,33 +219,29 @@ s and the 600 s of CPU that two cores give in that time. Before this issue the s
      - its placement / routing steps
      - its CPU (s)
    * - z3
-     - 1,039,149,595 rlimit steps
-     - 298.7
+     - 1,617,324,214 rlimit steps
+     - 433.4
      - cmos_wmlead_x1
-     - 173,741,641 / 283,370,235
-     - 143.2
+     - 173,282,593 / 426,738,180
+     - 179.5
    * - cpsat
-     - 130.745 deterministic seconds
-     - 117.7
+     - 210.797 deterministic seconds
+     - 182.7
      - cmos_wmlead_x1
-     - 87.889 / 2.585
-     - 73.9
+     - 97.818 / 2.585
+     - 88.8
 
-The allowance of one cell is sized from the largest cell of each back end. For z3 it is 600,000,000
-rlimit steps, 1.3 times the 457,111,876 that cmos_wmlead_x1 spends. For CP-SAT the placement of
-cmos_wmlead_x1 spends 87.889 deterministic seconds, which must fit in the three quarters of the
-allowance that placement may use, so the allowance must be at least 117.2; it is 150, 1.28 times
-that. At the slowest step rate of the cells whose solvers run for more than 10 s (3.22 million z3
-steps a CPU second of the solver for cmos_wmlead_x1, and 1.06 CP-SAT deterministic seconds for
-cmos_wmunit_x1; the small cells spend most of their solver time translating the model), one cell
-at its full allowance takes about 186 s (z3) or 142 s (CP-SAT) of CPU in its solvers, so
-the largest cell of each back end, side by side on two cores, ends within the 5 minutes. The
-allowance bounds a cell, not the library: seven cells at their full allowances would take far
-longer. The library fits because what it spends does, and the 179 s of CPU left in the budget on
-two cores are what every cell still to come (the mux4, the SCL cells, the slices) must share. No
-allowance was raised to let a cell through.
+The allowance of one cell is 600,000,000 rlimit steps for z3 and 150 deterministic seconds for
+CP-SAT, as before; no allowance was raised. cmos_wmlead_x1 now spends the whole z3 allowance: its
+placement is proven least, and its routing descent stops at the allowance with a routing cost of
+-35821, one above the least that CP-SAT proves (-35822), so its summary lists the routing as not
+proven least. Because z3 counts steps, not seconds, that answer is the same on every machine. It is
+the only library cell with a model not proven least. The allowance bounds a cell, not the library:
+the library fits because what it spends does, and 168 s of the 480 s are left on two cores for
+cmos_tbuf_x4, the mux4, the SCL cells and the slices.
 
-The cost came down from about 13 minutes in four ways (design review G13). The z3 back end descends
+Before the issue of that note the cost had come down from about 13 minutes in four ways (design
+review G13). The z3 back end descends
 the objective one tier at a time. Each placement tier stops at its floor, the least value of the
 same tier without the channel, where that is reached: in cmos_wmunit_x1 all of them, in
 cmos_wmlead_x1 all but the tier of neighbouring columns of one gate net. The tier of flipped
@@ -311,18 +310,16 @@ plots the CPU against the fingers
 .. image:: generation_growth.png
    :alt: CPU seconds of each cell and draft against its finger count, both back ends
 
-Against the fingers, the library's CPU grows from about a second at 4 fingers to 25 to 143 s at
-17 (cmos_wmunit_x1 and cmos_wmlead_x1), z3 taking two to six times the CPU of CP-SAT. Cells of
-nearly one finger count differ far more: with CP-SAT, cmos_nor2_x4 takes 3.6 s at 16 fingers of 4
-devices and cmos_wmlead_x1 73.9 s at 17 fingers of 14 devices, and cmos_wmunit_x1 24.5 s at the
-same 17. The device count, which sets the number of gate nets and diffusion nets to route, is the
-better guide, and neither is a close one. Every draft that does not generate stops at its
-allowance, which is where the open markers lie, between 64 and 176 s. The one-hot mux4 draft, 26
-devices and 26 fingers as cmos_mux4_x1 of the plan would have, does not generate with either back
-end: both find no placement in 13 columns and leave 14 undecided, z3 after 175.6 s of CPU and
-CP-SAT after 64.9 s. With the present models the plan's mux4 would be a miss at the present
-allowance, and from the rise between 14 and 17 fingers its cost, if it generated at all, would be
-well past what the budget leaves (179 s of CPU on two cores).
+Against the fingers, the library's CPU grows from about a second at 4 fingers to 28 to 66 s for
+cmos_tinv_x2 at 12 and 39 to 179 s for the windmill units at 17, z3 taking two to four times the
+CPU of CP-SAT. Cells of nearly one finger count differ far more: with CP-SAT, cmos_nor2_x4 takes
+3.6 s at 16 fingers of 4 devices and cmos_wmlead_x1 89 s at 17 fingers of 14 devices. The device
+count, which sets the number of gate nets and diffusion nets to route, is the better guide, and
+neither is a close one. Every draft that does not generate stops at its allowance or at a model it
+cannot decide, which is where the open markers lie. The tri-state buffers are the wall: draft_tbuf_x2
+(16 fingers) is undecided at 11 columns, draft_tbuf_x4 (32 fingers) at 17 with the allowance spent,
+and the one-hot mux4 draft (26 fingers) at 15. The order rule of design review V2 lets the mux4
+draft prove 14 columns empty, where it was undecided at 14 before, but no placement is found.
 
 Figures
 -------
@@ -330,13 +327,15 @@ Figures
 .. include:: generation_figures.rst
 
 The tables are written by the benchmark target and name their run in the first line. This run was
-``make benchmark JOBS=6`` on 2026-12-23 on the tree of commit 2b28800, whose cells, generator and
-allowances are those of this note. The library ran first, held to CPU 0 and 1 with nothing else on
-them, exactly as ``make cells`` runs it. The drafts ran after it, six at a time; from a few minutes
-in they were held to CPU 2 to 7, while the CI run named in section Sign-off ran on CPU 0 and 1. The
+``make benchmark JOBS=4`` on 2026-12-23 on the working tree that became commit e8f4a6a, whose
+cells, generator and allowances are those of this note. The library ran first, held to CPU 0 and 1,
+exactly as ``make cells`` runs it, while the characterisation and a sign-off run of the same cells
+ran held to CPU 4 to 7. The drafts ran after it, four at a time, beside ``make compare`` on CPU 4
+to 7. The
 step counts and routing costs are the same on every run, and the CPU seconds are each cell's own
 process on that machine. The area table takes the z3 cell where both back ends drew one, and both
-give the same widths. Every model of every library cell proved its least cost within the allowance.
+give the same widths. Every model of every library cell proved its least cost within the allowance, except the z3
+routing of cmos_wmlead_x1 (section Cost).
 The first table holds the drafts that generate, the third the misses, with the CPU that each spent
 before its error, and the fourth the growth of section Cost.
 
@@ -355,11 +354,15 @@ pass, as the kit's sg13g2_nor2_2 leaves out contacts on its output for the same 
 cmos_nor2_x4 keeps one internal node for all its PMOS pairs. Written as four separate pairs it had
 no routable placement in 8 columns, and 9 columns took CP-SAT five minutes.
 
-cmos_tinv_x1 has one finger a stack device, the x1 drive. Until this issue it was named
-cmos_tinv_x2 (design review G3). Of the tri-state cells only cmos_tinv_x1 is drawn: it takes
-10.89 um2, 0.67 of the 16.33 um2 of sg13g2_einvn_2, which has twice its drive. The kit's
-sg13g2_ebufn_2 and sg13g2_ebufn_4 take 18.14 and 27.22 um2 from the kit's cell LEF. cmos_tinv_x2
-and cmos_tbuf_x4 have no area to set beside them, because they are not drawn (design review G10).
+cmos_tinv_x1 has one finger a stack device, the x1 drive, and takes 10.89 um2, 0.67 of the
+16.33 um2 of sg13g2_einvn_2, which has twice its drive. cmos_tinv_x2, two x1 stacks with two x1
+enable inverters, takes 8 columns with both back ends, 18.14 um2 or 1.11 times sg13g2_einvn_2. Its
+8 columns hold 6 fingers a row. In the cell that CP-SAT draws, the two spare columns carry the
+output's Metal1 round the enable nets: the output rises from the N row to the P row near the right
+end of the cell, over an empty column, and one N stack's inner node crosses the other empty column
+in Metal1. The kit's sg13g2_ebufn_2 and sg13g2_ebufn_4 take 18.14 and 27.22 um2 from the kit's
+cell LEF. cmos_tbuf_x4 has no area to set beside them, because it is not drawn (design review
+G15).
 
 Drafts
 ------
@@ -409,13 +412,13 @@ table, and has a row on the pending list.
      - a one-hot mux4 of 26 devices: four tri-state inverter branches at the x1 sizes on one node,
        each with its own select inverter, and an output inverter
 
-The NOR2 and latch drafts generate with both back ends at the widths of their library cells. The
-other five do not generate with either back end within the allowance of one cell. Place tries the
-column counts from the widest row up and stops at the first that it cannot decide, so each miss
-also says that every smaller count had no answer. Since the allowance now covers every count, a
-draft reaches a smaller count before it runs out than it did under the limit of one model (the
-benchmark of 5ebf540): draft_mux2_aoi, which z3 drew then in 11 columns after four models ran to
-their limits, is now undecided at 10.
+The NOR2 and latch drafts generate with both back ends at the widths of their library cells, and
+so do three of the tri-state drafts written as parallel stacks: draft_tinv_x2_en_outer in 8
+columns, as cmos_tinv_x2, draft_tinv_x2_p_pair in 9, and draft_tinv_x3_shared_p in 10 (z3 leaves
+the last one's routing not proven least at its allowance). The other seven do not generate with
+either back end within the allowance of one cell. Place tries the column counts from the widest
+row up and stops at the first that it cannot decide, so each miss also says that every smaller
+count had no answer.
 
 .. list-table::
    :header-rows: 1
@@ -432,18 +435,25 @@ their limits, is now undecided at 10.
    * - draft_tinv_x2
      - 5 to 9 columns (both)
      - 10 (both)
+   * - draft_tbuf_x2
+     - 8 to 10 columns (both)
+     - 11 (both)
    * - draft_tbuf_x4
-     - 12 to 14 columns (z3), 12 to 15 (CP-SAT)
-     - 15 (z3); the allowance is spent at 16 (CP-SAT)
+     - 16 columns (both)
+     - 17, with the allowance spent (both)
+   * - draft_tbuf_x4_fingers
+     - 12 to 14 columns (both)
+     - 15 (both)
    * - draft_mux4_onehot
-     - 13 columns (both)
-     - 14 (both)
+     - 13 and 14 columns (both)
+     - 15, with the allowance spent (both)
 
 The placement model holds what every routing on the track grid needs, except that it refuses the S
 of design review G7, so these unsat results say that no layout of this generator fits in those
-widths. A tri-state inverter at twice the x1 drive in 10 columns, the first count left undecided,
-would be 5.76 um wide against the 4.32 um of sg13g2_einvn_2. Design review G10 gives the reason
-that we expect no width to route, which these runs agree with but do not prove.
+widths. For the drafts with one inner node a stack, design review G10 gives the reason that we
+expect no width to route, which these runs agree with but do not prove. For the tri-state buffers
+written as parallel stacks no count above the least was proven empty, and design review G15 gives
+what is known.
 
 Faults
 ------

@@ -80,7 +80,7 @@ def run_tests(folder, tests):
 @pytest.mark.parametrize("name", sorted(CAUGHT_BY))
 def test_mutation_is_caught(tmp_path, name):
     folder = tmp_path / "copy"
-    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", "*.egg-info"))
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info"))
     patched = subprocess.run(["git", "apply", str(MUTATIONS / f"{name}.patch")], cwd=folder,
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
@@ -94,6 +94,6 @@ def test_mutation_is_caught(tmp_path, name):
 
 def test_listed_tests_pass_without_a_patch(tmp_path):
     folder = tmp_path / "copy"
-    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", "*.egg-info"))
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info"))
     result = run_tests(folder, sorted({test for tests in CAUGHT_BY.values() for test in tests}))
     assert result.returncode == 0, result.stdout[-2000:]
