@@ -79,13 +79,13 @@ committed files equal to those it has just made.
 Sign-off
 --------
 
-In the CI run of commit 55d72bc (a clean clone, ``.ci/run`` with an empty HOME, held to CPU 0 and 1),
-liberty and arcs passed every item of the four cells at both corners, and rebuilt held the
-committed Liberty equal to the rebuilt files. That means OpenSTA and Yosys read both files without a warning. Each delay and slew
-table matched signoff's own ngspice runs within 5% or 2 ps at its grid point and its sharp bends,
-and the enable arcs matched from the other rail. Pin capacitance, leakage and energy agreed within
-signoff's factor of 1.35. The open items of both checks are the three sequential cells. The
-disable arcs are not simulated by signoff, which says so in a note.
+In the CI run of commit acdebd3 (a clean clone, ``.ci/run`` with an empty HOME, held to CPU 0 and 1),
+liberty and arcs passed every item of the five cells at both corners, and rebuilt held the
+committed Liberty equal to the rebuilt files. That means OpenSTA and Yosys read both files without
+a warning. Each delay and slew table matched signoff's own ngspice runs within 5% or 2 ps at its
+grid point and its sharp bends, and the enable arcs matched from the other rail. Pin capacitance,
+leakage and energy agreed within signoff's factor of 1.35. The open items of both checks are the
+three sequential cells. The disable arcs are not simulated by signoff, which says so in a note.
 
 Second simulations
 ------------------
@@ -165,17 +165,10 @@ At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
 Cost
 ----
 
-The characterisation of the four cells at both corners is 84 ngspice processes. In the CI run of
-55d72bc, held to two cores, the characterise step (``signoff extract`` and ``shwind characterise
---jobs 2``) took 107 s, against the plan's 10 minutes for extraction and characterisation at two
-corners. On the same tree with all eight cores of this machine, ``shwind characterise --jobs 8``
-took 34 s of wall time and 199 s of CPU, and ``make compare`` takes about 8 s.
-
-The whole CI run of 55d72bc took 10 min 21 s on two cores: install 4 s, make cells 212 s,
-characterise 107 s, pytest 152 s (407 passed), signoff run of signoff/shwind.toml 89 s (SIGNOFF
-OPEN, with routed, spec and the three sequential cells' liberty and arcs rows open) and of
-signoff/shwind_cpsat.toml 55 s (SIGNOFF PARTIAL, all eight named checks passing). The install step
-found its packages already on the machine.
+In the CI run of acdebd3, held to two cores, the characterise step (``signoff extract`` and
+``shwind characterise --jobs 2``) took 133 s for the five cells at both corners, against the
+plan's 7 minutes for extraction and characterisation. The run of 55d72bc took 107 s for four cells.
+The whole CI run of acdebd3 took 14 min 18 s; doc/generation.rst gives its steps.
 
 Known weaknesses
 ----------------

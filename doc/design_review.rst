@@ -139,7 +139,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G3
      - The one-finger tri-state inverter was named cmos_tinv_x2 but had the drive of about one cmos_nor2_x1, the x1 drive, because stacks of two fingers a device did not place within the limit.
      - minor
-     - The cell is cmos_tinv_x1, its true name. cmos_tinv_x2 at its named drive is G10.
+     - The cell is cmos_tinv_x1, its true name. cmos_tinv_x2 at its named drive is drawn as two x1 stacks (G10).
      - The rename, and ``shwind_plan:bench:fmax_cmos_tinv_x1`` for its fmax. Not built yet.
    * - G4
      - The placement model is slow for the later cells. A drafted mux2 placed in 8 columns in 48 s with CP-SAT, and a drafted windmill unit was undecided at 9 columns within 30 deterministic seconds. With depth labels, z3 took 1,137 s and 4.2 billion steps for cmos_wmlead_x1 without proving its routing least.
