@@ -12,7 +12,8 @@ from pathlib import Path
 import jinja2
 import numpy
 
-from ..characterise import run as characterise
+from ..characterise import measure, run as characterise
+from ..characterise.measure import MeasureError
 
 
 class FmaxError(Exception):
@@ -198,36 +199,17 @@ def judge(times, volts, vdd, period, cycles=4):
 # WAVEFORM FILES
 
 def read_wrdata(path, names, until=None):
-    """Time and the named vectors from an ngspice wrdata file, one time and one value column a vector.
-    A missing, empty or garbled file fails, and so does one that ends before the time until."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: missing")
-    width = 2 * len(names)
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise WaveformError(f"{path}:{number}: {len(fields)} columns, {width} expected")
-        try:
-            rows.append([float(text) for text in fields])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
-    if not rows:
-        raise WaveformError(f"{path}: empty")
-    data = numpy.array(rows)
-    for column in range(2, width, 2):
-        if not numpy.array_equal(data[:, column], data[:, 0]):
-            raise WaveformError(f"{path}: vectors on different time points")
-    times = data[:, 0]
-    vectors = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-    for values in vectors.values():
-        _checked(times, values, str(path))
-    if until is not None and times[-1] < until * (1 - 1e-6):
-        raise WaveformError(f"{path}: ends at {times[-1]:.6g} s, before {until:.6g} s")
-    return times, vectors
+    """Time and the named vectors from an ngspice wrdata file, read by the characteriser's reader. A
+    missing, empty or garbled file fails, and so does one that ends before the time until."""
+    try:
+        waves = measure.read_wrdata(path, names)
+    except (MeasureError, UnicodeDecodeError) as error:
+        raise WaveformError(f"{path}: {error}") from None
+    for values in waves.vectors.values():
+        _checked(waves.time, values, str(path))
+    if until is not None and waves.time[-1] < until * (1 - 1e-6):
+        raise WaveformError(f"{path}: ends at {waves.time[-1]:.6g} s, before {until:.6g} s")
+    return waves.time, waves.vectors
 
 
 # CELLS AND THEIR KIT PARTNERS
