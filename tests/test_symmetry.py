@@ -69,6 +69,12 @@ def test_identical_stacks_form_one_set_finger_for_finger(table):
                                                     [["XP0"], ["XP0"]], [["XP1"], ["XP1"]]]
 
 
+def test_stacks_whose_inner_node_is_a_port_in_one_of_them_are_not_interchangeable(table):
+    _, _, rows = read(CASES / "two_stacks.spice", table)
+    assert devices(rows, interchangeable(rows, ports=("A", "B", "Y")))[0] == [["XN0", "XN1"], ["XN2", "XN3"]]
+    assert [["XN0", "XN1"], ["XN2", "XN3"]] not in devices(rows, interchangeable(rows, ports=("A", "B", "Y", "m0")))
+
+
 def test_mux_branches_with_their_own_pins_form_one_set(table):
     _, _, rows = read(CASES / "two_branches.spice", table)
     assert devices(rows, interchangeable(rows)) == [[["XN0", "XN1", "XN2", "XP0", "XP1", "XP2"],

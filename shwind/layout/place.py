@@ -243,7 +243,7 @@ def placement_model(name, rows, count, routes=None):
     # SYMMETRY: interchangeable components in order of their first fingers, and one N finger in the
     # left half. That finger is one that no exchange moves, or else the first of an ordered set, so
     # that the mirror of a placement can always be put back in order.
-    sets = interchangeable(rows)
+    sets = interchangeable(rows, routes.ports if routes is not None else ())
     for components in sets:
         for earlier, later in zip(components, components[1:]):
             model.linear([(1, slot[earlier[0]]), (-1, slot[later[0]])], hi=-1)

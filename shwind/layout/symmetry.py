@@ -3,7 +3,7 @@
 from .netlist import SUPPLIES
 
 
-def _colours(rows):
+def _colours(rows, ports):
     """Colour refinement of the graph of fingers and nets, with supplies fixed and ports kept apart
     from inner nets. Two fingers or nets of one colour may be exchanged by a renaming; a net of a
     colour of its own never is."""
@@ -15,7 +15,7 @@ def _colours(rows):
     nets = sorted({net for items in terminals.values() for _, net in items})
     colour = {("finger", key): (key[0], rows[key[0]][key[1]].width) for key in fingers}
     for net in nets:
-        colour["net", net] = ("supply", net) if net in SUPPLIES else ("net",)
+        colour["net", net] = ("supply", net) if net in SUPPLIES else ("port",) if net in ports else ("net",)
     touching = {net: [] for net in nets}
     for key, items in terminals.items():
         for role, net in items:
@@ -78,12 +78,12 @@ def _match(first, second, terminals, colour, repeated):
     return extend(0, frozenset(), names, [])
 
 
-def interchangeable(rows):
+def interchangeable(rows, ports=()):
     """Sets of components that any one of them may replace, each a list of components whose fingers
     correspond in order. A component holds the fingers joined through nets that a renaming may
     exchange; every other net it touches is shared, so that exchanging two components with their own
     nets maps every placement onto another one of the same cost."""
-    colour, terminals = _colours(rows)
+    colour, terminals = _colours(rows, set(ports))
     size = {}
     for (kind, name), value in colour.items():
         if kind == "net":

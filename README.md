@@ -54,8 +54,9 @@ The Python package has a folder per stage. shwind/layout/ holds the generator (r
 schematic reader, placement and routing models, the two solver back ends, drawing, LEF) and its
 benchmark. shwind/characterise/ holds the characteriser (arcs from the functions, ngspice decks,
 waveform measurements, the Liberty template and reader, the Verilog writer, the second simulations
-and the kit comparison). shwind/cli.py is the command line above them. The benches, slices and
-tile of the plan get folders of their own when they are built.
+and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement.
+shwind/cli.py is the command line above them. The other benches, the slices and the tile of the
+plan get folders of their own when they are built.
 
 ## Tools
 
