@@ -524,8 +524,8 @@ both back ends where a solver runs:
 
 - Two identical stacks (tests/cases/two_stacks.spice) form one set finger for finger, and so do the
   two branches of a one-hot mux2 with their own pins (two_branches.spice). Stacks one grid step
-  apart in width do not, nor do the branches of cmos_mux2_x2, and stacks whose sides are written the
-  other way round do.
+  apart in width do not, nor do stacks whose inner node is a port in one of them, nor the branches
+  of cmos_mux2_x2, and stacks whose sides are written the other way round do.
 - A placement of two_stacks and the same placement with the stacks exchanged: the model keeps the
   first and refuses the second, and the router completes the second all the same. The two branches
   of two_branches, exchanged with their data and select pins, are kept and refused in the same way.
