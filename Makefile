@@ -4,7 +4,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install cells extract characterise lib compare test signoff check benchmark probe-gap clean
+.PHONY: install cells extract characterise lib compare test signoff check benchmark sizing probe-gap clean
 
 $(PYTHON):
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -71,6 +71,15 @@ check:
 
 benchmark: install
 	$(PYTHON) -m shwind.layout.benchmark --out build/benchmark --table doc/generation_figures.rst --jobs $(JOBS)
+
+# The sizing study (doc/sizing.rst): study cells written from the library's sizes into build/sizing,
+# generated with CP-SAT, extracted by signoff and simulated beside the extracted windmill unit.
+# Writes doc/sizing_figures.rst and doc/sizing_*.png.
+SIZING = $(PYTHON) -m shwind.bench.sizing
+sizing: extract
+	$(SIZING) generate --jobs $(JOBS)
+	signoff extract signoff/sizing.toml $$(cat build/sizing/generated.txt)
+	$(SIZING) run --jobs $(JOBS) --run-name "on $$(date -u +%F) on the tree of $$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

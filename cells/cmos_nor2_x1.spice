@@ -2,6 +2,6 @@
 .subckt cmos_nor2_x1 A B Y VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=0.35u l=0.13u
 XN1 Y B VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XP0 net1 A VDD VDD sg13_lv_pmos w=1.19u l=0.13u
-XP1 Y B net1 VDD sg13_lv_pmos w=1.19u l=0.13u
+XP0 net1 A VDD VDD sg13_lv_pmos w=1.24u l=0.13u
+XP1 Y B net1 VDD sg13_lv_pmos w=1.24u l=0.13u
 .ends

@@ -3,7 +3,7 @@
 module cmos_nor2_x1 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.0938, 0.0920);
-    (B => Y) = (0.0898, 0.0867);
+    (A => Y) = (0.0913, 0.0925);
+    (B => Y) = (0.0873, 0.0870);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module cmos_nor2_x4 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.0515, 0.0535);
-    (B => Y) = (0.0450, 0.0469);
+    (A => Y) = (0.0506, 0.0540);
+    (B => Y) = (0.0441, 0.0471);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ XP3 b1 S b0 VDD sg13_lv_pmos w=1.19u l=0.13u
 XP4 EN E b1 VDD sg13_lv_pmos w=1.19u l=0.13u
 XN5 Q LO VSS VSS sg13_lv_nmos w=1.12u l=0.13u
 XN6 Q E VSS VSS sg13_lv_nmos w=0.56u l=0.13u
-XP5 c0 E VDD VDD sg13_lv_pmos w=2.38u l=0.13u
-XP6 Q LO c0 VDD sg13_lv_pmos w=2.38u l=0.13u
+XP5 c0 E VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+XP6 Q LO c0 VDD sg13_lv_pmos w=2.24u l=0.13u
 .ends

@@ -11,13 +11,16 @@ cmos_nor2_x1, cmos_nor2_x4
 --------------------------
 
 Ports A B Y VDD VSS. Y = !(A | B). Each input has one NMOS to VSS and one PMOS of the series pull-up.
-The x1 cell has Wn = 0.35 um and Wp = 1.19 um (ratio 3.4 against the hand rule's 3.7 for one
-switching input, design review R3), and the x4 cell four times both.
+The x1 cell has Wn = 0.35 um and Wp = 1.24 um (ratio 3.54), and the x4 cell four times both. The
+PMOS width comes from the PMOS ratio study of doc/sizing.rst: the hand rule gives 3.79 for one
+switching input, and into a fanout of four of itself on the extracted layouts the x1's rise and fall
+cross at 3.48 and agree within 1.0% at 3.54, the best point of the sweep and the whole P band.
 
 cmos_srlatch_x1
 ---------------
 
-Ports S R Q QN VDD VSS. Two cross-coupled NORs of the x1 sizes: Q = !(R | QN), QN = !(S | Q). In
+Ports S R Q QN VDD VSS. Two cross-coupled NORs with Wn = 0.35 um and Wp = 1.19 um, the NOR2 x1
+sizes before the sizing study (the latch loop study sizes the latches): Q = !(R | QN), QN = !(S | Q). In
 each series pull-up the cross-coupled input is next to the output and the outer input next to VDD.
 
 cmos_wmlead_x1, cmos_wmunit_x1
@@ -31,53 +34,24 @@ arms it. The two cells differ only in where RST enters, as design review R1 says
 - cmos_wmunit_x1: E = !(R | EN), EN = !(S | E | RST). RST forces EN low, so the unit is disarmed
   while R is low, which the divider's held LO lines ensure during reset.
 
-The latch NORs have the x1 sizes (Wn = 0.35 um, Wp = 1.19 um). The third input adds a third series
+The latch NORs have Wn = 0.35 um and Wp = 1.19 um, the NOR2 x1 sizes before the sizing study; the
+latch loop study sizes them for the divider's rate. The third input adds a third series
 PMOS, placed next to VDD because RST is static while the divider runs, so the NOR that takes RST
 pulls up through three devices. Its cost in speed is for the latch loop study to measure
 (``shwind_plan:study:latch_loop``).
 
 The output NOR has a weaker pull-up than the library NOR, so that its rise trails its fall (design
-review R3). Its LO input has Wn = 1.12 um and Wp = 2.38 um (two fingers of 0.56 and 1.19 um), and
+review R3). Its LO input has Wn = 1.12 um and Wp = 2.24 um (two fingers of 0.56 and 1.12 um), and
 its E input the same PMOS but a single 0.56 um NMOS, because E only rises while LO already holds Q
 low, so that NMOS never times an edge. LO is the PMOS next to Q.
 
-The starting size follows the plan's section Sizing studies. The hand rule balances rise and fall
-at VDD/2 with Wp/Wn = 2 x 1.9 = 3.7 for one switching input. The gap that matters is at 0.45 V,
-and a step into an RC load crosses 0.45 V after 0.98 RC falling but 0.47 RC rising, so a zero gap
-at 0.45 V asks for a pull-up about 2.1 times slower than balanced, Wp/Wn = 3.7 / 2.1 = 1.8. A
-probe of the output NOR alone (``make probe-gap``, benches/run_probe_output_nor.sh: ideal LO edges
-of one ninth of the 3 GHz period, 10 fF on each phase, no wiring, ngspice 45, run on 2026-12-23)
-put that estimate past design review R3's 3 to 12 ps window, and the ratio of 2.1 inside it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Wn, Wp of each device (um)
-     - gap at 0.45 V, typical (ps)
-     - gap at 0.45 V, slow (ps)
-     - gap at VDD/2, typical (ps)
-   * - 0.35, 1.19 (library NOR)
-     - -21.7
-     - -24.9
-     - 10.8
-   * - 0.56, 0.95 (ratio 1.7)
-     - 31.2
-     - 51.7
-     - 62.3
-   * - 0.56, 1.19 (ratio 2.1)
-     - 11.4
-     - 24.6
-     - 38.8
-   * - 1.12, 2.38 (ratio 2.1, two fingers)
-     - 5.2
-     - 8.7
-     - 21.0
-
-Two fingers a device keep the gap at VDD/2, which costs duty (25% less gap / 2T), at 21 ps typical:
-21.9% duty at 3 GHz LO against the specification's 20%, where one finger (38.8 ps) would leave
-19.2%. The probe has no latch, no wiring and no neighbouring units, so these are starting
-figures only. The phase gap study sets the final size on the extracted divider
-(``shwind_plan:study:phase_gap``).
+The pull-up width is set by the phase gap study of doc/sizing.rst, on two extracted units with E
+held low on complementary ideal LO edges, 10 fF on each Q: at 2.24 um the gap at 0.45 V is 3.6 ps at
+3 GHz typical and 11.5 ps at 2 GHz slow, and the duty at VDD/2 22.2% at both. The earlier 2.38 um,
+chosen from a schematic-level probe of the output NOR alone (``make probe-gap``,
+benches/run_probe_output_nor.sh, which gave 5.2 and 8.7 ps), gave only 1.6 ps typical once
+extracted (design review C7). The figures are single units with ideal LO; the divider benches
+measure the gap in place (``shwind_plan:bench:divider_cmos``).
 
 cmos_mux2_x2
 ------------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, and C7 in the sizing studies. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). None of the other runs has been repeated in this project.
 
@@ -29,7 +29,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - R3
      - The gap between phases is the output NOR's rise delay minus its fall delay. Balanced sizing leaves it near zero (-0.2 ps typical, +0.2 ps slow), and a PMOS ratio of four times the mobility ratio makes it -25 ps typical and -48 ps slow. A gap that is positive at VDD/2 still left two adjacent phases above 0.45 V for 20 to 27 ps, which would turn on two mixer switches at once.
      - serious
-     - The gap is measured at 0.45 V, the threshold of the lv NMOS switch. The output NOR inside the units has a weaker pull-up, so that its rise trails its fall by 3 to 12 ps typical and by less than 33 ps slow. For the library NOR2 the hand rule is twice the inverter ratio, because only one input switches (about 3.7). cmos_nor2_x1 is drawn with Wn = 0.35 um and Wp = 1.19 um for each series PMOS (ratio 3.4), because 1.19 um fits the 1.24 um P band of the row in one finger. cmos_nor2_x4 has four fingers of each.
+     - The gap is measured at 0.45 V, the threshold of the lv NMOS switch. The output NOR inside the units has a weaker pull-up, so that its rise trails its fall by 3 to 12 ps typical and by less than 33 ps slow. For the library NOR2 the hand rule is twice the inverter ratio, because only one input switches (about 3.7). cmos_nor2_x1 is drawn with Wn = 0.35 um and Wp = 1.24 um for each series PMOS (ratio 3.54), the whole P band of the row in one finger, which the PMOS ratio study of doc/sizing.rst chose on the extracted cell (hand ratio 3.79, simulated crossing 3.48). cmos_nor2_x4 has four fingers of each.
      - Gap rows and the PMOS ratio and phase gap sizing studies. Not built yet (``shwind:spec:cmos_gap_*``, ``shwind:spec:scl_gap_*``, ``shwind_plan:study:pmos_ratio``, ``shwind_plan:study:phase_gap``).
    * - R4
      - No static NOR latch reached 3 GHz LO at the slow corner. Over 36 grid points and 84 random sizings the best was 2.2 GHz, and 2.0 GHz once the reset input and 1 fF of wiring per node were added. The latch loop sets this limit, so binding 3 GHz rows at both corners could never pass.
@@ -223,9 +223,9 @@ A case is closed when the testbench or run in the last column exists and passes.
      - A short test for each of the nine, and each edit kept as a planted patch under tests/mutations/.
      - tests/test_mutations.py, with the patches landing_count_net, wire_end_pieces, wire_end_landing, tier_weight, cut_column_head, gat_d_one_band, landing_clear_sign, landing_clear_edge and z3_offset_bound; the reason for the root in tests/test_generate.py.
    * - G15
-     - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end: both prove 16 columns empty and spend the allowance at 17. A CP-SAT probe at four times the allowance proved 17 empty too and left 18 undecided. Probes of a variant that also made the two fingers of every stack share their inner node (not adopted, because it cost cmos_tinv_x2 a column) found no placement at 20, 22 or 24 columns within 142 deterministic seconds each. draft_tbuf_x2, the same cell with two stacks, is undecided at 11 columns, while cmos_tinv_x2, which lacks only the input inverters, draws in 8. No count above the least was proven empty, so these cells may be placeable and too costly, or not placeable on this template at all. Our reading, not tested by a run, is that each N stack puts EN on a gate whose column holds ENB in the P row, so that EN and ENB need contacts on the two middle tracks at the same columns, while AN must reach every stack's A gates on the same tracks and the output's N and P regions must be joined across them.
+     - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end: both prove 16 columns empty and spend the allowance at 17. Probes with CP-SAT at four times the allowance and without the placement bound model (the relaxation that proves the objective's tiers, which is not needed to find a placement) proved 17 and 18 columns empty (101 and 366 deterministic seconds) and left 19 and 20 undecided after 450 deterministic seconds each, so the cell needs at least 19 columns (9.12 um, 1.27 times sg13g2_ebufn_4) on this template. The same probes proved the one-hot mux4 draft empty at 15 columns and left 16 and 17 undecided. A variant with each inverter written as one device at four times the x1 width (28 fingers) was proven empty at 14 to 16 columns and left undecided at 17 and 19. Folding it showed a weakness of the generator: the rule that gives a gate net as many fingers in its lighter row as in the other counts the N stack fingers gated by EN, whose P partners are gated by ENB, and so splits the enable inverter's 2.24 um PMOS into seven fingers; a row is widened past the other row's count. That variant is not in tests/cases and the rule is unchanged. Probes of a variant that also made the two fingers of every stack share their inner node (not adopted, because it cost cmos_tinv_x2 a column) found no placement at 20, 22 or 24 columns within 142 deterministic seconds each. draft_tbuf_x2, the same cell with two stacks, is undecided at 11 columns, while cmos_tinv_x2, which lacks only the input inverters, draws in 8. No count above the least was proven empty, so these cells may be placeable and too costly, or not placeable on this template at all. Our reading, not tested by a run, is that each N stack puts EN on a gate whose column holds ENB in the P row, so that EN and ENB need contacts on the two middle tracks at the same columns, while AN must reach every stack's A gates on the same tracks and the output's N and P regions must be joined across them.
      - serious
-     - None in this issue. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``. The one-hot mux4 draft is in the same state (14 columns now proven empty, 15 undecided).
+     - None in this work order: a cell that needs 19 or more columns of this template is a change of the row template or of the routing layers, which the plan keeps for a plan change with its own review. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``. The one-hot mux4 draft is in the same state (15 columns proven empty by the probe, 16 undecided).
      - ``shwind_plan:cell:cmos_tbuf_x4`` and the draft rows of signoff/pending and doc/generation.rst.
    * - G16
      - The placement model let an N gate alone in its column take a contact on the free P track (2.10 um) beside a wide P finger in the next column. The poly that rises to that track passes within Gat.d of the next column's P diffusion, and the router has no such contact, so CP-SAT returned a cmos_tinv_x2 placement in 8 columns whose routing was unsat. The three-stack tri-state inverter of the issue (draft_tinv_x3_shared_p) failed in the same way at 10 columns on the landed generator.
@@ -280,12 +280,17 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - C5
      - cmos_mux2_x2 is slower than sg13g2_mux2_1 from A0 to a rising X (141 against 117 ps at 50 ps and 10 fF, typical) and from S when A0 & !A1 (171 against 161 ps), although its name gives it twice the drive. The cause has not been studied.
      - moderate
-     - None in this issue. The mux sizing is for the fmax study of cmos_mux2_x2 beside sg13g2_mux2_1, which is not built.
-     - ``shwind_plan:bench:fmax_cmos_mux2_x2`` in signoff/pending; the partner table of doc/characterisation_figures.rst
+     - None. The sizing study compared worst arcs: cmos_mux2_x2's worst (171.6 ps typical, 266.6 ps slow) is faster than sg13g2_mux2_1's (182.7 and 282.9 ps), so the cell was not resized (doc/sizing.rst). The slower single arcs are left for the fmax study of cmos_mux2_x2 beside sg13g2_mux2_1, which is not built.
+     - ``shwind_plan:bench:fmax_cmos_mux2_x2`` in signoff/pending; the partner table of doc/characterisation_figures.rst and doc/sizing.rst
    * - C6
      - Our characteriser on the kit's extracted cells gives falling delays up to 14% faster than the kit's Liberty (the NORs 10 to 14%), falling slews of the NORs up to 19% faster, and the enable fall of sg13g2_ebufn_2 30 to 35% faster. Rising delays agree within 9% and rising slews within 7%. The same characteriser matches signoff's own runs on our cells within 5% or 2 ps.
      - minor
      - None. No cause was found in the thresholds, the ramp or the load, and the gap is reported, not tuned away.
      - ``make compare``: the kit tables of doc/characterisation_figures.rst
+   * - C7
+     - The windmill unit's output NOR, sized from a schematic-level probe of the NOR alone (2.38 um per PMOS, 5.2 ps of gap at 0.45 V typical in the probe), gave 1.6 ps on the extracted cmos_wmunit_x1 at 3 GHz typical, under the plan's 3 ps, while the slow corner at 2 GHz gave 8.1 ps.
+     - serious
+     - The phase gap study sweeps the pull-up on the extracted unit, and the unit and the lead take 2.24 um, the widest that meets the gap and a duty above 20% at both corners (3.6 and 11.5 ps, 22.2% duty). The lead's output NOR is the same circuit but was not measured on its own.
+     - ``make sizing``: the phase gap table of doc/sizing_figures.rst; tests/test_sizing.py for the choice; the divider benches (``shwind_plan:bench:divider_cmos``) measure the gap in place
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

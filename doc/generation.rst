@@ -34,7 +34,7 @@ width. Of the ten rows in a 3.78 um cell, the six that keep M1.b from the rails 
 
 The rule table chooses the two gate-contact tracks for the widest N band against half the P band
 (PN_RATIO = 2), because most pull-ups in this library are series PMOS. That keeps cmos_nor2_x1 in
-two columns with its 1.19 um PMOS in one finger.
+two columns with its 1.24 um PMOS in one finger.
 
 Contacts sit on tracks only. A finger lies against the rail side of its band and moves inward only
 as far as its first contact needs, so a narrow finger leaves the inner tracks free. Fingers of
@@ -455,8 +455,11 @@ The placement model holds what every routing on the track grid needs, except tha
 of design review G7, so these unsat results say that no layout of this generator fits in those
 widths. For the drafts with one inner node a stack, design review G10 gives the reason that we
 expect no width to route, which these runs agree with but do not prove. For the tri-state buffers
-written as parallel stacks no count above the least was proven empty, and design review G15 gives
-what is known.
+written as parallel stacks, probe runs outside the allowance (shwind.layout.place.place with the
+column count fixed, the placement bound model left out and 600 deterministic seconds of CP-SAT, run on
+2026-12-23 on the tree of ccddd78) proved draft_tbuf_x4 empty at 17 and 18 columns and left 19 and 20
+undecided, and proved draft_mux4_onehot empty at 15 columns and left 16 and 17 undecided. Design
+review G15 gives what is known.
 
 Faults
 ------

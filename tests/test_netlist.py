@@ -142,8 +142,8 @@ def test_file_error_names_file_line_and_device(tmp_path):
 
 @pytest.mark.parametrize("path, widths", [
     ("tests/cases/tiny_inverter.spice", {"XN0": 350, "XP0": 740}),
-    ("cells/cmos_nor2_x1.spice", {"XN0": 350, "XN1": 350, "XP0": 1190, "XP1": 1190}),
-    ("cells/cmos_nor2_x4.spice", {"XN0": 1400, "XN1": 1400, "XP0": 4760, "XP1": 4760}),
+    ("cells/cmos_nor2_x1.spice", {"XN0": 350, "XN1": 350, "XP0": 1240, "XP1": 1240}),
+    ("cells/cmos_nor2_x4.spice", {"XN0": 1400, "XN1": 1400, "XP0": 4960, "XP1": 4960}),
 ])
 def test_good_cell_reads(path, widths):
     cell = read_cell(ROOT / path, GATE_LENGTH)

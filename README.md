@@ -50,11 +50,18 @@ characteriser on the kit's partner cells beside the kit's Liberty, and our cells
 the second simulations of the figures that signoff does not simulate again, and writes
 doc/characterisation_figures.rst. doc/characterisation.rst describes the method and the results.
 
+`make sizing` runs the sizing studies of doc/sizing.rst after `make extract`: it writes study cells
+from the library's schematics into build/sizing, generates them with CP-SAT, has `signoff extract
+signoff/sizing.toml` extract them, and runs the PMOS ratio, edge-against-drive and phase gap benches
+on the extracted netlists, one ngspice process a bench. It writes doc/sizing_figures.rst and the
+plots doc/sizing_ratio.png and doc/sizing_scaling.png. signoff/sizing.toml only lists the study
+cells for extraction and is not a sign-off configuration.
+
 The Python package has a folder per stage. shwind/layout/ holds the generator (rule table,
 schematic reader, placement and routing models, the two solver back ends, drawing, LEF) and its
 benchmark. shwind/characterise/ holds the characteriser (arcs from the functions, ngspice decks,
 waveform measurements, the Liberty template and reader, the Verilog writer, the second simulations
-and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement.
+and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement, and the sizing studies.
 shwind/cli.py is the command line above them. The other benches, the slices and the tile of the
 plan get folders of their own when they are built.
 
