@@ -37,8 +37,9 @@ The benches:
   as two neighbouring phases do in the divider. The gap is the rise less the fall at 0.45 V, and at
   VDD/2, where the duty is 25% less the gap over twice the LO period.
 
-The whole run, after the library has been extracted, takes about four minutes of wall time on this
-machine, almost all of it in generating the cells that do not generate.
+With six jobs on this machine, after the library had been extracted, the run of doc/sizing_figures.rst
+took 449 s to generate, 3 s to extract and 18 s to simulate. Most of the generation time goes to
+sz_nor2_f8 and to the three cells that spend their allowance without an answer.
 
 Hand calculation of the PMOS ratio
 ----------------------------------
