@@ -96,7 +96,7 @@ simulation, an ngspice deck of its own with PULSE sources and ngspice's ``.meas`
 PWL points and waveform code (shwind/characterise/second.py). tests/test_second.py runs these in
 ``make check``. It also checks that rise and fall differ by more than twice the bound wherever
 they differ at all, so that a swapped edge would fail. The table of the second simulations in
-doc/characterisation_figures.rst came from ``make compare`` on the tree of commit e8f4a6a, in which
+doc/characterisation_figures.rst came from ``make compare`` on the working tree that became commit 7320d6f, in which
 the three-state cell of the second simulations is cmos_tinv_x2, and every figure was within its
 bound (energy and hidden power 3% of the rise and fall sum, leakage 1%, capacitance 2%, disable
 delay 3%). The output capacitance of cmos_tinv_x2 with its driver off is 5.48 fF rising and
@@ -122,7 +122,7 @@ Between grid points
 
 Signoff judges a cell library's tables at grid points. ``make compare`` also simulates every table
 of our cells at the geometric middle of each pair of neighbouring slews and loads, and compares it
-with the Liberty's bilinear value. In ``make compare`` on the tree of commit e8f4a6a, the worst
+with the Liberty's bilinear value. In ``make compare`` on the working tree that became commit 7320d6f, the worst
 point of every arc at both corners was inside 5% or 2 ps. The worst was the enable fall of
 cmos_tinv_x1 at 453 ps and 1 fF, typical corner (92.9 ps in the table against 97.0 ps), at 0.84
 of the tolerance, and that of cmos_tinv_x2 at the same point was at 0.73. Most of the worst points lie between the two slowest slews.
@@ -133,8 +133,8 @@ Kit cells
 The same characteriser was run on the kit's extracted sg13g2_nor2_1, sg13g2_nor2_2,
 sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_ebufn_2 and sg13g2_ebufn_4 at one grid point of the kit's own
 tables (the second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
-doc/characterisation_figures.rst, from ``make compare`` on the tree of commit e8f4a6a; the runs of
-55d72bc, eda6d75 and 2533f6d gave the same tables for the first five cells. At both corners rising delays agree
+doc/characterisation_figures.rst, from ``make compare`` on the working tree that became commit 7320d6f; the runs of
+55d72bc, eda6d75, 2533f6d and e8f4a6a gave the same tables for the first five cells. At both corners rising delays agree
 within 9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14%
 (the NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of
 sg13g2_ebufn_2 is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no reason in our setup for either gap (the thresholds, the ramp and the load are as
@@ -145,12 +145,13 @@ their transitions.
 
 At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
 
-- cmos_nor2_x1 takes the area of sg13g2_nor2_1 and is balanced, at 94 / 92 ps from A against the
-  kit's 102 / 56 ps (rise / fall). Its NMOS are 0.35 um against the kit's 0.74 um, from the hand
-  rule of design review R3 for the PMOS to NMOS ratio (doc/cells.rst).
-- cmos_nor2_x4 is faster than sg13g2_nor2_2 (52 / 54 ps against 73 / 44 ps) in 1.67 times the area.
+- cmos_nor2_x1 takes the area of sg13g2_nor2_1 and is balanced, at 91 / 93 ps from A against the
+  kit's 102 / 56 ps (rise / fall). Its NMOS are 0.35 um against the kit's 0.74 um, and its PMOS
+  width comes from the PMOS ratio study (doc/sizing.rst).
+- cmos_nor2_x4 is faster than sg13g2_nor2_2 (51 / 54 ps against 73 / 44 ps) in 1.67 times the area.
 - cmos_mux2_x2 is slower than sg13g2_mux2_1 from A0 to a rising X (141 against 117 ps) and from S
   when A0 & !A1 (171 against 161 ps), although its name gives it twice the drive (design review C5).
+  Its worst arc (171.6 ps) is still faster than the kit cell's worst (182.7 ps).
 - cmos_tinv_x1 has half the drive of sg13g2_einvn_2 and two thirds of its area, and it is slower
   (89 / 93 ps against 63 / 52 ps from A).
 - cmos_tinv_x2 takes 1.11 times the area of sg13g2_einvn_2 (18.14 against 16.33 um2). From A it
