@@ -85,11 +85,13 @@ The tri-state inverter generates at 1 and 2 stacks only. At 4 and 8 stacks neith
 the earlier drafts, z3 finds a placement within the allowance of one cell, for the reasons of design
 review G15. Its curve has two points and no knee, and the missing points stay on the pending list.
 
-The mux and the tri-state cells beside their partners
------------------------------------------------------
+Each cell's worst arc beside its partner
+---------------------------------------
 
-The worst arc of each cell against the worst arc of its kit partner, at 50 ps and 10 fF, from
-``make compare`` (doc/characterisation_figures.rst, run on the tree named there):
+The worst arc of each combinational cell against the worst arc of its kit partner, at 50 ps and
+10 fF, from ``make compare`` on the working tree that became commit 7320d6f, with the resized NOR2
+cells (doc/characterisation_figures.rst). The resized windmill units have no Liberty yet, so they
+have no row here:
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +100,14 @@ The worst arc of each cell against the worst arc of its kit partner, at 50 ps an
      - partner
      - our worst arc, typical / slow (ps)
      - partner's worst arc, typical / slow (ps)
+   * - cmos_nor2_x1 (resized)
+     - sg13g2_nor2_1
+     - 92.5 / 142.7 (A, fall)
+     - 101.9 / 152.4 (A, rise)
+   * - cmos_nor2_x4 (resized)
+     - sg13g2_nor2_2
+     - 53.9 / 77.0 (A, fall)
+     - 73.1 / 106.5 (A, rise)
    * - cmos_mux2_x2
      - sg13g2_mux2_1
      - 171.6 / 266.6 (S rising X, A0 high)
@@ -111,8 +121,8 @@ The worst arc of each cell against the worst arc of its kit partner, at 50 ps an
      - not drawn
      - 104.1 / 152.9
 
-Both drawn cells are already no slower than their partners on their worst arc, so neither is
-resized. Arc by arc, cmos_mux2_x2 is still slower than sg13g2_mux2_1 from A0 to a rising X (141.1
+Every drawn cell is no slower than its partner on its worst arc. The mux and the tri-state
+inverter were already, so neither is resized. Arc by arc, cmos_mux2_x2 is still slower than sg13g2_mux2_1 from A0 to a rising X (141.1
 against 116.8 ps typical, design review C5), and the enable of cmos_tinv_x2 rises 1.35 times slower
 than it falls (88.3 against 65.2 ps); neither is a worst arc, and both are left for the fmax studies
 of those cells. cmos_tbuf_x4 is not drawn (design review G15).
