@@ -30,8 +30,10 @@ extract: cells
 characterise: extract
 	$(CHARACTERISE)
 
-# The committed views: Liberty into lib/, and the Verilog models with delays read back from it
+# The committed views: LEF into lef/, Liberty into lib/, and the Verilog models with delays read back
+# from it
 lib: characterise
+	cp build/lef/*.lef lef/
 	cp build/lib/shwind_*.lib lib/
 	shwind models
 

@@ -4,7 +4,8 @@ Windmill-divider and switch-driver test structures for an IHP SG13G2 shuttle til
 generated from schematic netlists (cells/NAME.spice). A placement and a routing model are built
 once as a constraint list and solved by either of two back ends, z3 or OR-Tools CP-SAT, and the
 result is drawn with klayout.db in the kit's layers. GDS and LEF go to build/ (z3) and
-build/cpsat/ (CP-SAT) and are never committed. The combinational cells are characterised with
+build/cpsat/ (CP-SAT). The GDS is never committed; the z3 LEF is committed under lef/ for users of
+the library. The combinational cells are characterised with
 ngspice on the netlists that `signoff extract` writes, into Liberty at the typical and slow corners
 (lib/, committed) and Verilog models whose specify delays are read back from it (cells/NAME.v).
 
@@ -43,7 +44,7 @@ schematic level (two copies of the cell on one 10 fF node, enables on LOP and LO
 against the plan's fmax criterion; doc/cells.rst gives its results for cmos_tinv_x2 and the
 cmos_tbuf_x4 draft beside the kit's cells.
 
-`make lib` regenerates the committed views: it characterises the cells of cells/functions.toml at
+`make lib` regenerates the committed views: it copies the LEF into lef/, characterises the cells of cells/functions.toml at
 the corners of signoff/shwind.limits.toml (one ngspice process a table, JOBS at once), copies the
 Liberty into lib/ and writes the Verilog models with `shwind models`. `make compare` runs the same
 characteriser on the kit's partner cells beside the kit's Liberty, and our cells beside them, with
@@ -86,8 +87,9 @@ and pytest and matplotlib for the tests and the benchmark's plot (all installed 
 the characteriser and the probe, OpenSTA (`sta`) for a test that reads our Liberty template back,
 and the ihp-sg13g2 kit under $PDK_ROOT.
 
-signoff/shwind.toml points its two corners at the committed Liberty and holds it equal, in the
-rebuilt check, to what CI has just characterised into build/lib/. liberty and arcs pass for the
+signoff/shwind.toml points its two corners at the committed Liberty and holds it and the committed
+LEF equal, in the rebuilt check, to what CI has just characterised into build/lib/ and generated
+into build/lef/. liberty and arcs pass for the
 five combinational cells. The latch and the windmill units have no Liberty yet, and their rows of
 both checks stand on signoff/pending.
 
