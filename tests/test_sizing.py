@@ -228,3 +228,13 @@ def test_output_pull_up_is_found_in_the_unit():
     assert text.count("w=2.10u") == 2
     with pytest.raises(SizingError):
         sizing.output_pull_up([d for d in unit if "Q" not in (d.drain, d.source)])
+
+
+def test_failures_name_each_broken_finding():
+    found = {"ratio": {"ratio_x1": {"within": True}, "ratio_x4": {"within": False}},
+             "hand": {"agrees": False, "ratio": 3.8},
+             "second": {"rise": {"agrees": True, "share": 0.01}, "fall": {"agrees": False, "share": 0.2}}}
+    failed = sizing.failures(found)
+    assert len(failed) == 3 and any("ratio_x4" in line for line in failed) and any("fall" in line for line in failed)
+    found = {"ratio": {"ratio_x1": {"within": True}}, "hand": {"agrees": True, "ratio": 3.8}}
+    assert sizing.failures(found) == []

@@ -1,9 +1,4 @@
-"""Sizing studies on extracted layouts: the NOR2 PMOS ratio into a fanout of four of itself, edge times
-against finger count into 10 fF, and the windmill unit's phase gap at 0.45 V (plan, section Sizing studies).
-
-The study cells are schematics written here from the library's own sizes. `make sizing` writes them,
-generates them with CP-SAT, has signoff extract them (signoff/sizing.toml) and runs the benches below on
-the extracted netlists, one ngspice process a deck."""
+"""Sizing studies of the CMOS leaf cells on extracted layouts."""
 
 import argparse
 import json
@@ -758,6 +753,22 @@ def plot(found, folder):
     pyplot.close(figure)
 
 
+def failures(found):
+    """What makes the study itself fail: a sweep that never balances, a simulated ratio that the hand
+    ratio does not predict, or a bench that disagrees with the Liberty of the same schematic."""
+    failed = []
+    for study, entry in found["ratio"].items():
+        if not entry["within"]:
+            failed.append(f"{study}: no point of the sweep balances within {100 * BALANCE:.0f}%")
+    if not found["hand"]["agrees"]:
+        failed.append(f"the simulated ratio is not within a factor of {HAND_FACTOR} of the hand ratio "
+                      f"{found['hand']['ratio']:.2f}")
+    for edge, check in found.get("second", {}).items():
+        if not check["agrees"]:
+            failed.append(f"the {edge} edge bench is {100 * check['share']:+.1f}% from the Liberty")
+    return failed
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -794,7 +805,10 @@ def main(argv=None):
         Path(args.doc, "sizing_figures.rst").write_text(figures_rst(data, args.run_name or "on this tree"))
         plot(data, args.doc)
         print(f"sizing: wrote {Path(args.folder) / 'results.json'} and {args.doc}/sizing_figures.rst")
-        return 0
+        failed = failures(data)
+        for line in failed:
+            print(f"sizing: {line}", file=sys.stderr)
+        return 1 if failed else 0
     except (SizingError, MeasureError, characterise.CharacteriseError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
