@@ -4,7 +4,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install cells extract characterise lib compare test signoff check benchmark sizing probe-gap clean
+.PHONY: install cells extract characterise lib compare test signoff check benchmark sizing probe-gap block clean
 
 $(PYTHON):
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -53,7 +53,7 @@ SIGNOFF_Z3 = signoff run signoff/shwind.toml
 SIGNOFF_CPSAT = signoff run signoff/shwind_cpsat.toml --only $(CPSAT_CHECKS)
 
 # Either run failing fails the target.
-signoff: characterise
+signoff: characterise block
 	status=0; $(SIGNOFF_Z3) || status=1; $(SIGNOFF_CPSAT) || status=1; exit $$status
 
 # The steps of CI one after another, each with its wall time, for the plan's budget table. A step
@@ -63,6 +63,7 @@ check:
 	@t=$(NOW) && $(MAKE) --no-print-directory install && echo "step install: $$(($(NOW) - t)) s"
 	@t=$(NOW) && $(CELLS) && echo "step cells: $$(($(NOW) - t)) s"
 	@t=$(NOW) && $(EXTRACT) && $(CHARACTERISE) && echo "step characterise: $$(($(NOW) - t)) s"
+	@t=$(NOW) && $(BLOCK_RUN) && echo "step block: $$(($(NOW) - t)) s"
 	@t=$(NOW) && $(PYTHON) -m pytest -q tests && echo "step pytest: $$(($(NOW) - t)) s"
 	@status=0; \
 	t=$(NOW); $(SIGNOFF_Z3) || status=1; echo "step signoff shwind.toml: $$(($(NOW) - t)) s"; \
@@ -80,6 +81,21 @@ sizing: extract
 	$(SIZING) generate --jobs $(JOBS)
 	signoff extract signoff/sizing.toml $$(cat build/sizing/generated.txt)
 	$(SIZING) run --jobs $(JOBS) --run-name "on $$(date -u +%F) on the tree of $$(git describe --always --dirty)"
+
+# The test block through OpenROAD-flow-scripts from $FLOW_HOME, afresh in build/block on BLOCK_CORES
+# threads, with the final views copied to where signoff/shwind.toml reads them (doc/block.rst)
+BLOCK = build/block
+BLOCK_RESULTS = $(BLOCK)/results/ihp-sg13g2/shwind_block/base
+BLOCK_CORES ?= 3
+BLOCK_FLOW = $(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK) FLOW_HOME="$$FLOW_HOME" NUM_CORES=$(BLOCK_CORES)
+BLOCK_RUN = test -d "$$FLOW_HOME" || { echo "FLOW_HOME does not name the flow's folder"; exit 1; }; \
+	rm -rf $(BLOCK) && t=$(NOW) && $(BLOCK_FLOW) && echo "block flow: $$(($(NOW) - t)) s" && \
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/ && \
+	shwind block --work $(BLOCK)
+
+block: cells
+	$(BLOCK_RUN)
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+from . import block as routed_block
+from .block import BlockError
 from .characterise import functions, library, run, verilog
 from .characterise.liberty import LibertyError
 from .characterise.functions import FunctionError
@@ -22,7 +24,7 @@ from .layout.rules import KitError
 from .layout.solve import BACKENDS, STEP_UNITS, Limits, SolveError
 
 ERRORS = (KitError, NetlistError, SolveError, ModelError, LefError, FunctionError, MeasureError, CharacteriseError,
-          LibertyError, ValueError, OSError)
+          LibertyError, BlockError, ValueError, OSError)
 
 SEED = 1
 # A cell's allowance over all of its models, with both back ends sized in doc/generation.rst
@@ -151,6 +153,14 @@ def models(args):
         print(f"wrote {path}")
 
 
+def block(args):
+    result = routed_block.figures(*routed_block.folders(args.work, args.platform, args.design, args.variant))
+    print(routed_block.table(result))
+    reasons = routed_block.judge(result)
+    if reasons:
+        raise BlockError("the routed block fails: " + "; ".join(reasons))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="shwind")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -185,10 +195,16 @@ def main(argv=None):
     verilog_models.add_argument("--schematics", default="cells")
     verilog_models.add_argument("--liberty", default="lib/shwind_typ_1p20V_25C.lib")
     verilog_models.add_argument("--out", default="cells")
+
+    routed = commands.add_parser("block", help="figures of the routed test block from the flow's logs and reports")
+    routed.add_argument("--work", default="build/block", help="the flow's WORK_HOME")
+    routed.add_argument("--platform", default=routed_block.PLATFORM)
+    routed.add_argument("--design", default=routed_block.DESIGN)
+    routed.add_argument("--variant", default=routed_block.VARIANT)
     args = parser.parse_args(argv)
     try:
-        if args.command in ("characterise", "models"):
-            {"characterise": characterise, "models": models}[args.command](args)
+        if args.command in ("characterise", "models", "block"):
+            {"characterise": characterise, "models": models, "block": block}[args.command](args)
             return 0
         if args.solver == "both" and args.steps is not None:
             raise ValueError("--steps is an allowance of one back end: give --solver z3 or --solver cpsat with it")

@@ -20,7 +20,7 @@ Every step runs from the checkout's own virtual environment, .venv, which `make`
 one machine therefore never run each other's code.
 
 `make check` runs, with the wall time of each step: install, `make cells`, `signoff extract` and
-`shwind characterise` into build/lib/, pytest, then both sign-off runs.
+`shwind characterise` into build/lib/, the routed block, pytest, then both sign-off runs.
 
 `make cells` runs `shwind cells --solver both --jobs 2`: each cell with each back end in a process
 of its own, two at a time, the cells with the most devices first. Each cell has an allowance of
@@ -57,13 +57,20 @@ on the extracted netlists, one ngspice process a bench. It writes doc/sizing_fig
 plots doc/sizing_ratio.png and doc/sizing_scaling.png. signoff/sizing.toml only lists the study
 cells for extraction and is not a sign-off configuration.
 
+`make block` places and routes the test block of doc/block.rst with OpenROAD-flow-scripts from
+$FLOW_HOME, after `make cells`: every row cell twice between kit flip-flops, on three threads
+(BLOCK_CORES), afresh in build/block/. It copies 6_final.odb and 6_final.gds to build/block/, where
+the `routed` check of signoff/shwind.toml reads them, and `shwind block` prints the figures from the
+flow's logs and reports and fails on any detailed-routing DRC violation.
+
 The Python package has a folder per stage. shwind/layout/ holds the generator (rule table,
 schematic reader, placement and routing models, the two solver back ends, drawing, LEF) and its
 benchmark. shwind/characterise/ holds the characteriser (arcs from the functions, ngspice decks,
 waveform measurements, the Liberty template and reader, the Verilog writer, the second simulations
 and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement, and the sizing studies.
-shwind/cli.py is the command line above them. The other benches, the slices and the tile of the
-plan get folders of their own when they are built.
+shwind/block.py reads the routed block's figures. shwind/cli.py is the command line above them.
+The other benches, the slices and the tile of the plan get folders of their own when they are
+built.
 
 ## Tools
 
