@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, and C7 in the sizing studies. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, and B1 when the routed block was first run. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). None of the other runs has been repeated in this project.
 
@@ -287,6 +287,11 @@ A case is closed when the testbench or run in the last column exists and passes.
      - minor
      - None. No cause was found in the thresholds, the ramp or the load, and the gap is reported, not tuned away.
      - ``make compare``: the kit tables of doc/characterisation_figures.rst
+   * - B1
+     - In the routed block, the flow's floorplan step (``eliminate_dead_logic``) follows one driver of each net, so it removed the cone behind the second driver of each tri-state bus: 14 instances, among them both muxes and four NOR2. The block then no longer used every row cell. Synthesis, tried first with the sequential cells as black boxes, stopped on the buses as nets with conflicting drivers.
+     - serious
+     - flow/block/keep_cells.tcl marks every instance of our cells as not to be touched before the floorplan, after joining their rails, and the netlist goes in mapped, without synthesis. No flow setting is eased (doc/block.rst).
+     - The routed check of ``signoff run signoff/shwind.toml``, which fails unless the block uses every row cell; ``make block`` prints the instance count
    * - C7
      - The windmill unit's output NOR, sized from a schematic-level probe of the NOR alone (2.38 um per PMOS, 5.2 ps of gap at 0.45 V typical in the probe), gave 1.6 ps on the extracted cmos_wmunit_x1 at 3 GHz typical, under the plan's 3 ps, while the slow corner at 2 GHz gave 8.1 ps.
      - serious
