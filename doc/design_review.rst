@@ -196,7 +196,7 @@ A case is closed when the testbench or run in the last column exists and passes.
      - The CI budget had no row for the CP-SAT sign-off run, and its rows already summed to 56 of 60 minutes.
      - serious
      - The plan gives the CP-SAT run 4 minutes and the z3 sign-off run 25, closing at 55 minutes.
-     - The CI step times in doc/generation.rst, section Cost, each beside its row of the plan's budget.
+     - The CI step times in doc/ci.rst, each beside its row of the plan's budget.
    * - U5
      - A change of row template toward the kit's 0.74 um N fingers inside a work order would move the gate tracks, cap P fingers at 0.98 um and refold every 1.19 um PMOS.
      - serious

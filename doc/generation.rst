@@ -263,43 +263,9 @@ The tiers and the dropped flip tier were not measured apart on the whole library
 CI step times
 ~~~~~~~~~~~~~
 
-``make check`` prints the wall time of each of its steps. These come from the CI run named in
-section Sign-off, held to two cores, beside the plan's budget for each step:
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - plan's budget on two cores
-     - this run
-   * - install
-     - 3 min
-     - 23 s: a new .venv, filled from PyPI with an empty HOME, so with no pip cache
-   * - generate every cell and slice, both back ends
-     - 8 min
-     - 312 s (``make cells``, eight cells)
-   * - extract and characterise at two corners
-     - 7 min
-     - 133 s (five combinational cells)
-   * - route the block
-     - 5 min
-     - no such step yet
-   * - pytest
-     - 3 min
-     - 234 s (515 cases), 54 s over its row
-   * - signoff run of signoff/shwind.toml, benches and faults included
-     - 25 min
-     - 94 s (no benches yet; the three fault builds regenerate their cells with z3)
-   * - signoff run of signoff/shwind_cpsat.toml: drawn checks, logic and faults
-     - 4 min
-     - 62 s
-   * - the whole of .ci/run
-     - 60 min
-     - 858 s
-
-pytest is over its row by 54 s. Most of the rise since the previous note is the planted patches,
-each run on a copy of the project (42 of them now), and the order and refusal tests with both back
-ends; the whole run stays far inside its 60 minutes.
+doc/ci.rst gives the wall time of each step of ``make check`` in the latest two-core run of
+``.ci/run``, beside the plan's budget for each step. In that run the generation of every cell with
+both back ends took 377 s against the plan's 8 minutes.
 
 Growth
 ~~~~~~
@@ -567,9 +533,9 @@ The allowance and the back ends' bookkeeping are tested on small models and cell
 Sign-off
 --------
 
-The sign-off figures come from one run of ``.ci/run`` on a clean clone of commit acdebd3 with an
-empty HOME, on 2026-12-23, held to two cores of the 8-core host with ``taskset -c 0,1`` and nothing
-else running. The whole job took 14 minutes 18 seconds, against the 60-minute limit, and 515 pytest
+The sign-off figures of this section come from one run of ``.ci/run`` on a clean clone of commit
+acdebd3 with an empty HOME, on 2026-12-23, held to two cores of the 8-core host with ``taskset -c
+0,1`` and nothing else running. doc/ci.rst gives a later run, in which the routed check passes too. The whole job took 14 minutes 18 seconds, against the 60-minute limit, and 515 pytest
 cases passed.
 
 - ``signoff run signoff/shwind.toml`` ended in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef,

@@ -31,6 +31,7 @@ budget for this step is 5 minutes on two cores, and doc/generation.rst names the
 it.
 
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
+doc/ci.rst gives the wall time of each step in a two-core run.
 `make benchmark` runs the library exactly as `make cells` does, held to two cores (CPU 0 and 1),
 and records its wall time; then it generates every draft under tests/cases (schematics of the
 library's functions with other sizes and device orders) with both back ends, one process a cell and
@@ -92,7 +93,8 @@ It also needs Python 3.11 with the venv module, and klayout, z3-solver, ortools,
 and pytest and matplotlib for the tests and the benchmark's plot (all installed by `make` into
 .venv from PyPI), ngspice for
 the characteriser and the probe, OpenSTA (`sta`) for a test that reads our Liberty template back,
-and the ihp-sg13g2 kit under $PDK_ROOT.
+the ihp-sg13g2 kit under $PDK_ROOT, and OpenROAD-flow-scripts in $FLOW_HOME with the OpenROAD,
+Yosys and KLayout on PATH for the routed block.
 
 signoff/shwind.toml points its two corners at the committed Liberty and holds it and the committed
 LEF equal, in the rebuilt check, to what CI has just characterised into build/lib/ and generated
