@@ -85,7 +85,7 @@ on any detailed-routing DRC violation and on negative setup slack. Figures of th
      - 1992 um2, 37% of 5343 um2
    * - worst setup slack, typical
      - 0.75 ns, from a capture flop to its output port
-   * - slack of the path through our cells, typical, OpenSTA by hand
+   * - slack of the path through our cells, typical, from a separate OpenSTA run on the final database
      - 0.81 ns
    * - detailed-routing DRC
      - 0 after the last iteration (20 after the first, 14 of them Metal2 spacing)
@@ -124,7 +124,7 @@ time for the flow, and wrote the same database at every step (the flow's SHA-1 o
 
 The same routed database read with the slow Liberty of both libraries in OpenSTA, with the typical
 parasitics, leaves 0.37 ns of slack on the path through our cells and needs a 1.13 ns clock.
-This was one run by hand; the flow does not time the slow corner.
+This was a single OpenSTA run outside the flow, which does not time the slow corner.
 
 Open points
 -----------
@@ -133,4 +133,5 @@ Open points
   Liberty.
 - The flow times the typical corner only.
 - ``make check`` runs the block after characterisation, and ``make signoff`` builds it first, so
-  CI needs the flow at $FLOW_HOME; the plan's budget table does not have this step yet.
+  CI needs the flow at $FLOW_HOME. In the two-core CI run of doc/ci.rst the step took 69 s against
+  the plan's 5 minutes.
