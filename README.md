@@ -45,6 +45,14 @@ schematic level (two copies of the cell on one 10 fF node, enables on LOP and LO
 against the plan's fmax criterion; doc/cells.rst gives its results for cmos_tinv_x2 and the
 cmos_tbuf_x4 draft beside the kit's cells.
 
+`python -m shwind.bench.divider` is the post script of the divider benches. It reads the wrdata
+file divider.txt (v(lop) and Q0 to Q3) from $SIGNOFF_DIR, with the LO rate and VDD from
+$SIGNOFF_LO and $SIGNOFF_VDD, and prints ratio_error_pct over the last 16 of 24 LO periods. It
+prints duty_min_pct and duty_max_pct at VDD/2 and gap_ps at 0.45 V only when every phase runs at
+half the LO rate and the phases fire singly in the order Q0, Q1, Q2, Q3, so that a divider in its
+wrong mode fails every duty and gap row. A divider whose Q0 has not risen within 8 LO periods
+fails. The divider decks that will call it are not written yet.
+
 `make lib` regenerates the committed views: it copies the LEF into lef/, characterises the cells of cells/functions.toml at
 the corners of signoff/shwind.limits.toml (one ngspice process a table, JOBS at once), copies the
 Liberty into lib/ and writes the Verilog models with `shwind models`. `make compare` runs the same
@@ -69,7 +77,8 @@ The Python package has a folder per stage. shwind/layout/ holds the generator (r
 schematic reader, placement and routing models, the two solver back ends, drawing, LEF) and its
 benchmark. shwind/characterise/ holds the characteriser (arcs from the functions, ngspice decks,
 waveform measurements, the Liberty template and reader, the Verilog writer, the second simulations
-and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement, and the sizing studies.
+and the kit comparison). shwind/bench/ holds the fmax fixture of the tri-state cells and its measurement, the sizing studies
+and the divider measurements.
 shwind/block.py reads the routed block's figures. shwind/cli.py is the command line above them.
 The other benches, the slices and the tile of the plan get folders of their own when they are
 built.
