@@ -4,7 +4,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install cells extract characterise lib compare test signoff check benchmark sizing probe-gap block clean
+.PHONY: install cells extract characterise lib compare test signoff check benchmark sizing windmill probe-gap block clean
 
 $(PYTHON):
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -83,6 +83,13 @@ sizing: extract
 	$(SIZING) generate --jobs $(JOBS)
 	signoff extract signoff/sizing.toml $$(cat build/sizing/generated.txt)
 	$(SIZING) run --jobs $(JOBS) --run-name "on $$(date -u +%F) on the tree of $$(git describe --always --dirty)"
+
+# The windmill of kit cells on their extracted netlists, 1.0 to 3.5 GHz LO at both corners, through the
+# divider measurements (doc/divider.rst)
+KIT_WINDMILL = sg13g2_nor2_1 sg13g2_nor3_1 sg13g2_nor2_2
+windmill: install
+	$(EXTRACT) $(KIT_WINDMILL)
+	$(PYTHON) -m shwind.bench.windmill --jobs $(JOBS)
 
 # The test block through OpenROAD-flow-scripts from $FLOW_HOME, afresh in build/block on BLOCK_CORES
 # threads, with the final views copied to where signoff/shwind.toml reads them (doc/block.rst)
