@@ -84,12 +84,17 @@ sizing: extract
 	signoff extract signoff/sizing.toml $$(cat build/sizing/generated.txt)
 	$(SIZING) run --jobs $(JOBS) --run-name "on $$(date -u +%F) on the tree of $$(git describe --always --dirty)"
 
-# The windmill of kit cells on their extracted netlists, 1.0 to 3.5 GHz LO at both corners, through the
-# divider measurements (doc/divider.rst)
+# The windmill of kit cells and the start-up preview of our extracted units, each 1.0 to 3.5 GHz LO at
+# both corners through the divider measurements, then the 24 start-up runs at 2 and 1.5 GHz (doc/divider.rst)
 KIT_WINDMILL = sg13g2_nor2_1 sg13g2_nor3_1 sg13g2_nor2_2
-windmill: install
+WINDMILL = $(PYTHON) -m shwind.bench.windmill --jobs $(JOBS)
+windmill: extract
 	$(EXTRACT) $(KIT_WINDMILL)
-	$(PYTHON) -m shwind.bench.windmill --jobs $(JOBS)
+	for design in kit ours; do \
+	  $(WINDMILL) --design $$design && \
+	  $(WINDMILL) --design $$design --startup --startup-rate 2e9 && \
+	  $(WINDMILL) --design $$design --startup --startup-rate 1.5e9 || exit 1; \
+	done
 
 # The test block through OpenROAD-flow-scripts from $FLOW_HOME, afresh in build/block on BLOCK_CORES
 # threads, with the final views copied to where signoff/shwind.toml reads them (doc/block.rst)

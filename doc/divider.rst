@@ -41,7 +41,7 @@ period. Each rate from 1.0 to 3.5 GHz in 0.1 GHz steps is a run of its own at ea
 holds when every divider row of the specification (rate error at most 0.5%, duty from 20 to 27%,
 gap at least 0) holds.
 
-In the run of 2026-12-23 on the tree of the commit that adds this note (52 runs, 84 s on six
+In the run of 2026-12-23 on the working tree that became commit c8663ef (52 runs, 84 s on six
 threads):
 
 .. list-table::
@@ -61,6 +61,63 @@ Every rate below these holds as well. The plan's figures for the same windmill, 
 runs of the kit's SPICE netlists, are about 2.2 GHz typical and 1.5 GHz slow; the extracted cells
 agree at the slow corner and reach 0.2 GHz further at the typical one.
 
-This bench runs from ``make windmill`` and is not yet a [[bench]] of signoff/shwind.toml: the
-divider deck that it shares with our divider, the start-up preview and the sequential views of the
-latch and the units are still to come (signoff/pending).
+Start-up preview
+----------------
+
+The preview is the same bench on our extracted cells: one cmos_wmlead_x1 and three cmos_wmunit_x1
+(``--design ours``), with ideal wiring and the same ideal LO input gates. The lead slice's retimer
+does not exist yet, so RST is released directly, just after a rising edge of LOM (design reviews S1
+and T1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest LO rate that holds
+     - what fails
+   * - typ_1p20V_25C
+     - 2.5 GHz (duty 20.2 to 20.7%, gap 11.4 ps)
+     - from 2.6 GHz the phases no longer run at half the LO rate; at 1.0 GHz the gap at 0.45 V is
+       -0.06 ps
+   * - slow_1p08V_125C
+     - 1.5 GHz (duty 21.3 to 21.6%, gap 22.1 ps)
+     - from 1.6 GHz the rate
+
+Above those rates the latch loop fails first, as the plan expects of static NOR latches, so the
+preview does not reach the specification's 3 GHz typical nor its 2 GHz slow. Its gap at 0.45 V
+shrinks as the LO slows, because the LO edges of one ninth of the period get slower: 11.4 ps at 2.5
+GHz, 1.9 ps at 1.5 GHz and -0.06 ps at 1.0 GHz, typical. The specification judges the gap at 2 and
+3 GHz only.
+
+The start-up case of the plan (``--startup``): the divider is reset from each of the sixteen latch
+states set with .ic and released just after a rising edge of LOM, and from the state 0000 released
+at eight phases spread over one LO period. Each run goes on for 12 LO periods after the release, and
+it starts correctly when, over the last four, the phases rise in the order Q0, Q1, Q2, Q3 at half
+the LO rate, none with another. Runs of 2026-12-23 on the working tree of this note's commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - 2 GHz, typical
+     - 2 GHz, slow
+     - 1.5 GHz, typical
+     - 1.5 GHz, slow
+   * - our preview
+     - 24 of 24
+     - 0 of 24
+     - 24 of 24
+     - 24 of 24
+   * - kit-cell windmill
+     - 24 of 24
+     - 0 of 24
+     - 24 of 24
+     - 24 of 24
+
+No run starts wrongly at a rate where the divider runs: every run at 2 GHz slow fails because
+neither divider runs at that rate at all. The releases at eight phases include releases just before
+LOM rises, which design review T1 expects to be hazardous, and they started correctly here with the
+ideal LO input gates; the retimer bench of the lead slice is still the test of that window.
+
+These runs come from ``make windmill`` and are not yet [[bench]] entries of signoff/shwind.toml.
+The spec rows need the extracted divider macro, with its slices and phase bus, and stay pending.

@@ -138,7 +138,10 @@ with the duty at VDD/2 at 22.2% at both corners. 2.10 and 1.96 um give more gap 
 margin at the typical corner is 0.6 ps. The lead's output NOR is
 the same circuit, but only the unit was measured. A pull-up of 1.82 um did not generate within the
 allowance. The table of the run is in doc/sizing_figures.rst; these are single units with ideal LO,
-and the divider benches will measure the gap in place.
+and the divider benches will measure the gap in place. The start-up preview of doc/divider.rst, four
+extracted units with ideal wiring, already shows the gap in place changing with the LO rate: 11.4 ps
+at 2.5 GHz typical, 1.9 ps at 1.5 GHz and -0.06 ps at 1.0 GHz, because slower LO edges move the
+two NORs' switching points apart in time.
 
 Figures
 -------

@@ -115,3 +115,17 @@ def test_the_command_prints_figures(tmp_path, capsys):
     assert divider.main(["--wave", str(tmp_path / divider.WAVE), "--rate", str(RATE), "--vdd", str(VDD)]) == 0
     printed = capsys.readouterr().out
     assert "duty_min_pct = 22.5" in printed and "gap_ps = " in printed
+
+
+# ROTATION AFTER A START
+
+def test_rotation_over_the_last_periods():
+    stop = 24 * T
+    assert divider.rotates(waves(widths=(0.45 * T,) * 4), VDD, T, stop - 4 * T, stop)
+    assert not divider.rotates(waves(widths=(T,) * 4, together=True), VDD, T, stop - 4 * T, stop)
+    assert not divider.rotates(waves(widths=(0.45 * T,) * 4, order=(0, 2, 1, 3)), VDD, T, stop - 4 * T, stop)
+    assert not divider.rotates(waves(dead=True), VDD, T, stop - 4 * T, stop)
+    # a phase at the full LO rate is not a rotation
+    assert not divider.rotates(waves(widths=(0.2 * T,) * 4, spacing=0.25 * T), VDD, T, stop - 4 * T, stop)
+    with pytest.raises(DividerError):
+        divider.rotates(waves(periods=12), VDD, T, 20 * T, 24 * T)

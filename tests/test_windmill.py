@@ -59,3 +59,12 @@ def test_a_missing_netlist_fails(tmp_path):
     corner = Corner("typ", "tt", 1.2, 25.0)
     with pytest.raises(WindmillError):
         windmill.deck(corner, 2e9, {cell: tmp_path / f"{cell}.spice" for cell in windmill.KIT.values()}, "models")
+
+
+def test_startup_cases_are_the_plans_twenty_four():
+    cases = windmill.startup_cases(2e9)
+    assert len(cases) == 24 and all(case["reset"] for case in cases)
+    assert {tuple(case["state"]) for case in cases[:16]} == {(a, b, c, d) for a in (0, 1) for b in (0, 1)
+                                                            for c in (0, 1) for d in (0, 1)}
+    releases = sorted(case["release"] for case in cases[16:])
+    assert len(set(releases)) == 8 and releases[-1] - releases[0] == pytest.approx(7 / 8 / 2e9)

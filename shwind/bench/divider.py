@@ -122,6 +122,21 @@ def figures(waves, vdd, rate, periods=PERIODS, judged=JUDGED):
     return found
 
 
+def rotates(waves, vdd, period, start, stop):
+    """Within [start, stop] the phases rise through VDD/2 in the order Q0, Q1, Q2, Q3, none with another,
+    and each as often as half the LO rate gives (one more where a rise falls on the window's edge)."""
+    if not waves.time[0] <= start < stop <= waves.time[-1] * (1 + 1e-6):
+        raise DividerError(f"{waves.origin}: window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is outside the run")
+    merged = sorted((t, index) for index, name in enumerate(PHASES)
+                    for t in _crossings(waves.time, waves[name], vdd / 2).rises if start <= t <= stop)
+    expected = round((stop - start) / (2 * period))
+    counts = [sum(1 for _, index in merged if index == phase) for phase in range(len(PHASES))]
+    if expected < 1 or any(not expected <= count <= expected + 1 for count in counts):
+        return False
+    return all(k1 == (k0 + 1) % len(PHASES) and t1 - t0 >= TOGETHER * period
+               for (t0, k0), (t1, k1) in zip(merged, merged[1:]))
+
+
 def read(path):
     return measure.read_wrdata(path, ("lop",) + PHASES)
 

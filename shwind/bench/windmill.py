@@ -1,4 +1,4 @@
-"""The windmill of kit cells, the bar for our divider, through the divider measurements."""
+"""Windmill dividers of kit cells and of our extracted units, through the divider measurements."""
 
 import argparse
 import json
@@ -27,6 +27,8 @@ RELEASE_AFTER = 5e-12
 # Unit i: E = NOR(R, EN), EN = NOR(S, E), Q = NOR(LO, E), with S = Q(i+1) and R = Q(i-1). RST enters the
 # NOR that drives E in the lead unit (armed) and the NOR that drives EN in the others (disarmed).
 KIT = {"latch": "sg13g2_nor2_1", "reset": "sg13g2_nor3_1", "output": "sg13g2_nor2_2"}
+UNITS = {"lead": "cmos_wmlead_x1", "unit": "cmos_wmunit_x1"}
+DESIGNS = {"kit": KIT, "ours": UNITS}
 
 DECK = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True).from_string("""\
 * {{ title }}
@@ -40,10 +42,14 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vp lop 0 PULSE(0 {vdd} 0 {tr} {tr} {T/2-tr} {T})
 vm lom 0 PULSE({vdd} 0 0 {tr} {tr} {T/2-tr} {T})
-vrst rst 0 PWL(0 {vdd} {{ release }} {vdd} {{ release_end }} 0)
-* ideal LO input gates: both internal LO lines held high while RST is high
-blopi lopi 0 V = max(v(lop), v(rst))
-blomi lomi 0 V = max(v(lom), v(rst))
+vrst rst 0 {{ rst }}
+vhold hold 0 PWL(0 {vdd} {{ release }} {vdd} {{ release_end }} 0)
+* ideal LO input gates: both internal LO lines held high until the release
+blopi lopi 0 V = max(v(lop), v(hold))
+blomi lomi 0 V = max(v(lom), v(hold))
+{%- for line in ics %}
+{{ line }}
+{%- endfor %}
 {%- for line in instances %}
 {{ line }}
 {%- endfor %}
@@ -92,9 +98,24 @@ def instances(ports):
     return lines
 
 
-def deck(corner, rate, netlists, models):
+def unit_instances(ports):
+    """Our preview: the lead unit and three plain units, wired ideally."""
+    lines = []
+    for unit in range(4):
+        cell = UNITS["lead"] if unit == 0 else UNITS["unit"]
+        nets = {"LO": "lomi" if unit % 2 == 0 else "lopi", "S": f"q{(unit + 1) % 4}", "R": f"q{(unit - 1) % 4}",
+                "RST": "rst", "Q": f"q{unit}", "VDD": "vdd", "VSS": "vss"}
+        lines.append(f"xu{unit} " + _wire(ports[cell], nets, cell))
+    return lines
+
+
+def deck(corner, rate, netlists, models, design="kit", release=None, reset=True, state=None, periods=None):
+    """A run of periods LO periods (the divider's 24 unless given). RST and the LO hold fall together at
+    release, by default just after the rising edge of LOM in LO period RELEASE_PERIOD; with reset off, RST
+    stays low and only the LO lines are held. state sets E0..E3 with .ic, each EN its complement."""
+    cells = DESIGNS[design]
     ports = {}
-    for cell in KIT.values():
+    for cell in cells.values():
         path = Path(netlists[cell])
         if not path.is_file():
             raise WindmillError(f"no extracted netlist {path}: run signoff extract on the kit cells")
@@ -103,12 +124,24 @@ def deck(corner, rate, netlists, models):
         except FmaxError as error:
             raise WindmillError(f"{path}: {error}") from None
     period = 1 / rate
-    release = RELEASE_PERIOD * period + period / 2 + period / 9 + RELEASE_AFTER
-    return DECK.render(title=f"windmill of kit cells at {rate / 1e9:.1f} GHz LO, {corner.name}", models=models,
-                       corner=corner, netlists=[str(Path(netlists[cell]).resolve()) for cell in KIT.values()],
+    if release is None:
+        release = RELEASE_PERIOD * period + period / 2 + period / 9 + RELEASE_AFTER
+    periods = periods or divider.PERIODS
+    lines = instances(ports) if design == "kit" else unit_instances(ports)
+    ics = []
+    if state is not None:
+        for unit, bit in enumerate(state):
+            if design == "kit":
+                e, en = f"e{unit}", f"en{unit}"
+            else:
+                e, en = f"xu{unit}.e", f"xu{unit}.en"
+            ics.append(f".ic v({e})={corner.vdd * bit:g} v({en})={corner.vdd * (1 - bit):g}")
+    rst = (f"PWL(0 {{vdd}} {release:.6g} {{vdd}} {release + 10e-12:.6g} 0)" if reset else "DC 0")
+    return DECK.render(title=f"windmill of {design} cells at {rate / 1e9:.1f} GHz LO, {corner.name}", models=models,
+                       corner=corner, netlists=[str(Path(netlists[cell]).resolve()) for cell in cells.values()],
                        period=f"{period:.9g}", release=f"{release:.6g}", release_end=f"{release + 10e-12:.6g}",
-                       instances=instances(ports), phases=divider.PHASES, load=f"{LOAD:.4g}",
-                       step=f"{period / STEPS:.4g}", stop=f"{divider.PERIODS * period * (1 + 1e-6):.9g}", wave=divider.WAVE,
+                       instances=lines, rst=rst, ics=ics, phases=divider.PHASES, load=f"{LOAD:.4g}",
+                       step=f"{period / STEPS:.4g}", stop=f"{periods * period * (1 + 1e-6):.9g}", wave=divider.WAVE,
                        done=characterise.DONE)
 
 
@@ -152,26 +185,55 @@ def highest(results):
     return top, sorted(rate for rate, good in results if not good and rate < top)
 
 
+STARTUP_RATE = 2e9
+STARTUP_AFTER = 12              # LO periods run after the release
+STARTUP_JUDGED = 4              # the last ones, which must rotate
+
+
+def startup_cases(rate=STARTUP_RATE):
+    """The plan's start-up case: reset from each of the sixteen latch states set with .ic, released just
+    after a rising edge of LOM, then from the state 0000 released at eight phases of one LO period."""
+    period = 1 / rate
+    cases = []
+    for number in range(16):
+        state = [(number >> unit) & 1 for unit in range(4)]
+        release = RELEASE_PERIOD * period + period / 2 + period / 9 + RELEASE_AFTER
+        cases.append({"name": "state_" + "".join(str(bit) for bit in state), "state": state, "reset": True,
+                      "release": release})
+    for step in range(8):
+        cases.append({"name": f"release_{step}_8", "state": [0, 0, 0, 0], "reset": True,
+                      "release": RELEASE_PERIOD * period + step * period / 8})
+    return cases
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shwind.bench.windmill")
     parser.add_argument("--netlists", default=str(EXTRACTED))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", default="build/windmill/results.json")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="kit",
+                        help="kit cells, or our extracted lead unit and three units")
+    parser.add_argument("--out", help="default: FOLDER/DESIGN/results.json")
+    parser.add_argument("--startup", action="store_true", help="the 24 start-up runs instead of the rates")
+    parser.add_argument("--startup-rate", type=float, default=STARTUP_RATE, help="LO rate of the start-up runs, Hz")
     args = parser.parse_args(argv)
+    args.folder = str(Path(args.folder) / args.design)
+    args.out = args.out or str(Path(args.folder) / "results.json")
     try:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise WindmillError("PDK_ROOT is not set")
         models, init = str(characterise.models_lib(pdk_root)), characterise.spiceinit(pdk_root)
         bounds = limits(args.limits)
-        netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in KIT.values()}
+        netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in DESIGNS[args.design].values()}
+        if args.startup:
+            return startup(args, netlists, models, init, args.startup_rate)
         jobs = []
         for corner in characterise.corners(args.limits):
             for rate in RATES:
                 name = f"{corner.name}_{rate / 1e9:.1f}g"
-                job = characterise.Job(name, Path(args.folder) / name, deck(corner, rate, netlists, models),
+                job = characterise.Job(name, Path(args.folder) / name, deck(corner, rate, netlists, models, args.design),
                                        [divider.WAVE], init)
                 job.extra = {"corner": corner, "rate": rate}
                 jobs.append(job)
@@ -197,6 +259,34 @@ def main(argv=None):
     except (WindmillError, CharacteriseError, OSError, ValueError) as error:
         print(f"windmill: {error}", file=sys.stderr)
         return 1
+
+
+def startup(args, netlists, models, init, rate=STARTUP_RATE):
+    period = 1 / rate
+    jobs = []
+    for corner in characterise.corners(args.limits):
+        for case in startup_cases(rate):
+            periods = int(case["release"] / period) + 1 + STARTUP_AFTER
+            name = f"startup_{rate / 1e9:g}g_{corner.name}_{case['name']}"
+            text = deck(corner, rate, netlists, models, args.design, case["release"], case["reset"], case["state"],
+                        periods)
+            job = characterise.Job(name, Path(args.folder) / name, text, [divider.WAVE], init)
+            job.extra = {"corner": corner, "case": case, "stop": periods * period}
+            jobs.append(job)
+    characterise.run_all(jobs, args.jobs, report=lambda text: None)
+    found = {}
+    for job in jobs:
+        corner, stop = job.extra["corner"], job.extra["stop"]
+        waves = divider.read(job.folder / divider.WAVE)
+        good = divider.rotates(waves, corner.vdd, period, stop - STARTUP_JUDGED * period, stop)
+        found.setdefault(corner.name, {})[job.extra["case"]["name"]] = good
+    for corner, cases in found.items():
+        bad = sorted(name for name, good in cases.items() if not good)
+        print(f"{corner}: {len(cases) - len(bad)} of {len(cases)} start-up runs end in the correct rotation"
+              + (f"; not: {', '.join(bad)}" if bad else ""))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).with_name(f"startup_{rate / 1e9:g}g.json").write_text(json.dumps(found, indent=2) + "\n")
+    return 0
 
 
 if __name__ == "__main__":

@@ -52,7 +52,8 @@ prints duty_min_pct and duty_max_pct at VDD/2 and gap_ps at 0.45 V only when eve
 half the LO rate and the phases fire singly in the order Q0, Q1, Q2, Q3, so that a divider in its
 wrong mode fails every duty and gap row. A divider whose Q0 has not risen within 8 LO periods
 fails. The divider decks that will call it are not written yet. `make windmill` runs the windmill
-of kit cells through it from 1.0 to 3.5 GHz LO at both corners (doc/divider.rst).
+of kit cells and the start-up preview of our extracted units through it, from 1.0 to 3.5 GHz LO at
+both corners, and the 24 start-up runs of each at 2 and 1.5 GHz (doc/divider.rst).
 
 `make lib` regenerates the committed views: it copies the LEF into lef/, characterises the cells of cells/functions.toml at
 the corners of signoff/shwind.limits.toml (one ngspice process a table, JOBS at once), copies the
