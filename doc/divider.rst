@@ -93,7 +93,7 @@ The start-up case of the plan (``--startup``): the divider is reset from each of
 states set with .ic and released just after a rising edge of LOM, and from the state 0000 released
 at eight phases spread over one LO period. Each run goes on for 12 LO periods after the release, and
 it starts correctly when, over the last four, the phases rise in the order Q0, Q1, Q2, Q3 at half
-the LO rate, none with another. Runs of 2026-12-23 on the working tree of this note's commit:
+the LO rate, none with another. Runs of 2026-12-23 on the working tree that became commit 7c11737:
 
 .. list-table::
    :header-rows: 1
