@@ -84,3 +84,13 @@ def test_one_drc_violation_fails(run, tmp_path, capsys):
         shutil.copytree(run, work / kind / block.PLATFORM / block.DESIGN / block.VARIANT)
     assert main(["block", "--work", str(work)]) == 1
     assert "1 detailed-routing DRC violation" in capsys.readouterr().err
+
+
+def test_slack_just_below_zero_fails_and_zero_passes(run):
+    result = block.figures(run, run)
+    result.worst_slack_ns = 0.0
+    assert block.judge(result) == []
+    result.worst_slack_ns = -0.001
+    assert block.judge(result) == ["worst setup slack -0.00 ns"]
+    result.drc = 1
+    assert len(block.judge(result)) == 2
