@@ -1,9 +1,10 @@
 """The characterisation of a library at its corners, and the Liberty text that it gives."""
 
+import dataclasses
 import json
 from pathlib import Path
 
-from . import run
+from . import constraints, run
 from .functions import arcs as cell_arcs, input_sides, quiet_sides
 from .run import (FANOUT, GRID, TEMPLATES, CharacteriseError, arc_job, arc_tables,
                   capacitance_job, leakage, leakage_job, pin_capacitance)
@@ -35,9 +36,25 @@ def _disabled_sides(cell, output):
     return [tuple(state.items()) for state in cell.states() if output.three_state(state)]
 
 
-def jobs_first(cells, corner, netlists, models, init, root, grid=GRID):
-    """Every run of a corner that needs no other: arc tables, plain pin charge, driver-off charge, leakage."""
+def screening_jobs(cells, corner, netlists, models, init, root):
+    """A run at the grid's four corners of every arc with more side states than the screen takes whole."""
     jobs = []
+    for cell in cells:
+        netlist = Path(netlists) / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"no extracted netlist {netlist}: run signoff extract first")
+        for arc in cell_arcs(cell):
+            if arc.kind != "three_state_disable" and len(arc.sides) > run.SCREEN_MOST:
+                jobs.append(arc_job(cell, arc, corner, netlist.resolve(), models, init,
+                                    Path(root) / corner.name / cell.name / f"screen_{arc.key}", run.SCREEN_GRID))
+    return jobs
+
+
+def jobs_first(cells, corner, netlists, models, init, root, grid=GRID, kept=None):
+    """Every run of a corner that needs no other: arc tables, plain pin charge, driver-off charge, leakage,
+    and the constraints of the sequential cells. kept gives the side states that the screen left of an arc."""
+    jobs = []
+    kept = kept or {}
     for cell in cells:
         netlist = Path(netlists) / f"{cell.name}.spice"
         if not netlist.is_file():
@@ -45,7 +62,11 @@ def jobs_first(cells, corner, netlists, models, init, root, grid=GRID):
         folder = Path(root) / corner.name / cell.name
         for arc in cell_arcs(cell):
             make = run.disable_job if arc.kind == "three_state_disable" else arc_job
-            jobs.append(make(cell, arc, corner, netlist.resolve(), models, init, folder / arc.key, grid))
+            simulated = dataclasses.replace(arc, sides=kept.get(arc.key, arc.sides))
+            job = make(cell, simulated, corner, netlist.resolve(), models, init, folder / arc.key, grid)
+            job.extra["arc"] = arc
+            job.extra["simulated"] = simulated.sides
+            jobs.append(job)
         for pin in cell.inputs:
             sides = input_sides(cell, pin)
             if not sides:
@@ -71,6 +92,19 @@ def jobs_first(cells, corner, netlists, models, init, root, grid=GRID):
         job = leakage_job(cell, corner, netlist.resolve(), models, init, folder / "leakage")
         job.extra.update(cell=cell.name)
         jobs.append(job)
+        if cell.latch is None:
+            continue
+        for pin in dict.fromkeys(cell.latch.pins()):
+            for index, side in enumerate(constraints.pulse_sides(cell, pin)):
+                job = constraints.pulse_job(cell, pin, side, corner, netlist.resolve(), models, init,
+                                            folder / f"pulse_{pin}_{index}")
+                job.extra.update(kind="pulse")
+                jobs.append(job)
+        for pin, related in cell.latch.recovery.items():
+            job = constraints.recovery_job(cell, pin, related, corner, netlist.resolve(), models, init,
+                                           folder / f"recovery_{pin}")
+            job.extra.update(kind="recovery")
+            jobs.append(job)
     return jobs
 
 
@@ -93,7 +127,10 @@ def jobs_loaded(cells, corner, netlists, models, init, root, plain):
 
 
 def characterise_corner(cells, corner, netlists, areas, models, init, root, processes, report=print, grid=GRID):
-    jobs = jobs_first(cells, corner, netlists, models, init, root, grid)
+    screens = screening_jobs(cells, corner, netlists, models, init, root)
+    run.run_all(screens, processes, report=report)
+    kept = {job.extra["arc"].key: run.slowest_sides(job, corner.vdd) for job in screens}
+    jobs = jobs_first(cells, corner, netlists, models, init, root, grid, kept)
     run.run_all(jobs, processes, report=report)
     plain = {}
     for job in jobs:
@@ -113,13 +150,23 @@ def characterise_corner(cells, corner, netlists, areas, models, init, root, proc
     for cell in cells:
         if cell.name not in areas:
             raise CharacteriseError(f"no area for {cell.name}: generate the cell first")
-        entry = {"name": cell.name, "area": areas[cell.name], "inputs": [], "outputs": [], "leakage": []}
-        extra = {"plain_pf": {}, "fanout_pf": {}, "fanout_load_pf": {}, "off_pf": {}}
+        entry = {"name": cell.name, "area": areas[cell.name], "inputs": [], "outputs": [], "leakage": [],
+                 "latch": _latch(cell)}
+        extra = {"plain_pf": {}, "fanout_pf": {}, "fanout_load_pf": {}, "off_pf": {}, "pulse_ns": {},
+                 "recovery": {}}
         hidden = {}
         for job in jobs:
             if job.extra.get("cell") != cell.name:
                 continue
-            if "states" in job.extra:
+            if job.extra.get("kind") == "pulse":
+                widths = constraints.pulse_widths(job, corner.vdd)
+                old = extra["pulse_ns"].get(job.extra["pin"], [0.0] * len(widths))
+                extra["pulse_ns"][job.extra["pin"]] = [max(pair) for pair in zip(old, widths)]
+            elif job.extra.get("kind") == "recovery":
+                recovery, removal, bad = constraints.recovery_removal(job, corner.vdd)
+                extra["recovery"][job.extra["pin"]] = {"related": job.extra["related"], "recovery_ns": recovery,
+                                                       "removal_ns": removal, "disturbed_s": bad}
+            elif "states" in job.extra:
                 entry["leakage"] = [{"when": when, "value": value} for when, value in leakage(job, corner.vdd)]
             elif job.extra.get("kind") == "off":
                 extra["off_pf"][job.extra["pin"]] = pin_capacitance(job, corner.vdd)
@@ -134,8 +181,19 @@ def characterise_corner(cells, corner, netlists, areas, models, init, root, proc
             rise, fall = fanout[(cell.name, pin)]
             extra["plain_pf"][pin] = plain[(cell.name, pin)]
             extra["fanout_pf"][pin] = (rise, fall)
+            checks = []
+            if pin in extra["pulse_ns"]:
+                # A high pulse: Liberty's rise_constraint of min_pulse_width, with a margin over the least
+                checks.append({"pin": pin, "kind": "min_pulse_width", "name": "rise_constraint",
+                               "template": "width_4", "values": [constraints.PULSE_MARGIN * value
+                                                                 for value in extra["pulse_ns"][pin]]})
+            if pin in extra["recovery"]:
+                found = extra["recovery"][pin]
+                for kind in ("recovery", "removal"):
+                    checks.append({"pin": found["related"], "kind": f"{kind}_falling", "name": "fall_constraint",
+                                   "template": "scalar", "values": [found[f"{kind}_ns"]]})
             entry["inputs"].append({"name": pin, "capacitance": (rise + fall) / 2,
-                                    "rise_capacitance": rise, "fall_capacitance": fall,
+                                    "rise_capacitance": rise, "fall_capacitance": fall, "checks": checks,
                                     "power": [{"name": name, "values": values}
                                               for name, values in hidden.get(pin, {}).items()]})
         for output in cell.outputs:
@@ -158,9 +216,10 @@ def characterise_corner(cells, corner, netlists, areas, models, init, root, proc
                           "tables": [{"name": name, "rows": tables[name]} for name in TABLE_ORDER
                                      if name in tables]}
                 pin["timing"].append(timing)
-                if "rise_power" in tables:
+                if "rise_power" in tables or "fall_power" in tables:
                     pin["power"].append({"pin": arc.pin, "when": when, "tables": [
-                        {"name": name, "rows": tables[name]} for name in ("rise_power", "fall_power")]})
+                        {"name": name, "rows": tables[name]} for name in ("rise_power", "fall_power")
+                        if name in tables]})
 
             # The output has no edge of its own as the driver turns off. The disable arc carries the
             # enable arc's transitions, so that a load on the bus is timed with a driven edge.
@@ -177,9 +236,18 @@ def characterise_corner(cells, corner, netlists, areas, models, init, root, proc
     return data, figures
 
 
+def _latch(cell):
+    if cell.latch is None:
+        return None
+    names = {0: "L", 1: "H"}
+    return {"clear": cell.latch.clear.text, "preset": cell.latch.preset.text,
+            "var1": names[cell.latch.var1], "var2": names[cell.latch.var2]}
+
+
 def liberty_text(data, corner, grid=GRID):
     return TEMPLATES.get_template("library.lib.j2").render(
-        library=library_name(corner), corner=corner, slews=grid[0], loads=grid[1], cells=data["cells"])
+        library=library_name(corner), corner=corner, slews=grid[0], loads=grid[1], cells=data["cells"],
+        constraint_slews=constraints.CONSTRAINT_SLEWS_NS)
 
 
 def write(path, text):

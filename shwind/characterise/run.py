@@ -32,6 +32,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # the slowest output at that load to settle; a run that has not settled by the next edge fails.
 LEAD = 20e-12
 SETTLE_BASE = 300e-12
+SETTLE_LATCH = 1e-9       # an edge that sets or clears a latch goes round its loop before the output moves
 SETTLE_OHMS = 60e3
 SETTLED = 0.01            # share of VDD
 STEP_SHARE = 1 / 400     # of the window: the largest time step, within the two bounds below
@@ -87,12 +88,12 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def window(slew_ns, load_pf):
-    return ramp(slew_ns) + SETTLE_BASE + SETTLE_OHMS * load_pf * 1e-12
+def window(slew_ns, load_pf, base=SETTLE_BASE):
+    return ramp(slew_ns) + base + SETTLE_OHMS * load_pf * 1e-12
 
 
-def point_times(slew_ns, load_pf):
-    span = window(slew_ns, load_pf)
+def point_times(slew_ns, load_pf, base=SETTLE_BASE):
+    span = window(slew_ns, load_pf, base)
     t0 = LEAD
     t1 = t0 + span
     return t0, t1, t1 + span
@@ -164,26 +165,53 @@ def level(value, vdd):
     return f"{vdd:g}" if value else "0"
 
 
+def state_nodes(cell):
+    """The nodes of the deck that hold a sequential cell's IQ and IQN: a port's own node, or the net
+    inside the instance."""
+    if cell.latch is None:
+        return {}
+    ports = {port.lower() for port in cell.ports}
+    return {name: (net.lower() if net.lower() in ports else f"xdut.{net.lower()}")
+            for name, net in cell.latch.nets.items()}
+
+
+def initial_state(cell, side, vdd):
+    """Levels of the state nodes for a side state that gives IQ: .ic values, one per state variable. The
+    pin that moves is low at the start: a side state holds IQ with it low, and an arc's also with it high."""
+    if cell is None or cell.latch is None:
+        return {}
+    state = dict(side)
+    if "IQ" not in state:
+        raise CharacteriseError(f"{cell.name}: a side state of a sequential cell has no IQ")
+    values = cell.values({**{name: 0 for name in cell.inputs}, **state})
+    return {name: level(values[name], vdd) for name in state_nodes(cell)}
+
+
 def table_deck(cell, corner, netlist, models, pin, output, start, sides, points, vectors, loaded, floating, title,
                held=False):
+    # The other outputs carry the least load of the grid, as the cell's own next gate would
+    others = [item.name for item in cell.outputs if item.name != output] if loaded else []
     return TEMPLATES.get_template("table.sp.j2").render(
         title=title, models=models, corner=corner, netlist=netlist, cell=cell.name, ports=cell.ports,
         pin=pin, output=output, start=level(start, corner.vdd), other=level(1 - start, corner.vdd),
         sides=[name for name in cell.inputs if name != pin and name != output] if sides else [],
-        points=points, vectors=vectors, loaded=loaded, floating=floating, held=held, done=DONE)
+        points=points, vectors=vectors, loaded=loaded, floating=floating, held=held, done=DONE,
+        state=state_nodes(cell), others=others, least_load=f"{LOADS_PF[0] * 1e-12:.6g}")
 
 
-def _point(index, slew_ns, load_pf, side, vdd, out0=0.0):
+def _point(index, slew_ns, load_pf, side, vdd, out0=0.0, cell=None, base=SETTLE_BASE):
     # The times as the deck prints them, so that every window ends inside the run
-    t0, t1, stop = (float(f"{time:.6g}") for time in point_times(slew_ns, load_pf))
+    t0, t1, stop = (float(f"{time:.6g}") for time in point_times(slew_ns, load_pf, base))
     step = min(STEP_MOST, max(STEP_LEAST, (t1 - t0) * STEP_SHARE))
     return {"file": f"point_{index}.txt", "ramp": f"{ramp(slew_ns):.6g}", "t0": f"{t0:.6g}",
             "t1": f"{t1:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.3g}", "load": f"{load_pf * 1e-12:.6g}",
-            "out0": f"{out0:g}", "side": {name: level(value, vdd) for name, value in side},
+            "out0": f"{out0:g}", "side": {name: level(value, vdd) for name, value in side if name != "IQ"},
+            "ic": initial_state(cell, side, vdd),
             "slew": slew_ns, "load_pf": load_pf, "times": (t0, t1, stop), "side_state": side}
 
 
 # ARC TABLES
+ASYNCHRONOUS = ("preset", "clear")
 
 def arc_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
     """The arc's whole table at one corner, every side state, slew and load, in one process. An enable
@@ -191,7 +219,8 @@ def arc_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
     enable drives it."""
     points = []
     enable = arc.kind == "three_state_enable"
-    start = 0 if arc.sense == "positive_unate" else 1
+    # A pin that clears or presets the latch asserts by rising, whichever way the output goes
+    start = 0 if arc.sense == "positive_unate" or arc.kind in ASYNCHRONOUS else 1
     output = next(item for item in cell.outputs if item.name == arc.output)
     for side in arc.sides:
         state = dict(side)
@@ -201,7 +230,8 @@ def arc_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
             out0 = 0.0 if driven else corner.vdd
         for slew_ns in grid[0]:
             for load_pf in grid[1]:
-                points.append(_point(len(points), slew_ns, load_pf, side, corner.vdd, out0))
+                points.append(_point(len(points), slew_ns, load_pf, side, corner.vdd, out0, cell,
+                                     SETTLE_LATCH if arc.kind in ASYNCHRONOUS else SETTLE_BASE))
     deck = table_deck(cell, corner, netlist, models, arc.pin, arc.output, start, True, points,
                       [f"v({arc.pin.lower()})", f"v({arc.output.lower()})", "i(vvdd)"],
                       loaded=True, floating=enable, title=f"{arc.key} at {corner.name}")
@@ -229,10 +259,9 @@ def _edge_figures(waves, pin, output, pin_edge, out_edge, vdd, begin, end, load_
     return time_delay, time_slew, energy
 
 
-def arc_tables(job, vdd):
-    """cell_rise, rise_transition, cell_fall, fall_transition and the two energies of one arc, each point
-    from the side state with the greatest delay for that output edge. An enable run yields the enable
-    tables only: its second edge turns the driver off."""
+def _candidates(job, vdd):
+    """Delay, slew and energy of every edge of every point, keyed by output edge and grid point, each with
+    the point's side state."""
     arc, start = job.extra["arc"], job.extra["start"]
     pin, output = arc.pin.lower(), arc.output.lower()
     enable = arc.kind == "three_state_enable"
@@ -245,7 +274,10 @@ def arc_tables(job, vdd):
         if waves.time[-1] < stop * 0.999:
             raise MeasureError(f"{waves.origin}: run ends at {waves.time[-1]:.4g} s, before {stop:.4g} s")
         edges = [(first_edge, t0, t1), (second_edge, t1, stop)]
-        if enable:
+        if arc.kind in ASYNCHRONOUS:
+            # Only the asserting edge moves the output: the release leaves the stored value
+            edges = [(first_edge, t0, t1, "rise" if arc.kind == "preset" else "fall")]
+        elif enable:
             driven = job.extra["output"].function({**dict(point["side_state"]), arc.pin: 1 - start})
             edges = [(first_edge, t0, t1, "rise" if driven else "fall")]
         else:
@@ -256,7 +288,16 @@ def arc_tables(job, vdd):
         for pin_edge, begin, end, out_edge in edges:
             figures = _edge_figures(waves, pin, output, pin_edge, out_edge, vdd, begin, end,
                                     point["load_pf"], out_edge == "rise")
-            candidates.setdefault((out_edge, key), []).append((figures[0], figures))
+            candidates.setdefault((out_edge, key), []).append((figures[0], figures, point["side_state"]))
+    return candidates
+
+
+def arc_tables(job, vdd):
+    """cell_rise, rise_transition, cell_fall, fall_transition and the two energies of one arc, each point
+    from the side state with the greatest delay for that output edge. An enable run yields the enable
+    tables only: its second edge turns the driver off."""
+    candidates = {key: [(value, figures) for value, figures, _ in found]
+                  for key, found in _candidates(job, vdd).items()}
     tables = {}
     for (out_edge, key), found in candidates.items():
         _, (time_delay, time_slew, energy) = measure.slowest(found)
@@ -266,6 +307,26 @@ def arc_tables(job, vdd):
     slews, loads = job.extra["grid"]
     return {name: [[values[(slew, load)] for load in loads] for slew in slews]
             for name, values in tables.items()}
+
+
+# SIDE STATES
+# An arc with more side states than SCREEN_MOST is first run at the four corners of the grid, and its
+# tables then come from the side states that are the slowest at one of those points for either output
+# edge. A side state that is slowest only between them is missed by what separates it from these, which
+# on the windmill units' LO arcs is well inside the 5% that signoff's arcs check allows.
+SCREEN_MOST = 2
+SCREEN_GRID = ((SLEWS_NS[0], SLEWS_NS[-1]), (LOADS_PF[0], LOADS_PF[-1]))
+
+
+def slowest_sides(job, vdd):
+    """The side states of a screening run that are the slowest at one of its points for one output edge."""
+    kept = []
+    for found in _candidates(job, vdd).values():
+        _, _, side = max(found, key=lambda candidate: candidate[0])
+        if side not in kept:
+            kept.append(side)
+    order = {side: index for index, side in enumerate(job.extra["arc"].sides)}
+    return tuple(sorted(kept, key=order.__getitem__))
 
 
 # DISABLE
@@ -280,7 +341,7 @@ def disable_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
     start = 1 if arc.sense == "negative_unate" else 0
     for side in arc.sides:
         for slew_ns in grid[0]:
-            points.append(_point(len(points), slew_ns, 0.0, side, corner.vdd))
+            points.append(_point(len(points), slew_ns, 0.0, side, corner.vdd, cell=cell))
     deck = table_deck(cell, corner, netlist, models, arc.pin, arc.output, start, True, points,
                       [f"v({arc.pin.lower()})", "i(vhold)"], loaded=False, floating=False,
                       title=f"{arc.key} at {corner.name}", held=True)
@@ -332,7 +393,7 @@ def hidden_job(cell, pin, sides, corner, netlist, models, init, folder, grid=GRI
     for slew_ns in grid[0]:
         for side in sides:
             for start in (0, 1):
-                point = _point(len(points), slew_ns, 0.0, side, corner.vdd)
+                point = _point(len(points), slew_ns, 0.0, side, corner.vdd, cell=cell)
                 point.update(vstart=level(start, corner.vdd), vother=level(1 - start, corner.vdd), start=start)
                 points.append(point)
     deck = table_deck(cell, corner, netlist, models, pin, pin, 0, True, points, [f"v({pin.lower()})", "i(vvdd)"],
@@ -360,7 +421,8 @@ def hidden_energy(job, vdd):
 
 def capacitance_job(cell, pin, sides, corner, netlist, models, init, folder, load_pf, output=None, title=""):
     """The charge through one pin over a rise and a fall, for each side state."""
-    points = [_point(index, CAPACITANCE_SLEW_NS, load_pf, side, corner.vdd) for index, side in enumerate(sides)]
+    points = [_point(index, CAPACITANCE_SLEW_NS, load_pf, side, corner.vdd, cell=cell)
+              for index, side in enumerate(sides)]
     loaded = output is not None and load_pf > 0
     deck = table_deck(cell, corner, netlist, models, pin, output or pin, 0, True, points,
                       [f"v({pin.lower()})", "i(vin)"], loaded=loaded, floating=False, title=title)
@@ -392,30 +454,56 @@ def pin_capacitance(job, vdd):
 # LEAKAGE
 
 def leakage_job(cell, corner, netlist, models, init, folder):
+    """One operating point for each input state, and in a sequential cell for each stored value that
+    the inputs hold, the state nodes steered to it with .nodeset."""
     states = []
-    for index, state in enumerate(cell.states()):
-        states.append({"file": f"state_{index}.txt", "values": state,
-                       "levels": {name: level(value, corner.vdd) for name, value in state.items()}})
+    for state in cell.stable():
+        if not cell.holds(state):
+            continue
+        inputs = {name: value for name, value in state.items() if name != "IQ"}
+        states.append({"file": f"state_{len(states)}.txt", "values": inputs, "state": state,
+                       "levels": {name: level(value, corner.vdd) for name, value in inputs.items()},
+                       "ic": initial_state(cell, tuple(state.items()), corner.vdd)})
     deck = TEMPLATES.get_template("leakage.sp.j2").render(
         title=f"{cell.name} leakage at {corner.name}", models=models, corner=corner, netlist=netlist,
-        cell=cell.name, ports=cell.ports, inputs=cell.inputs, states=states, done=DONE)
+        cell=cell.name, ports=cell.ports, inputs=cell.inputs, states=states, done=DONE, nodes=state_nodes(cell))
     job = Job(f"{corner.name} {cell.name} leakage", Path(folder), deck, [state["file"] for state in states], init)
-    job.extra = {"states": states}
+    job.extra = {"states": states, "model": cell}
     return job
 
 
+def leakage_condition(cell, state):
+    """The `when` of a leakage state: the inputs, and for a sequential cell the outputs too, since Liberty
+    cannot name the stored value. States that the pins cannot tell apart share one condition."""
+    inputs = {name: value for name, value in state.items() if name != "IQ"}
+    if cell is None or cell.latch is None:
+        return condition(inputs)
+    values = cell.values(state)
+    return condition({**inputs, **{output.name: output.function(values) for output in cell.outputs}})
+
+
 def leakage(job, vdd):
-    """Leakage power in pW of every input state at the operating point."""
-    found = []
+    """Leakage power in pW of every input state at the operating point, the mean of the stored values
+    that share one condition."""
+    found = {}
+    cell = job.extra.get("model")
     for state in job.extra["states"]:
-        names = ["vdd"] + [f"level_{pin}" for pin in state["values"]]
+        nodes = list(state.get("ic", {}))
+        names = ["vdd"] + [f"level_{pin}" for pin in state["values"]] + [f"node_{name}" for name in nodes]
         waves = measure.read_wrdata(job.folder / state["file"], names, least=1)
         if len(waves.time) != 1:
             raise MeasureError(f"{waves.origin}: {len(waves.time)} rows, not one operating point")
+
+        # A latch that settled to the other stored value would give that value's leakage
+        for name in nodes:
+            wanted = float(state["ic"][name])
+            if abs(float(waves[f"node_{name}"][0]) - wanted) > SETTLED * 10 * vdd:
+                raise MeasureError(f"{waves.origin}: {name} settled at {float(waves[f'node_{name}'][0]):.3g} V, "
+                                   f"not at {wanted:g} V")
 
         # Every source's power: the inputs that sit at VDD feed gate leakage too
         power = -float(waves["vdd"][0]) * vdd
         for pin, value in state["values"].items():
             power -= float(waves[f"level_{pin}"][0]) * (vdd if value else 0.0)
-        found.append((condition(state["values"]), power * 1e12))
-    return found
+        found.setdefault(leakage_condition(cell, state.get("state", state["values"])), []).append(power * 1e12)
+    return [(when, sum(values) / len(values)) for when, values in found.items()]

@@ -1,6 +1,8 @@
-"""Verilog models of the combinational cells, their specify delays read back from a Liberty file."""
+"""Verilog models of the cells, their specify delays and limits read back from a Liberty file."""
 
 from pathlib import Path
+
+import numpy
 
 from . import liberty
 from .functions import Expression
@@ -16,6 +18,49 @@ def _delay(library, timing, name):
     if value < 0:
         raise CharacteriseError(f"{name} of {timing.attribute('related_pin')} is negative at the model's point")
     return f"{value:.4f}"
+
+
+def _limit(library, timing, name):
+    """A constraint at the model's slew: a table over the related pin's slew, or a scalar."""
+    group = timing.one(name)
+    if group.args[:1] == ["scalar"]:
+        values = liberty.numbers(group.complex["values"][0][0]) if group.complex.get("values") else []
+        if len(values) != 1:
+            raise CharacteriseError(f"{name} of {timing.attribute('related_pin')}: a scalar holds {len(values)} values")
+        value = values[0]
+    else:
+        index, second, values = liberty.table(library, group)
+        if second is not None:
+            raise CharacteriseError(f"{name} of {timing.attribute('related_pin')}: not a table over one slew")
+        if not index[0] <= SLEW_NS <= index[-1]:
+            raise CharacteriseError(f"{name} of {timing.attribute('related_pin')}: the model's slew is outside it")
+        value = float(numpy.interp(SLEW_NS, index, values))
+    if value < 0:
+        raise CharacteriseError(f"{name} of {timing.attribute('related_pin')} is negative at the model's point")
+    return f"{value:.4f}"
+
+
+def limits(library, cell):
+    """$width of each pin that clears or presets the latch, and $recrem of each released pin."""
+    group = library.one("cell", cell.name)
+    lines = []
+    for pin in cell.inputs:
+        for timing in group.one("pin", pin).all("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if kind == "min_pulse_width":
+                lines.append(f"$width (posedge {pin}, {_limit(library, timing, 'rise_constraint')});")
+        recovery = {timing.attributes.get("timing_type"): timing for timing in group.one("pin", pin).all("timing")
+                    if timing.attributes.get("timing_type") in ("recovery_falling", "removal_falling")}
+        if recovery:
+            if set(recovery) != {"recovery_falling", "removal_falling"}:
+                raise CharacteriseError(f"{cell.name}: {pin} has no pair of recovery and removal")
+            related = {timing.attribute("related_pin") for timing in recovery.values()}
+            if len(related) != 1:
+                raise CharacteriseError(f"{cell.name}: {pin} has recovery and removal against different pins")
+            lines.append(f"$recrem (negedge {pin}, negedge {related.pop()}, "
+                         f"{_limit(library, recovery['recovery_falling'], 'fall_constraint')}, "
+                         f"{_limit(library, recovery['removal_falling'], 'fall_constraint')});")
+    return lines
 
 
 def paths(library, cell):
@@ -35,6 +80,11 @@ def paths(library, cell):
                 lines.append(f"if ({Expression(when).verilog()}) {path}" if when else path)
             elif kind in ("three_state_enable", "three_state_disable"):
                 enables.setdefault(related, {})[kind] = timing
+            elif kind in ("preset", "clear"):
+                # The pin asserts by rising, and the output goes one way only
+                table, level = ("cell_rise", "1") if kind == "preset" else ("cell_fall", "0")
+                lines.append(f"(posedge {related} => ({output.name} : 1'b{level})) = "
+                             f"{_delay(library, timing, table)};")
             else:
                 raise CharacteriseError(f"{cell.name}: timing type {kind} has no Verilog form here")
         for related, kinds in enables.items():
@@ -60,7 +110,12 @@ def text(cell, library_path, functions_path):
         if output.three_state is not None:
             value = f"{output.three_state.verilog()} ? 1'bz : {value}"
         assigns.append(f"assign {output.name} = {value};")
+    latch = None
+    if cell.latch is not None:
+        names = {0: "1'b0", 1: "1'b1"}
+        latch = {"clear": cell.latch.clear.verilog(), "preset": cell.latch.preset.verilog(),
+                 "var1": names[cell.latch.var1], "var2": names[cell.latch.var2]}
     return TEMPLATES.get_template("cell.v.j2").render(
         functions=Path(functions_path).as_posix(), liberty=Path(library_path).as_posix(), cell=cell.name,
-        ports=ports, assigns=assigns, paths=paths(library, cell), slew_ps=f"{SLEW_NS * 1e3:g}",
-        load_ff=f"{LOAD_PF * 1e3:g}")
+        ports=ports, assigns=assigns, paths=paths(library, cell) + limits(library, cell), latch=latch,
+        slew_ps=f"{SLEW_NS * 1e3:g}", load_ff=f"{LOAD_PF * 1e3:g}")
