@@ -35,7 +35,9 @@ In each slice a NOR2 x1 feeds a NOR2 x4, whose other input is the latch's Q; the
 between that and the windmill unit's Q, and drives one tri-state inverter of the slice's bus. The
 bus's other driver inverts the latch's QN. The two drivers of a bus are enabled from Q and Q_N of
 one flop, so one drives at a time; each bus has one x1 and one x2. The lead unit's Q is the unit's
-LO. The timed path through our cells is flop, NOR2 x1, NOR2 x4, mux, tri-state inverter, flop.
+LO. Every path through our cells is timed, the latch's and the units' S, R and RST pins included.
+The longest runs from a launch flop's reset through the lead unit's LO to Q, the plain unit's LO
+to Q, the mux and a tri-state inverter to a capture flop.
 
 How the flow takes it
 ---------------------
@@ -44,10 +46,16 @@ How the flow takes it
   run. We tried synthesis first, with the sequential cells' models as ``SYNTH_BLACKBOXES``: the
   black boxes passed, but the flow's ``check -assert`` stopped the run, as Yosys reads the Liberty
   with ``-lib`` and sees each bus as a net with two conflicting drivers.
-- The latch and the windmill units have LEF and GDS but no Liberty. OpenROAD places and routes them
-  from their LEF, warns once for each (ORD-2011, "LEF master ... has no liberty cell") and times
-  nothing through them. The six capture flops behind them are the report's six unconstrained
-  endpoints.
+- The latch and the windmill units are set and cleared through their S, R and RST pins, which
+  their Liberty states as preset and clear arcs. OpenSTA follows such arcs only with
+  ``sta_preset_clear_arcs_enabled`` set, so flow/block/timing.tcl (``PLATFORM_TCL``) sets it
+  before every stage loads the design. The flow sources that script inside a procedure, so the
+  variable is named in the global namespace; set locally it left two capture flops unconstrained
+  (design review C9). With it, the flow's floorplan check finds no unconstrained endpoint, and the
+  kit flops' RESET_B to Q arcs are timed too.
+- The flow's floorplan step reports power, and OpenSTA's power analysis crashed on the first
+  Liberty of the latch and the units, whose latch groups had no enable (design review C8). Each
+  latch now states an enable of constant 0, which never opens.
 - The floorplan step's ``eliminate_dead_logic`` follows one driver of each net. On the first run it
   removed 14 instances: the cone behind the other driver of each bus, with two NOR2 of each size,
   both muxes and six launch flops. flow/block/keep_cells.tcl (``PRE_FLOORPLAN_TCL``) therefore
@@ -70,7 +78,9 @@ Figures
 ``make block JOBS=3`` regenerates the cells, runs the flow afresh in build/block/ on three threads,
 copies 6_final.odb and 6_final.gds to build/block/ and prints the figures below with ``shwind
 block``, which reads them from the flow's logs and reports and fails on a missing or garbled line,
-on any detailed-routing DRC violation and on negative setup slack. Figures of the run of 2026-12-23:
+on any detailed-routing DRC violation and on negative setup slack. Figures of the run of
+2026-12-23 on the working tree that became the commit after 4c29111, with the Liberty of all eight
+cells (``make block`` with the cells taken as built, so without their regeneration):
 
 .. list-table::
    :header-rows: 1
@@ -78,19 +88,23 @@ on any detailed-routing DRC violation and on negative setup slack. Figures of th
    * - figure
      - value
    * - instances, fill and decap left out
-     - 80: 27 flops, our 16 cells, 31 port and repair buffers, 5 clock buffers, 1 clock inverter
+     - 83: 27 flops, our 16 cells, and the flow's port, repair and clock buffers
    * - fill and decap cells
-     - 332
+     - 331
    * - cell area, utilisation of the core
-     - 1992 um2, 37% of 5343 um2
+     - 2023 um2, 38% of 5343 um2
    * - worst setup slack, typical
-     - 0.75 ns, from a capture flop to its output port
-   * - slack of the path through our cells, typical, from a separate OpenSTA run on the final database
-     - 0.81 ns
+     - 0.25 ns, from rst_n through a capture flop's RESET_B to Q to its output port
+   * - slack of the longest path through our cells, typical, from a separate OpenSTA run on the
+       final database with global-route parasitics
+     - 0.31 ns: rst_n, a launch flop's RESET_B to Q, cmos_wmlead_x1 LO to Q, cmos_wmunit_x1 LO to
+       Q, cmos_mux2_x2, cmos_tinv_x1, a capture flop
+   * - unconstrained endpoints
+     - none (the flow's floorplan check)
    * - detailed-routing DRC
-     - 0 after the last iteration (20 after the first, 14 of them Metal2 spacing)
+     - 0 after the last iteration
    * - ``signoff run signoff/shwind.toml --only routed``
-     - pass: every row cell used as now drawn, 1740 devices match in LVS, no KLayout violation
+     - pass (same run)
 
 .. list-table::
    :header-rows: 1
@@ -98,39 +112,33 @@ on any detailed-routing DRC violation and on negative setup slack. Figures of th
    * - stage
      - seconds
    * - synth
-     - 0.5
+     - 0.7
    * - floorplan
-     - 1.4
+     - 1.6
    * - place
-     - 1.8
-   * - cts
      - 2.5
+   * - cts
+     - 3.1
    * - route
-     - 22.7
+     - 29.9
    * - finish
-     - 4.4
+     - 4.7
    * - sum of the stage logs
-     - 33.4
+     - 42.4
    * - the flow's wall time
-     - 63
-   * - ``make block`` with the cells
-     - 331
+     - 75
 
 The stage times are the sums of the "Elapsed time" lines of each stage's logs. The flow's wall
 time also holds what the logs do not time, such as the extra OpenROAD start before each step that
-only prints the version, and make itself. Regenerating the cells takes most of ``make block``.
-The machine was shared: an earlier run with the same flow inputs took 42.6 s by the logs and 78 s of wall
-time for the flow, and wrote the same database at every step (the flow's SHA-1 of each .odb).
+only prints the version, and make itself. The machine was shared with other runs.
 
-The same routed database read with the slow Liberty of both libraries in OpenSTA, with the typical
-parasitics, leaves 0.37 ns of slack on the path through our cells and needs a 1.13 ns clock.
-This was a single OpenSTA run outside the flow, which does not time the slow corner.
+The same routed database read with the slow Liberty of both libraries in OpenSTA, with the same
+parasitics, leaves -0.25 ns on that path at the 1.5 ns clock. This was a single OpenSTA run outside
+the flow, which does not time the slow corner, and the block has no slow-corner clock to meet.
 
 Open points
 -----------
 
-- The latch and the windmill units are placed, routed and checked, but not timed, until they have
-  Liberty.
 - The flow times the typical corner only.
 - ``make check`` runs the block after characterisation, and ``make signoff`` builds it first, so
   CI needs the flow at $FLOW_HOME. In the two-core CI run of doc/ci.rst the step took 69 s against

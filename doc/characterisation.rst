@@ -1,17 +1,18 @@
 Characterisation
 ================
 
-The combinational cells (cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2, cmos_tinv_x1 and cmos_tinv_x2)
-have Liberty at the two corners of the specification, lib/shwind_typ_1p20V_25C.lib and
-lib/shwind_slow_1p08V_125C.lib. Both are written by ``shwind characterise`` from ngspice runs on
-the netlists that ``signoff extract`` writes (C-only extraction, the same netlist that signoff
-simulates), with the kit's PSP models of each corner. The latch and the windmill units get their
-sequential views later, and cmos_tbuf_x4 is not drawn (design review G15), so these four stand on
-signoff/pending.
+Every drawn cell has Liberty at the two corners of the specification,
+lib/shwind_typ_1p20V_25C.lib and lib/shwind_slow_1p08V_125C.lib: the combinational cells
+(cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2, cmos_tinv_x1 and cmos_tinv_x2) and the sequential ones
+(cmos_srlatch_x1, cmos_wmlead_x1 and cmos_wmunit_x1, section Sequential cells below). Both files
+are written by ``shwind characterise`` from ngspice runs on the netlists that ``signoff extract``
+writes (C-only extraction, the same netlist that signoff simulates), with the kit's PSP models of
+each corner. cmos_tbuf_x4 is not drawn (design review G15) and stands on signoff/pending.
 
 The characteriser is the package shwind/characterise/. It reads the output functions from
-cells/functions.toml and finds every timing arc from them: for each input and output, the states
-of the other inputs in which the input moves the output, with the sense. A pin whose sense depends
+cells/functions.toml, and a latch where a cell has one, and finds every timing arc from them: for
+each input and output, the states of the other inputs in which the input moves the output, with the
+sense. A pin whose sense depends
 on the side state (the mux select) gets one arc for each sense, with its ``when``. A three-state
 output gets an enable and a disable arc from each pin of its ``three_state`` condition.
 
@@ -75,6 +76,133 @@ into z.
 ``make lib`` extracts, characterises into build/lib/, copies the two files into lib/ and writes the
 Verilog models. CI characterises into build/lib/ only, and signoff's rebuilt check holds the
 committed files equal to those it has just made.
+
+Sequential cells
+----------------
+
+The latch and the windmill units each hold one bit in a NOR latch. cells/functions.toml states it
+as Liberty's latch group with no clock: ``clear`` and ``preset`` (R for the latch's Q; R or RST,
+and S, for the lead unit; R, and S or RST, for the plain unit), both levels low where clear and
+preset are true together, and the nets of the schematic that hold IQ and IQN (Q and QN of the
+latch, E and EN of the units). The output functions read IQ: Q = IQ and QN = IQN for the latch,
+Q = !(LO | IQ) for both units. A side state of a sequential cell includes the stored value, and a
+run sets the two nets to it with ``.ic`` (``.nodeset`` for leakage).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - preset and clear arcs
+     - a pin of ``clear`` or ``preset`` rises from a state that the inputs hold, and the output
+       moves as the stored value does: ``preset`` where the output rises, ``clear`` where it falls,
+       as OpenSTA reads them. Only the asserting edge has a table; the release moves nothing.
+       The window after that edge is 1 ns plus the load's share, not 300 ps, since the edge goes
+       round the latch loop before the output moves.
+   * - LO arcs of the units
+     - combinational, negative unate, in every side state in which E is low
+   * - side states
+     - an arc with more than two side states (the units' LO arcs and R arc of cmos_wmunit_x1) is
+       first run at the four corners of the grid, and its tables come from the side states that
+       are the slowest at one of those points
+   * - pulse width
+     - the least width, at VDD/2, of a high pulse on a pin of ``clear`` or ``preset`` after which
+       both state nets end within a tenth of VDD of the new value, 0.6 ns after the pulse, with
+       0.5 fF on every output. The pulse rises at the full slope of its slew, and a pulse shorter
+       than its edge stops part way, so its width at VDD/2 is still the one named. ngspice
+       searches the excess over the shortest pulse that reaches VDD/2, halving a log interval
+       from 0.5 ps to 1 ns nine times, and the reader judges again the last width that set the
+       latch and the last that did not, which must lie within 2% or 1 ps. Liberty's
+       ``min_pulse_width`` is 1.05 times the greatest over the side states, at slews of 10, 40,
+       160 and 640 ps (``rise_constraint``, a high pulse).
+   * - recovery and removal
+     - of RST against the falling edge of LO, the edge on which Q fires. With S and R low, as in
+       the divider's reset, RST is released at 41 times from 200 ps before the edge to 200 ps
+       after it, and each run is compared with a release 1 ns before the edge: a release is
+       disturbed where Q, E or EN strays from the reference by more than a tenth of VDD at any
+       time from 200 ps before the edge on. Recovery is the least lead before the edge from
+       which no earlier release is disturbed, removal the least lag after it from which no later
+       one is. A sweep with no disturbed release gives 0 for both, which still has OpenSTA time
+       the release against the edge.
+   * - leakage
+     - every input state with every stored value that the inputs hold. A ``when`` names the
+       outputs as well, since Liberty cannot name the stored value, and the stored values that
+       the pins cannot tell apart (a unit with LO high) share one condition and the mean.
+   * - hidden power
+     - as for the combinational cells, over the side states in which the latch holds, with no
+       other pin clearing or presetting it
+
+OpenSTA's power analysis, which the flow runs after floorplanning, crashed with a segmentation
+fault on a latch group with no ``enable``. The Liberty therefore gives each latch ``enable : "0"``
+and ``data_in : "0"``, an enable that never opens, which leaves the function as it was; signoff's
+logic check reads it so. tests/test_sequential.py runs ``report_power`` on a netlist of every
+committed cell at both corners.
+
+The Verilog models are written from the same latch: the state is cleared or preset while either
+pin is true, and left unknown where both are released together, which is a race in the cell. Their
+specify blocks hold a path for each preset and clear arc (``posedge S => (Q : 1'b0)`` and the
+like), ``$width`` of each pulse width and ``$recrem`` of RST against the falling edge of LO, all
+read from the typical Liberty at 50 ps and 10 fF.
+
+Figures of the Liberty committed in 4c29111, from ``make lib`` on that tree (ps, 40 ps input slew,
+10 fF; pulse widths at 10, 40, 160 and 640 ps of slew):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - set and clear to Q
+     - LO to Q rise / fall
+     - least pulse width
+   * - cmos_srlatch_x1
+     - typical
+     - S 157, R 96
+     - none
+     - S 62, 84, 194, 631; R 63, 85, 195, 631
+   * - cmos_srlatch_x1
+     - slow
+     - S 243, R 150
+     - none
+     - S 101, 122, 233, 678; R 102, 122, 235, 678
+   * - cmos_wmlead_x1
+     - typical
+     - S 262, R 151, RST 157
+     - 59 / 42
+     - S 90, 100, 199, 633; R 86, 110, 221, 656; RST 90, 116, 227, 664
+   * - cmos_wmlead_x1
+     - slow
+     - S 413, R 239, RST 250
+     - 86 / 59
+     - S 144, 152, 242, 682; R 138, 163, 273, 729; RST 148, 172, 284, 742
+   * - cmos_wmunit_x1
+     - typical
+     - S 219, R 143, RST 225
+     - 59 / 42
+     - S 71, 92, 200, 631; R 97, 118, 225, 664; RST 77, 99, 207, 641
+   * - cmos_wmunit_x1
+     - slow
+     - S 346, R 225, RST 357
+     - 86 / 59
+     - S 115, 136, 244, 688; R 159, 179, 284, 734; RST 127, 147, 257, 702
+
+The lead unit sets E through three PMOS in series (RST, R and EN), which is why its S to Q is the
+slowest arc of the three cells. The release sweep of RST found no disturbed release in either unit
+at either corner, so recovery and removal are 0. That agrees with the zero-delay reasoning that
+tests/test_sequential.py runs on cells/functions.toml: from the divider's reset state, releasing RST
+leaves the stored value and Q where RST had put them, at either level of LO, so no release time can
+move the cell. The window that the divider needs, a release inside a high half period of LOM
+(design reviews S1 and T1), comes from the LO input gates and the lead slice's retimer, not from
+these cells, and is the lead slice bench's row.
+
+tests/test_sequential.py holds the latch reader and its refusals, the arcs of a latch and of a
+unit, the state nodes and leakage conditions, the pulse-width reader (a run just inside and just
+past a tenth of VDD, a bracket just past 2% and one in the wrong order, missing and garbled runs),
+the release sweep (disturbed releases before the edge, after it and on both sides, a disturbance
+just inside and just past a tenth of VDD, a sweep disturbed throughout, missing and short runs),
+OpenSTA reading the latch, and the Verilog limits. Three planted edits (tests/mutations/
+pulse_short_width, release_step_sign and clear_arc_start) are each caught by a named test in
+tests/test_mutations.py.
 
 Sign-off
 --------

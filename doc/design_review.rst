@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, and B1 when the routed block was first run. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, B1 when the routed block was first run, and C8 to C10 while the latch and the windmill units were characterised and their Liberty went into the block. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). None of the other runs has been repeated in this project.
 
@@ -297,5 +297,20 @@ A case is closed when the testbench or run in the last column exists and passes.
      - serious
      - The phase gap study sweeps the pull-up on the extracted unit, and the unit and the lead take 2.24 um, the widest that meets the gap and a duty above 20% at both corners (3.6 and 11.5 ps, 22.2% duty). The lead's output NOR is the same circuit but was not measured on its own.
      - ``make sizing``: the phase gap table of doc/sizing_figures.rst; tests/test_sizing.py for the choice; the divider benches (``shwind_plan:bench:divider_cmos``) measure the gap in place
+   * - C8
+     - OpenSTA's power analysis crashed with a segmentation fault (in ``Power::evalActivity``) on the first Liberty of the latch and the units, which stated each latch as a latch group with ``clear`` and ``preset`` and no ``enable``. The flow's floorplan step reports power, so the routed block stopped there. Reading the file, signoff's checks and timing were not affected.
+     - serious
+     - Each latch group also states ``enable : "0"`` and ``data_in : "0"``, an enable that never opens, so the function is unchanged and signoff's logic check still agrees with the cell.
+     - tests/test_sequential.py runs ``report_power`` on every committed cell at both corners; ``make block``
+   * - C9
+     - With the latch and the units in the block's Liberty, OpenSTA left the paths through their S, R and RST pins unconstrained (two capture flops), since it follows preset and clear arcs only when asked. A first fix set the variable in the flow's per-stage script, but the flow sources that script inside a procedure, so the setting stayed local and the two endpoints stayed unconstrained.
+     - minor
+     - flow/block/timing.tcl (``PLATFORM_TCL``) sets ``::sta_preset_clear_arcs_enabled`` in the global namespace before every stage loads the design.
+     - ``make block``: the flow's floorplan check reports no unconstrained endpoint (doc/block.rst)
+   * - C10
+     - The first pulse-width searches judged the stored value at VDD/2 inside ngspice and at a tenth of VDD in the reader. At the slow corner a width just above the least one left the unit's E short of its rail 0.6 ns after the pulse, so the reader refused the search's answer.
+     - minor
+     - The search judges at the reader's tenth of VDD, and the reader still judges both runs again.
+     - tests/test_sequential.py (a run just past and just inside a tenth of VDD); ``make lib``
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

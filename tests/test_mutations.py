@@ -57,6 +57,10 @@ CAUGHT_BY = {
     "kit_area_height": ["tests/test_benchmark.py::test_kit_area_is_width_by_height_of_each_macro"],
     "plot_miss_column": ["tests/test_benchmark.py::test_plot_draws_a_miss_open_and_a_generated_cell_filled"],
     "liberty_arc_cell": ["tests/test_characterise.py::test_liberty_pin_holds_the_arcs_of_its_own_cell_only"],
+    # the sequential cells' constraints and arcs
+    "pulse_short_width": ["tests/test_sequential.py::test_pulse_widths"],
+    "release_step_sign": ["tests/test_sequential.py::test_disturbed_sweeps"],
+    "clear_arc_start": ["tests/test_sequential.py::test_a_clear_arc_starts_with_its_pin_low"],
     "z3_true_bound": ["tests/test_edits_layout.py::test_boolean_sum_bounded_at_or_under_its_least_value_holds_for_any_answer"],
     "stub_width": ["tests/test_edits_layout.py::test_rail_stubs_join_each_supply_contact_to_its_rail"],
     "settle_rail": ["tests/test_characterise.py::test_arc_tables_time_each_output_edge_of_either_sense"],

@@ -15,13 +15,15 @@ export ADDITIONAL_GDS = $(foreach cell,$(ROW_CELLS),$(REPO_DIR)/build/gds/$(cell
 export ADDITIONAL_TYP_LIBS = $(REPO_DIR)/lib/shwind_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPO_DIR)/lib/shwind_slow_1p08V_125C.lib
 
-# The netlist is mapped already, so synthesis is skipped. Yosys refuses the tri-state buses in
-# check -assert as conflicting drivers, and the sequential cells, with no Liberty yet, need no
-# model: OpenROAD places and routes them from their LEF and times nothing through them.
+# The netlist is mapped already, so synthesis is skipped: Yosys refuses the tri-state buses in
+# check -assert as conflicting drivers.
 export VERILOG_FILES = $(BLOCK_DIR)/shwind_block.v
 export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/shwind_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_cells.tcl
+
+# Timing through the preset and clear arcs of the sequential cells, at every stage
+export PLATFORM_TCL = $(BLOCK_DIR)/timing.tcl
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30

@@ -103,15 +103,18 @@ that configuration.
 It also needs Python 3.11 with the venv module, and klayout, z3-solver, ortools, jinja2 and numpy,
 and pytest and matplotlib for the tests and the benchmark's plot (all installed by `make` into
 .venv from PyPI), ngspice for
-the characteriser and the probe, OpenSTA (`sta`) for a test that reads our Liberty template back,
+the characteriser and the probe, OpenSTA (`sta`) for tests that read our Liberty template back
+and report the power of the committed cells,
 the ihp-sg13g2 kit under $PDK_ROOT, and OpenROAD-flow-scripts in $FLOW_HOME with the OpenROAD,
 Yosys and KLayout on PATH for the routed block.
 
 signoff/shwind.toml points its two corners at the committed Liberty and holds it and the committed
 LEF equal, in the rebuilt check, to what CI has just characterised into build/lib/ and generated
-into build/lef/. liberty and arcs pass for the
-five combinational cells. The latch and the windmill units have no Liberty yet, and their rows of
-both checks stand on signoff/pending.
+into build/lef/. liberty and arcs pass for all eight drawn cells at both corners, the latch and
+the windmill units with their latch groups, set and clear arcs and pulse widths. signoff does not
+simulate the recovery and removal of RST against LO, and says so in a note; doc/characterisation.rst
+gives our own definition and the sweep that sets them. The routed block times every path through
+the eight cells (doc/block.rst).
 
 ## Cells
 
