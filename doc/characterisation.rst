@@ -195,6 +195,15 @@ move the cell. The window that the divider needs, a release inside a high half p
 (design reviews S1 and T1), comes from the LO input gates and the lead slice's retimer, not from
 these cells, and is the lead slice bench's row.
 
+signoff does not simulate the energy of the latch's Q and QN, and says so in a note. The energy of
+one preset and one clear arc of cmos_wmunit_x1 (R and S to Q, from the first side state, 40 ps and
+10 fF, typical) is therefore compared with a second simulation of its own (``latch_checks`` in
+shwind/characterise/second.py), run by tests/test_second.py within 3%, and the two edges differ by
+more than twice that. Run by hand on the committed Liberty of ee7ef63 on all three cells, the
+second simulation agreed within 0.6%: the latch 7.29 against 7.29 fJ (S to Q) and 7.14 against
+7.12 (R to Q), the unit 17.81 against 17.91 and 13.43 against 13.47, the lead 16.64 against 16.60
+and 14.06 against 14.09.
+
 tests/test_sequential.py holds the latch reader and its refusals, the arcs of a latch and of a
 unit, the state nodes and leakage conditions, the pulse-width reader (a run just inside and just
 past a tenth of VDD, a bracket just past 2% and one in the wrong order, missing and garbled runs),
@@ -302,6 +311,17 @@ The whole CI run of acdebd3 took 14 min 18 s; doc/generation.rst gives its steps
 Known weaknesses
 ----------------
 
+- The pulse widths are taken with 0.5 fF on every output. The latch's Q and QN are its storage
+  nodes, so a heavier load on them lengthens the least pulse, and Liberty's ``min_pulse_width``
+  has no load index to say so.
+- The recovery and removal of RST are 0 because the cell alone is never disturbed by the release.
+  They do not hold the divider's release window, which belongs to the LO input gates and the lead
+  slice's retimer (``shwind_plan:slice:retimer``, ``shwind_plan:bench:lead_margin``).
+- An arc whose side states were screened takes its tables from the side states that are slowest
+  at the grid's four corners. A side state that is slowest only between them is missed by what
+  separates it from those, which signoff's arcs check bounds at its own points.
+- The hidden power of a latch's pins is taken only where the latch holds; an edge that releases a
+  pin after it set the latch is in no table.
 - Over a whole edge, the charge into a pin is the same for rise and fall, so rise_capacitance and
   fall_capacitance agree within 0.1%, and the fanout-of-four load moves them by less than 1%. The
   Miller charge is in both, because the window holds the whole switching of the output. Whether

@@ -90,8 +90,9 @@ Each cell's worst arc beside its partner
 
 The worst arc of each combinational cell against the worst arc of its kit partner, at 50 ps and
 10 fF, from ``make compare`` on the working tree that became commit 7320d6f, with the resized NOR2
-cells (doc/characterisation_figures.rst). The resized windmill units have no Liberty yet, so they
-have no row here:
+cells (doc/characterisation_figures.rst). The windmill units have no single kit partner, and
+``make compare`` compares the combinational cells only, so they have no row here; their Liberty
+figures are in doc/characterisation.rst:
 
 .. list-table::
    :header-rows: 1

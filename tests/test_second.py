@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from shwind.characterise import compare, functions, liberty, run, second, verilog
+from shwind.characterise.run import CharacteriseError
 
 ROOT = Path(__file__).parents[1]
 TYPICAL = ROOT / "lib" / "shwind_typ_1p20V_25C.lib"
@@ -42,6 +43,32 @@ def test_two_stack_tristate_output_capacitance_and_disable_delay_agree_with_the_
     failed = [f"{check.what}: {check.liberty:.4g} against {check.second:.4g} {check.unit}"
               for check in found if not check.passed]
     assert not failed
+
+
+@pytest.fixture(scope="module")
+def latch_checks(cells, tmp_path_factory):
+    netlists = ROOT / "build" / "extracted"
+    assert (netlists / "cmos_wmunit_x1.spice").is_file(), "run make extract first"
+    corner = run.corners(ROOT / "signoff" / "shwind.limits.toml")[0]
+    return second.latch_checks(cells["cmos_wmunit_x1"], corner, netlists, TYPICAL,
+                               tmp_path_factory.mktemp("second_latch"), os.environ["PDK_ROOT"])
+
+
+def test_latch_energy_of_a_preset_and_a_clear_arc_agrees_with_the_liberty(latch_checks):
+    assert [check.what for check in latch_checks] == ["rise_power of Q from R", "fall_power of Q from S"]
+    failed = [f"{check.what}: {check.liberty:.4g} against {check.second:.4g} {check.unit}"
+              for check in latch_checks if not check.passed]
+    assert not failed
+    # The two edges differ by more than twice the bound, so a swapped edge would fail
+    rise, fall = (check.second for check in latch_checks)
+    assert abs(rise - fall) > 2 * 0.03 * max(rise, fall)
+
+
+def test_latch_checks_refuse_a_cell_with_no_latch(cells, tmp_path):
+    corner = run.corners(ROOT / "signoff" / "shwind.limits.toml")[0]
+    with pytest.raises(CharacteriseError, match="no latch"):
+        second.latch_checks(cells["cmos_nor2_x1"], corner, ROOT / "build" / "extracted", TYPICAL, tmp_path,
+                            os.environ["PDK_ROOT"])
 
 
 def test_every_kind_of_figure_has_a_second_simulation(checks):

@@ -93,6 +93,32 @@ def energy(cell, pin, side, sense, corner, netlist, models, init, folder):
     return Job(f"second {cell.name} energy {pin}", Path(folder), deck, [], init)
 
 
+def latch_energy(cell, arc, side, corner, netlist, models, init, folder):
+    """Supply energy beyond leakage of one asserting edge of a preset or clear arc, from the stored value
+    that the side state gives, with the table's load on the arc's output and the least load of the grid
+    on the others. Only the edge is applied: the pin then stays high."""
+    ramp = run.ramp(SLEW_NS)
+    span = run.window(SLEW_NS, LOAD_PF, run.SETTLE_LATCH)
+    output = arc.output.lower()
+    nodes = run.state_nodes(cell)
+    levels = run.initial_state(cell, tuple(side.items()), corner.vdd)
+    sources = [f"vin {arc.pin.lower()} 0 pwl(0 0 {DELAY:.6g} 0 {DELAY + ramp:.6g} {corner.vdd:g})",
+               *_levels(cell, side, corner.vdd, skip=(arc.pin,)), f"cload {output} 0 {LOAD_PF * 1e-12:g}",
+               *[f"cother_{item.name.lower()} {item.name.lower()} 0 {run.LOADS_PF[0] * 1e-12:g}"
+                 for item in cell.outputs if item.name != arc.output],
+               ".ic " + " ".join(f"v({nodes[name]})={levels[name]}" for name in nodes)]
+    control = [f"tran {run.STEP_LEAST:g} {DELAY + span + 100e-12:g}",
+               f"meas tran first integ i(vvdd) from={DELAY:g} to={DELAY + span:g}",
+               f"meas tran quiet find i(vvdd) at={DELAY - 1e-12:g}",
+               f"meas tran out0 find v({output}) at={DELAY:g}",
+               f"meas tran out1 find v({output}) at={DELAY + span:g}",
+               f"let one = -first * {corner.vdd:g} + quiet * {corner.vdd:g} * {span:g}",
+               "let moved = out1 - out0",
+               *_print(["one", "moved"])]
+    deck = _deck(cell, corner, netlist, models, sources, control, f"{cell.name} energy of {arc.kind} from {arc.pin}")
+    return Job(f"second {cell.name} {arc.kind} energy {arc.pin}", Path(folder), deck, [], init)
+
+
 def hidden(cell, pin, side, start, corner, netlist, models, init, folder):
     """Supply energy beyond leakage of one input edge that moves no output, from the operating point."""
     ramp = run.ramp(SLEW_NS)
@@ -272,4 +298,29 @@ def checks(switching, tristate, corner, netlists, library_path, root, pdk_root):
         found.append(Check("disable delay", cell.name, f"{table} from {enable.pin} when {condition(state)}",
                            liberty.lookup(library, timing.one(table), SLEW_NS, LOAD_PF) * 1e3,
                            results["delay"] * 1e3, "ps", 0.03))
+    return found
+
+
+def latch_checks(cell, corner, netlists, library_path, root, pdk_root):
+    """The energy of the first preset and the first clear arc of a sequential cell, each from its first side
+    state, against the Liberty, which signoff does not simulate for a latch whose pin moves two outputs."""
+    if cell.latch is None:
+        raise CharacteriseError(f"{cell.name} has no latch")
+    library = liberty.read(library_path)
+    models = run.models_lib(pdk_root)
+    init = run.spiceinit(pdk_root)
+    netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
+    group = library.one("cell", cell.name)
+    found = []
+    for kind, table in (("preset", "rise_power"), ("clear", "fall_power")):
+        arc = next((item for item in cell_arcs(cell) if item.kind == kind), None)
+        if arc is None:
+            raise CharacteriseError(f"{cell.name}: no {kind} arc")
+        side = dict(arc.sides[0])
+        results = _run(latch_energy(cell, arc, side, corner, netlist, models, init, Path(root) / f"latch_{kind}"))
+        value = results["one"] - (LOAD_PF * 1e-12 * corner.vdd * results["moved"] if kind == "preset" else 0.0)
+        power = _power(group.one("pin", arc.output), arc.pin)
+        found.append(Check("latch energy", cell.name, f"{table} of {arc.output} from {arc.pin}",
+                           liberty.lookup(library, power.one(table), SLEW_NS, LOAD_PF) * 1e3, value * 1e15,
+                           "fJ", 0.03))
     return found
