@@ -216,13 +216,16 @@ tests/test_mutations.py.
 Sign-off
 --------
 
-In the CI run of commit acdebd3 (a clean clone, ``.ci/run`` with an empty HOME, held to CPU 0 and 1),
-liberty and arcs passed every item of the five cells at both corners, and rebuilt held the
-committed Liberty equal to the rebuilt files. That means OpenSTA and Yosys read both files without
-a warning. Each delay and slew table matched signoff's own ngspice runs within 5% or 2 ps at its
-grid point and its sharp bends, and the enable arcs matched from the other rail. Pin capacitance,
-leakage and energy agreed within signoff's factor of 1.35. The open items of both checks are the
-three sequential cells. The disable arcs are not simulated by signoff, which says so in a note.
+In the CI run of commit ee7ef63 (a clean clone, ``.ci/run`` with an empty HOME, held to CPU 0 and 1),
+liberty and arcs passed every item of the eight cells at both corners (96 and 321 items), and
+rebuilt held the committed Liberty equal to the rebuilt files. That means OpenSTA and Yosys read
+both files without a warning, and the pins, areas, senses and arcs agree with the other views.
+Each delay and slew table matched signoff's own ngspice runs within 5% or 2 ps at its grid point
+and its sharp bends, and the enable arcs matched from the other rail. For the latch and the units,
+signoff also found each pulse width long enough to set the latch and 30% short of it too short.
+Pin capacitance, leakage and energy agreed within signoff's factor of 1.35. signoff does not
+simulate the disable arcs, the recovery and removal of RST, or the energy of the latch's Q and QN,
+and says so in notes; each of these has its own check here (this section and the next).
 
 Second simulations
 ------------------
@@ -303,10 +306,12 @@ At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
 Cost
 ----
 
-In the CI run of acdebd3, held to two cores, the characterise step (``signoff extract`` and
-``shwind characterise --jobs 2``) took 133 s for the five cells at both corners, against the
-plan's 7 minutes for extraction and characterisation. The run of 55d72bc took 107 s for four cells.
-The whole CI run of acdebd3 took 14 min 18 s; doc/generation.rst gives its steps.
+In the CI run of ee7ef63, held to two cores, the characterise step (``signoff extract`` and
+``shwind characterise --jobs 2``) took 549 s for the eight cells at both corners, against the
+plan's 7 minutes for extraction and characterisation (``shwind_plan:ci:characterise_time``). The
+five combinational cells took 144 s in the run of 062dc5d. By the run times that the characteriser
+prints, the sequential cells' arc tables took 377 s of CPU, their pulse-width searches 201 s,
+their hidden power 90 s and their release sweeps 45 s. doc/ci.rst gives the whole run.
 
 Known weaknesses
 ----------------
