@@ -144,8 +144,9 @@ specify blocks hold a path for each preset and clear arc (``posedge S => (Q : 1'
 like), ``$width`` of each pulse width and ``$recrem`` of RST against the falling edge of LO, all
 read from the typical Liberty at 50 ps and 10 fF.
 
-Figures of the Liberty committed in 4c29111, from ``make lib`` on that tree (ps, 40 ps input slew,
-10 fF; pulse widths at 10, 40, 160 and 640 ps of slew):
+Figures of the Liberty committed in 4c29111, from ``make lib`` on that tree (ee7ef63 added only the
+latches' constant enable; ps, 40 ps input slew, 10 fF; pulse widths at 10, 40, 160 and 640 ps of
+slew):
 
 .. list-table::
    :header-rows: 1
