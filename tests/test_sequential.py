@@ -1,7 +1,6 @@
 """The sequential cells' views: the latch in the functions file, its arcs, pulse widths, recovery and removal,
 leakage states, Liberty and Verilog."""
 
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -11,6 +10,7 @@ from shwind.characterise import constraints, functions, liberty, library, run, v
 from shwind.characterise.functions import FunctionError
 from shwind.characterise.measure import MeasureError
 from shwind.characterise.run import CharacteriseError, Job
+from test_liberty import opensta
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -388,13 +388,7 @@ def write_unit(path, cell, **options):
 
 def test_opensta_reads_the_latch(tmp_path, cells):
     path = write_unit(tmp_path / "unit.lib", cells["char_unit"])
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {library.library_name(CORNER)}/char_unit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, path, [f"report_lib_cell {library.library_name(CORNER)}/char_unit"])
     assert "recovery" in output and "removal" in output and "width" in output
     # The preset and clear arcs are OpenSTA's set and clear arcs of a register
     assert output.count("Reg Set/Clr") == 3
@@ -440,7 +434,7 @@ def test_committed_sequential_cells(corner):
         latch = found.one("latch")
         assert latch.attributes["clear"] == cell.latch.clear.text
         assert latch.attributes["preset"] == cell.latch.preset.text
-        for pin in set(cell.latch.pins()):
+        for pin in cell.latch.pins():
             kinds = [timing.attributes["timing_type"] for timing in found.one("pin", pin).all("timing")]
             assert "min_pulse_width" in kinds
             if pin in cell.latch.recovery:
@@ -465,15 +459,10 @@ def test_opensta_reports_the_power_of_every_committed_cell(tmp_path, corner):
             pins.append(f".{pin}({net})")
         lines.append(f"  {cell.name} u{index} ({', '.join(pins)});")
     (tmp_path / "top.v").write_text(f"module top ({', '.join(ports)});\n" + "\n".join(lines) + "\nendmodule\n")
-    script = tmp_path / "power.tcl"
-    script.write_text(f"read_liberty {ROOT / 'lib' / f'shwind_{corner}.lib'}\nread_verilog top.v\nlink_design top\n"
-                      "create_clock -name clk -period 1.5\nset_input_delay 0.1 -clock clk [all_inputs]\n"
-                      "report_power\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert "Total" in output and "Error" not in output, output
+    output = opensta(tmp_path, ROOT / "lib" / f"shwind_{corner}.lib", [
+        "read_verilog top.v", "link_design top", "create_clock -name clk -period 1.5",
+        "set_input_delay 0.1 -clock clk [all_inputs]", "report_power"])
+    assert "Total" in output, output
 
 
 def test_a_clear_arc_starts_with_its_pin_low(cells, tmp_path):

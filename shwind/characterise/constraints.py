@@ -7,8 +7,8 @@ import numpy
 
 from . import measure
 from .measure import MeasureError
-from .run import (DONE, LOADS_PF, STEP_LEAST, TEMPLATES, CharacteriseError, Job, initial_state, level, ramp,
-                  state_nodes)
+from .run import (DONE, LOADS_PF, STEP_LEAST, STORED, TEMPLATES, CharacteriseError, Job, initial_state, level,
+                  ramp, state_nodes)
 
 # PULSE WIDTH
 # Liberty's table runs over the pulse's own slew at four points, as the kit's does. The search halves
@@ -21,7 +21,6 @@ PULSE_T0 = 20e-12
 PULSE_SETTLE = 0.6e-9       # from the end of the pulse to the judgement of the stored value
 PULSE_BRACKET = 0.02        # the two judged widths lie within this share, or within 1 ps
 PULSE_MARGIN = 1.05         # Liberty's width over the least one found
-STORED = 0.1                # share of VDD within which a state node counts as at its level
 
 # RECOVERY AND REMOVAL
 # The release moves from 200 ps before the falling edge to 200 ps after it in 10 ps steps, against a

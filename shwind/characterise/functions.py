@@ -179,7 +179,8 @@ class Latch:
     recovery: dict = field(default_factory=dict)
 
     def pins(self):
-        return [pin for pin in self.clear.pins() + self.preset.pins()]
+        """The pins that clear or preset the latch, each once."""
+        return list(dict.fromkeys(self.clear.pins() + self.preset.pins()))
 
     def settle(self, values, state):
         """IQ and IQN once the inputs have acted on the stored state."""
@@ -319,17 +320,18 @@ def _latch(where, entry, inputs):
     recovery = entry.get("recovery", {})
     if not isinstance(recovery, dict):
         raise FunctionError(f"{where}: latch recovery is not a table")
+    latch = Latch(clear, preset, levels[0], levels[1], dict(nets), dict(recovery))
     for pin, related in recovery.items():
-        if pin not in clear.pins() + preset.pins():
+        if pin not in latch.pins():
             raise FunctionError(f"{where}: latch recovery of {pin}, which is no asynchronous pin")
         if related not in inputs or related == pin:
             raise FunctionError(f"{where}: latch recovery of {pin} against {related}, which is no other input")
-    latch = Latch(clear, preset, levels[0], levels[1], dict(nets), dict(recovery))
 
     # Each asynchronous pin asserts by rising: a pin that clears or presets only while low is not supported
-    others = [pin for pin in inputs]
-    for pin in set(latch.pins()):
-        for state in Cell("", others, []).states([name for name in others if name != pin]):
+    for pin in latch.pins():
+        others = [name for name in inputs if name != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
             for expression in (clear, preset):
                 if expression({**state, pin: 0}) > expression({**state, pin: 1}):
                     raise FunctionError(f"{where}: {pin} asserts the latch while low, which is not supported")

@@ -65,7 +65,6 @@ def jobs_first(cells, corner, netlists, models, init, root, grid=GRID, kept=None
             simulated = dataclasses.replace(arc, sides=kept.get(arc.key, arc.sides))
             job = make(cell, simulated, corner, netlist.resolve(), models, init, folder / arc.key, grid)
             job.extra["arc"] = arc
-            job.extra["simulated"] = simulated.sides
             jobs.append(job)
         for pin in cell.inputs:
             sides = input_sides(cell, pin)
@@ -94,7 +93,7 @@ def jobs_first(cells, corner, netlists, models, init, root, grid=GRID, kept=None
         jobs.append(job)
         if cell.latch is None:
             continue
-        for pin in dict.fromkeys(cell.latch.pins()):
+        for pin in cell.latch.pins():
             for index, side in enumerate(constraints.pulse_sides(cell, pin)):
                 job = constraints.pulse_job(cell, pin, side, corner, netlist.resolve(), models, init,
                                             folder / f"pulse_{pin}_{index}")

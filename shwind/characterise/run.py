@@ -35,6 +35,7 @@ SETTLE_BASE = 300e-12
 SETTLE_LATCH = 1e-9       # an edge that sets or clears a latch goes round its loop before the output moves
 SETTLE_OHMS = 60e3
 SETTLED = 0.01            # share of VDD
+STORED = 0.1              # share of VDD within which a latch's state node counts as at its level
 STEP_SHARE = 1 / 400     # of the window: the largest time step, within the two bounds below
 STEP_LEAST, STEP_MOST = 1e-12, 10e-12
 
@@ -476,7 +477,7 @@ def leakage_condition(cell, state):
     """The `when` of a leakage state: the inputs, and for a sequential cell the outputs too, since Liberty
     cannot name the stored value. States that the pins cannot tell apart share one condition."""
     inputs = {name: value for name, value in state.items() if name != "IQ"}
-    if cell is None or cell.latch is None:
+    if cell.latch is None:
         return condition(inputs)
     values = cell.values(state)
     return condition({**inputs, **{output.name: output.function(values) for output in cell.outputs}})
@@ -486,9 +487,9 @@ def leakage(job, vdd):
     """Leakage power in pW of every input state at the operating point, the mean of the stored values
     that share one condition."""
     found = {}
-    cell = job.extra.get("model")
+    cell = job.extra["model"]
     for state in job.extra["states"]:
-        nodes = list(state.get("ic", {}))
+        nodes = list(state["ic"])
         names = ["vdd"] + [f"level_{pin}" for pin in state["values"]] + [f"node_{name}" for name in nodes]
         waves = measure.read_wrdata(job.folder / state["file"], names, least=1)
         if len(waves.time) != 1:
@@ -497,7 +498,7 @@ def leakage(job, vdd):
         # A latch that settled to the other stored value would give that value's leakage
         for name in nodes:
             wanted = float(state["ic"][name])
-            if abs(float(waves[f"node_{name}"][0]) - wanted) > SETTLED * 10 * vdd:
+            if abs(float(waves[f"node_{name}"][0]) - wanted) > STORED * vdd:
                 raise MeasureError(f"{waves.origin}: {name} settled at {float(waves[f'node_{name}'][0]):.3g} V, "
                                    f"not at {wanted:g} V")
 
@@ -505,5 +506,5 @@ def leakage(job, vdd):
         power = -float(waves["vdd"][0]) * vdd
         for pin, value in state["values"].items():
             power -= float(waves[f"level_{pin}"][0]) * (vdd if value else 0.0)
-        found.setdefault(leakage_condition(cell, state.get("state", state["values"])), []).append(power * 1e12)
+        found.setdefault(leakage_condition(cell, state["state"]), []).append(power * 1e12)
     return [(when, sum(values) / len(values)) for when, values in found.items()]
