@@ -201,10 +201,9 @@ one preset and one clear arc of cmos_wmunit_x1 (R and S to Q, from the first sid
 10 fF, typical) is therefore compared with a second simulation of its own (``latch_checks`` in
 shwind/characterise/second.py), run by tests/test_second.py within 3%, and the two edges differ by
 more than twice that. Run once from a short script outside the tests, on the committed Liberty of
-ee7ef63 and all three cells, the
-second simulation agreed within 0.6%: the latch 7.29 against 7.29 fJ (S to Q) and 7.14 against
-7.12 (R to Q), the unit 17.81 against 17.91 and 13.43 against 13.47, the lead 16.64 against 16.60
-and 14.06 against 14.09.
+ee7ef63 and all three cells, the second simulation agreed within 0.6%: the latch 7.29 against
+7.29 fJ (S to Q) and 7.14 against 7.12 (R to Q), the unit 17.81 against 17.91 and 13.43 against
+13.47, the lead 16.64 against 16.60 and 14.06 against 14.09.
 
 tests/test_sequential.py holds the latch reader and its refusals, the arcs of a latch and of a
 unit, the state nodes and leakage conditions, the pulse-width reader (a run just inside and just
