@@ -325,8 +325,8 @@ def test_stack_without_its_join_is_an_error_naming_the_cell(table, backend, monk
     placement = place.place(cell, fingers, table, limits(backend))
     build = route.routing_model
 
-    def no_join(name, grid):
-        model, parts = build(name, grid)
+    def no_join(name, grid, metal2=False):
+        model, parts = build(name, grid, metal2)
         for key in ("hor", "ver"):
             for (owner, *_), var in parts[key].items():
                 if owner == "p":
@@ -647,6 +647,16 @@ def test_narrowest_device_is_drawn_and_one_grid_step_less_is_refused(table, tmp_
 def test_device_folded_into_two_contacted_fingers(table, tmp_path):
     generated, _ = generate(inverter(tmp_path, "two_fingers", "0.6u"), table, limits("cpsat"))
     assert [entry[0].width for entry in generated.placement.rows["n"] if entry] == [table.min_finger] * 2
+
+
+def test_fold_pairs_gate_fingers_up_to_the_other_rows_count_and_no_further(table):
+    """The enable inverter's PMOS (2.24 um, two fingers by its own width) gets fingers to pair with the EN
+    gates of the N stacks, whose P partners take ENB, only until the P row has as many fingers as the N
+    row (design review G15, where it took seven)."""
+    cell, fingers = read(CASES / "draft_tbuf_x4_one_inverter.spice", table)
+    counts = {row: sum(f.row == row for f in fingers) for row in ("n", "p")}
+    assert counts == {"n": 14, "p": 14}
+    assert [sum(f.device == name for f in fingers) for name in ("XN0", "XP0", "XN1", "XP1")] == [3, 3, 3, 3]
 
 
 def test_device_too_wide_for_one_finger_and_too_narrow_for_two_names_the_cell(table, tmp_path):

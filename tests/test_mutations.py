@@ -65,6 +65,13 @@ CAUGHT_BY = {
     "stub_width": ["tests/test_edits_layout.py::test_rail_stubs_join_each_supply_contact_to_its_rail"],
     "settle_rail": ["tests/test_characterise.py::test_arc_tables_time_each_output_edge_of_either_sense"],
     "unate_sense": ["tests/test_characterise.py::test_arc_tables_time_each_output_edge_of_either_sense"],
+    # an edit that a random draw (seed 20261225) left uncaught
+    "allowance_spent_exactly": ["tests/test_solve.py::test_z3_stops_when_the_allowance_is_spent_to_exactly_zero"],
+    # the fold rule and Metal2 inside cells
+    "fold_row_cap": ["tests/test_generate.py::test_fold_pairs_gate_fingers_up_to_the_other_rows_count_and_no_further"],
+    "landing_under_metal2": ["tests/test_metal2.py::test_pin_whose_landings_lie_under_its_own_metal2_is_refused"],
+    "undecided_uncharged": ["tests/test_solve.py::test_undecided_model_is_charged_what_it_spent"],
+    "metal2_space_edge": ["tests/test_metal2.py::test_metal2_of_two_nets_on_one_position_at_and_inside_mn_b"],
 }
 
 

@@ -84,6 +84,15 @@ def test_infeasible_is_none(backend):
 
 
 @pytest.mark.parametrize("backend, steps", [("z3", 1000), ("cpsat", 1e-7)])
+def test_undecided_model_is_charged_what_it_spent(backend, steps):
+    """A model left undecided still spent its steps, and the models after it have that much less."""
+    effort = solvers.Effort()
+    with pytest.raises(solvers.Undecided):
+        solve(pigeons(9), limits(backend, steps), effort)
+    assert effort.steps > 0 and [model[0] for model in effort.models] == ["10 pigeons in 9 holes"]
+
+
+@pytest.mark.parametrize("backend, steps", [("z3", 1000), ("cpsat", 1e-7)])
 def test_unknown_is_an_error_naming_cell_model_and_back_end(backend, steps):
     with pytest.raises(SolveError) as caught:
         solve(pigeons(9), limits(backend, steps))
@@ -263,3 +272,15 @@ def test_each_z3_model_is_charged_its_own_steps():
         solve(knapsack()[0], limits("z3"), effort)
     first, second = (model[2] for model in effort.models)
     assert 0 < second < 1.5 * first and effort.steps == first + second
+
+
+def test_z3_stops_when_the_allowance_is_spent_to_exactly_zero(monkeypatch):
+    """A descent whose first answer leaves exactly nothing of the allowance ends there, unproven. z3 reads
+    an rlimit of 0 as no limit at all, so one more check would run without a bound."""
+    budget = limits("z3")
+    counts = iter([0, int(budget.steps), int(budget.steps) * 2])
+    monkeypatch.setattr(solvers, "_z3_count", lambda solver, model, before=False: next(counts))
+    effort = solvers.Effort()
+    answer = solve(knapsack()[0], budget, effort)
+    assert answer is not None and not answer.proven
+    assert effort.calls == 1 and effort.steps == budget.steps

@@ -233,6 +233,7 @@ TRISTATES = {
     "cmos_tinv_x2": TriState("EN", "A", "Z", 1, (0, 1)),
     "cmos_tbuf_x4": TriState("EN", "A", "Z", 1, (1, 0)),
     "draft_tbuf_x4": TriState("EN", "A", "Z", 1, (1, 0)),
+    "draft_tbuf_x4_predriver": TriState("EN", "A", "Z", 1, (1, 0)),
     "sg13g2_einvn_2": TriState("TE_B", "A", "Z", 0, (0, 1)),
     "sg13g2_ebufn_2": TriState("TE_B", "A", "Z", 0, (1, 0)),
     "sg13g2_ebufn_4": TriState("TE_B", "A", "Z", 0, (1, 0)),

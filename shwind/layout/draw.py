@@ -9,6 +9,8 @@ LAYERS = {
     "metal": "Metal1.drawing",
     "pin": "Metal1.pin",
     "text": "Metal1.text",
+    "via1": "Via1.drawing",
+    "metal2": "Metal2.drawing",
     "psd": "pSD.drawing",
     "nwell": "NWell.drawing",
     "boundary": "prBoundary.boundary",
@@ -23,8 +25,10 @@ def draw(cell, placement, grid, routing, rules):
     frame = grid.frame
     shapes = {key: kdb.Region() for key in ("activ", "psd", "nwell")}
     metal = {}   # net -> Region
+    metal2 = {}  # net -> Region
     poly = {}    # net -> Region
     cont = kdb.Region()
+    cuts = kdb.Region()
 
     def box(x1, y1, x2, y2):
         return kdb.Box(int(min(x1, x2)), int(min(y1, y2)), int(max(x1, x2)), int(max(y1, y2)))
@@ -95,6 +99,14 @@ def draw(cell, placement, grid, routing, rules):
         x, y = frame.x(i), ys[t]
         cont.insert(box(x - half_cont, y - half_cont, x + half_cont, y + half_cont))
         add(metal, net, box(x - half_wire, y - cap, x + half_wire, y + cap))
+    for net, i, t, u in sorted(routing.jumpers):
+        strip, ends, end_pads = rules.jumper_boxes(frame.x(i), ys[t], ys[u],
+                                                   tuple((net, i, end) in routing.grown for end in (t, u)))
+        add(metal2, net, box(*strip))
+        for item in ends:
+            cuts.insert(box(*item))
+        for item in end_pads:
+            add(metal, net, box(*item))
     pad_x, pad_y = rules.via_pad
     pads = {}
     for net, landings in routing.landings.items():
@@ -112,11 +124,18 @@ def draw(cell, placement, grid, routing, rules):
         metal[net] = merged
     for net, region in poly.items():
         top.shapes(layer["poly"]).insert(region.merged().sized(poly_gap).sized(-poly_gap))
+    metal2_gap = rule("Mn.b") // 2
+    upper = kdb.Region()
+    for net, region in metal2.items():
+        upper.insert(region.merged().sized(metal2_gap).sized(-metal2_gap))
+    top.shapes(layer["metal2"]).insert(upper.merged())
+    top.shapes(layer["via1"]).insert(cuts.merged())
     for key in ("activ", "psd", "nwell"):
         top.shapes(layer[key]).insert(shapes[key].merged())
     top.shapes(layer["cont"]).insert(cont.merged())
 
-    # PINS: the Metal1 piece that holds the landing sites, checked as a block router would see it
+    # PINS: the Metal1 pieces that hold the landing sites, checked as a block router would see them. A pin
+    # of more than one piece is joined inside the cell by the net's own Metal2, and each piece is labelled.
     for net in cell.ports:
         region = metal.get(net)
         if region is None:
@@ -125,25 +144,58 @@ def draw(cell, placement, grid, routing, rules):
             y = 0 if net == "VSS" else height
             label = kdb.Point(width // 2, y)
             pin = region.interacting(kdb.Region(kdb.Box(label, label).enlarged(1)))
+            labels = [label]
         else:
             landing = kdb.Region()
             for pad in pads.get(net, []):
                 landing.insert(pad)
             pin = region.interacting(landing)
-            if pin.count() != 1:
-                raise ValueError(f"{cell.name}: port {net} has its landing sites on {pin.count()} Metal1 pieces")
-            found = landing_points(pin, rules, width)
+            links = [(metal2.get(net, kdb.Region()), cuts), (poly.get(net, kdb.Region()), cont)]
+            if pin.is_empty():
+                raise ValueError(f"{cell.name}: port {net} has its landing sites on 0 Metal1 pieces")
+            if pin.count() > 1 and not _joined(region, pin, links):
+                raise ValueError(f"{cell.name}: port {net} has its landing sites on {pin.count()} Metal1 pieces "
+                                 f"that its Metal2 and poly do not join")
+            found = landing_points(pin, rules, width, upper, cuts)
             if len(found) < 2:
                 raise ValueError(f"{cell.name}: port {net} offers {len(found)} Via1 landing points on the routing grid")
-            label = kdb.Point(*found[0])
+            labels = []
+            for piece in pin.each():
+                inside = [point for point in found if piece.inside(kdb.Point(*point))]
+                labels.append(kdb.Point(*(inside[0] if inside else piece.bbox().center())))
         top.shapes(layer["pin"]).insert(pin)
-        top.shapes(layer["text"]).insert(kdb.Text(net, kdb.Trans(label)))
+        for label in labels:
+            top.shapes(layer["text"]).insert(kdb.Text(net, kdb.Trans(label)))
     top.shapes(layer["boundary"]).insert(box(0, 0, width, height))
     return layout, frame
 
 
-def landing_points(pin, rules, width):
-    """Crossings of the block router's tracks where a Via1 and its Metal1 enclosure lie inside the pin."""
+def _joined(metal, pieces, links):
+    """Whether the Metal1 pieces of a pin are one net through the net's Metal1 and the layers of links, each
+    a region of the net's own shapes on one layer with the cuts that join it to Metal1 (Metal2 with Via1,
+    poly with contacts)."""
+    polygons = list(metal.merged().each())
+    group = list(range(len(polygons)))
+
+    def find(k):
+        while group[k] != k:
+            k = group[k]
+        return k
+
+    for shapes, cuts in links:
+        for shape in shapes.merged().each():
+            joined = cuts.interacting(kdb.Region(shape))
+            ends = [k for k, polygon in enumerate(polygons) if not joined.interacting(kdb.Region(polygon)).is_empty()]
+            for k in ends[1:]:
+                group[find(k)] = find(ends[0])
+    held = [k for k, polygon in enumerate(polygons) if not pieces.interacting(kdb.Region(polygon)).is_empty()]
+    return len({find(k) for k in held}) == 1
+
+
+def landing_points(pin, rules, width, metal2=None, cuts=None):
+    """Crossings of the block router's tracks where a Via1 and its Metal1 enclosure lie inside the pin, and
+    where the Via1's Metal2 along the column keeps Mn.b from the cell's own Metal2 and the cut V1.b from
+    the cell's own Via1."""
     pad_x, pad_y = rules.via_pad
     grid = rules.router_grid
     shape = pin.merged()
@@ -153,9 +205,23 @@ def landing_points(pin, rules, width):
             for across, along in ((pad_x, pad_y), (pad_y, pad_x)):
                 pad = kdb.Region(kdb.Box(x - across // 2, y - along // 2, x + across // 2, y + along // 2))
                 if (pad - shape).is_empty():
-                    found.append((x, y))
+                    if _clear_above(x, y, rules, metal2, cuts):
+                        found.append((x, y))
                     break
     return found
+
+
+def _clear_above(x, y, rules, metal2, cuts):
+    half, end, cut = rules.metal2_width // 2, rules.metal2_end, rules.rule("V1.a") // 2
+    for region, box, least in ((metal2, kdb.Box(x - half, y - end, x + half, y + end), rules.rule("Mn.b")),
+                               (cuts, kdb.Box(x - cut, y - cut, x + cut, y + cut), rules.rule("V1.b"))):
+        if region is None or region.is_empty():
+            continue
+        landing = kdb.Region(box)
+        if not (landing & region).is_empty() or not landing.separation_check(
+                region, least, False, kdb.Metrics.Euclidian).is_empty():
+            return False
+    return True
 
 
 def pin_landings(layout, cell, rules):
@@ -165,12 +231,12 @@ def pin_landings(layout, cell, rules):
     text = layout.layer(*rules.layer(LAYERS["text"]))
     width = top.bbox_per_layer(layout.layer(*rules.layer(LAYERS["boundary"]))).width()
     pins = kdb.Region(top.shapes(index)).merged()
-    found = {}
+    above = [kdb.Region(top.shapes(layout.layer(*rules.layer(LAYERS[key])))).merged() for key in ("metal2", "via1")]
+    marks = {}
     for label in top.shapes(text).each():
         name = label.text_string
         if name in ("VDD", "VSS"):
             continue
         point = label.text_pos
-        shape = pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1)))
-        found[name] = len(landing_points(shape, rules, width))
-    return found
+        marks.setdefault(name, kdb.Region()).insert(kdb.Box(point, point).enlarged(1))
+    return {name: len(landing_points(pins.interacting(mark), rules, width, *above)) for name, mark in marks.items()}

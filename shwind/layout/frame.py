@@ -1,6 +1,15 @@
 """Cell width, the x of each grid position, and where a block router's Via1 can land."""
 
+import math
 from dataclasses import dataclass
+
+
+def box_gap(a, b):
+    """Distance between two boxes (x1, y1, x2, y2): 0 where they touch, -1 where they overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    overlap = a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+    return -1 if overlap else math.hypot(dx, dy)
 
 
 class Frame:

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import draw, netlist, place, route
-from .solve import STEP_UNITS, Effort
+from .solve import STEP_UNITS, Effort, SolveError, Undecided
 
 
 @dataclass
@@ -25,6 +25,8 @@ class Generated:
     contacts: tuple
     devices: int
     fingers: int
+    layers: str = "Metal1"     # the routing layers of the cell
+    metal1_miss: str = None    # why Metal1 alone did not serve, where Metal2 was added
 
 
 def directions(cell):
@@ -39,19 +41,55 @@ def directions(cell):
     return result
 
 
+# Of what the Metal1 placement leaves of the allowance, the Metal2 placement leaves this share to the routing.
+METAL2_ROUTING_SHARE = 0.5
+
+
 def generate(schematic, rules, limits):
+    """Metal1 and poly alone first, as every cell was drawn before Metal2; Metal2 jumpers only for a cell
+    whose Metal1 placement has no answer or whose Metal1 routing is unsat."""
     cell = netlist.read_cell(schematic, rules.gate_length)
     effort = Effort()
     start = time.process_time()
     fingers = place.fold(cell, rules)
-    placement = place.place(cell, fingers, rules, limits, effort)
-    grid, routing = route.route(cell, placement, rules, limits, effort)
+    layers, reason = "Metal1", None
+    try:
+        placement = place.place(cell, fingers, rules, limits, effort)
+    except (place.Unplaced, Undecided) as error:
+        layers, reason = "Metal1 and Metal2", str(error)
+        left = max(limits.steps - effort.steps, 0) / limits.steps
+        with _after(reason):
+            placement = place.place(cell, fingers, rules, limits, effort, metal2=True,
+                                    keep=left * METAL2_ROUTING_SHARE, ranked=False)
+    try:
+        grid, routing = route.route(cell, placement, rules, limits, effort, metal2=layers != "Metal1")
+    except route.Unrouted as error:
+        if layers != "Metal1":
+            raise SolveError(f"{reason}; with Metal2: {_unnamed(error, cell.name)}") from None
+        layers, reason = "Metal1 and Metal2", str(error)
+        with _after(reason):
+            grid, routing = route.route(cell, placement, rules, limits, effort, metal2=True)
     layout, frame = draw.draw(cell, placement, grid, routing, rules)
     seconds = time.process_time() - start
     landings = draw.pin_landings(layout, cell, rules)
     contacts = _contacts(grid, routing)
     return Generated(cell.name, layout, frame.width, placement, routing, limits, effort, seconds,
-                     landings, contacts, len(cell.devices), len(fingers)), cell
+                     landings, contacts, len(cell.devices), len(fingers), layers, reason), cell
+
+
+@contextlib.contextmanager
+def _after(reason):
+    """A Metal2 model's error, put after the reason why Metal1 alone did not serve."""
+    try:
+        yield
+    except SolveError as error:
+        name = reason.split(":", 1)[0]
+        raise SolveError(f"{reason}; with Metal2: {_unnamed(error, name)}") from None
+
+
+def _unnamed(error, name):
+    text = str(error)
+    return text[len(name) + 2:] if text.startswith(f"{name}: ") else text
 
 
 def _contacts(grid, routing):
@@ -105,6 +143,9 @@ def summary(generated, rules):
         "pin_landing_points": dict(sorted(generated.landings.items())),
         "contacts_drawn": generated.contacts[0],
         "contacts_that_fit": generated.contacts[1],
+        "layers": generated.layers,
+        "metal1_miss": generated.metal1_miss,
+        "metal2_jumpers": len(generated.routing.jumpers),
     }
 
 

@@ -15,6 +15,7 @@ LAYERS = {
     "text": "Metal1.text",
     "boundary": "prBoundary.boundary",
 }
+ABOVE = ("Via1.drawing", "Metal2.drawing")   # obstructions only, where a cell routes inside on Metal2
 
 
 class LefError(Exception):
@@ -117,10 +118,17 @@ def lef_text(gds_path, cell_name, rules, directions):
         lines.append(f"  END {net}")
 
     # OBSTRUCTIONS
-    if not obstruction.is_empty():
+    blocked = [(layer_name, obstruction)]
+    for name in ABOVE:
+        number = layout.find_layer(*rules.layer(name))
+        if number is not None:
+            blocked.append((name.split(".")[0], kdb.Region(cell.begin_shapes_rec(number)).merged()))
+    blocked = [(name, region) for name, region in blocked if not region.is_empty()]
+    if blocked:
         lines.append("  OBS")
-        lines.append(f"    LAYER {layer_name} ;")
-        lines.extend(rect_lines(rectangles(obstruction, cell_name, "obstruction", units), "      "))
+        for name, region in blocked:
+            lines.append(f"    LAYER {name} ;")
+            lines.extend(rect_lines(rectangles(region, cell_name, f"{name} obstruction", units), "      "))
         lines.append("  END")
 
     lines.append(f"END {cell_name}")

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .frame import Frame, landing_sites
+from .metal2 import add_jumpers, landing_clash, spacing
 from .model import Model, apart
 from .netlist import SUPPLIES, NetlistError
 from .solve import SolveError, Undecided, solve
@@ -24,6 +25,8 @@ class Finger:
 class Placement:
     columns: int
     rows: dict       # row -> list of (finger, flipped) or None, one entry a column
+    jumpers: frozenset = None   # (net, position) where the channel crossed on Metal2, or None without Metal2
+    channel: frozenset = None   # (net, position, track) of the channel's nodes, with Metal2
 
     def finger(self, row, column):
         entry = self.rows[row][column]
@@ -66,18 +69,21 @@ def fold(cell, rules):
                              f"{band[device.kind]} nm finger and too narrow for {counts[device.name]} of {least} nm")
 
     # A gate net gets as many fingers in its lighter row as in the other, where the widths allow,
-    # so that its N and P fingers can pair up in columns.
+    # so that its N and P fingers can pair up in columns. A row is never split past the other row's
+    # finger count, which would widen the cell for pairs that the other row cannot give.
     rows = {}
     for device in cell.devices:
         rows.setdefault((device.gate, device.kind), []).append(device)
+    total = {kind: sum(counts[d.name] for d in cell.devices if d.kind == kind) for kind in ("n", "p")}
     for (gate, kind), devices in rows.items():
-        other = rows.get((gate, "p" if kind == "n" else "n"), [])
-        target = sum(counts[d.name] for d in other)
-        while sum(counts[d.name] for d in devices) < target:
+        opposite = "p" if kind == "n" else "n"
+        target = sum(counts[d.name] for d in rows.get((gate, opposite), []))
+        while sum(counts[d.name] for d in devices) < target and total[kind] < total[opposite]:
             widest = max(devices, key=lambda d: (d.width // (counts[d.name] + 1), d.name))
             if widest.width // (counts[widest.name] + 1) < least:
                 break
             counts[widest.name] += 1
+            total[kind] += 1
     fingers = []
     for device in cell.devices:
         for width in _split_width(device.width, counts[device.name], rules.grid):
@@ -102,9 +108,10 @@ class Channel:
     narrow: frozenset    # P fingers that leave the free tracks open for a gate contact
     ports: tuple         # signal ports, each needing two Via1 landing sites
     rules: object
+    metal2: bool = False # whether nets may cross on Metal2 jumpers
 
 
-def channel(cell, fingers, rules):
+def channel(cell, fingers, rules, metal2=False):
     tracks = tuple(rules.tracks)
     low, high = (tracks.index(y) for y in rules.middle_tracks)
     reach = rules.contact_reach
@@ -135,23 +142,40 @@ def channel(cell, fingers, rules):
             signals.append(net)
     heads = {"n": (low, high) + free, "p": (low, high) + free}
     ports = tuple(net for net in signals if net in cell.ports)
-    return Channel(tracks, heads, free, contacts, tuple(signals), tuple(series), frozenset(narrow), ports, rules)
+    return Channel(tracks, heads, free, contacts, tuple(signals), tuple(series), frozenset(narrow), ports, rules,
+                   metal2)
 
 
 # The placement models leave this share of the cell's allowance to the routing model.
 ROUTING_SHARE = 0.25
 
+# A placement bound may spend at most this share of the allowance; the bound only saves proofs, and for
+# the widest cells it cost more than the placement it bounds.
+BOUND_SHARE = 0.1
 
-def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
-    """Fewest columns that the channel can route; complementary gates share a column wherever the solver can."""
+
+class Unplaced(SolveError):
+    """No column count has a placement: every model tried is unsat."""
+
+
+def place(cell, fingers, rules, limits, effort=None, columns=None, most=None, metal2=False, keep=ROUTING_SHARE,
+          ranked=True):
+    """Fewest columns that the channel can route; complementary gates share a column wherever the solver can.
+    With metal2 the channel may cross its Metal1 on Metal2 jumpers. keep is the share of the allowance left
+    for the models that come after placement. Without ranked, the first placement found in the fewest
+    columns is taken, with no objective and no floors."""
     rows = {"n": [f for f in fingers if f.row == "n"], "p": [f for f in fingers if f.row == "p"]}
-    routes = channel(cell, fingers, rules)
+    routes = channel(cell, fingers, rules, metal2)
     least = max(len(rows["n"]), len(rows["p"]))
     most = most if most is not None else len(fingers) + 1
     for count in ([columns] if columns is not None else range(least, most + 1)):
         model, slots = placement_model(cell.name, rows, count, routes)
-        model.floors = floors(cell.name, rows, count, limits, effort)
-        answer = solve(model, limits, effort, keep=limits.steps * ROUTING_SHARE)
+        if ranked:
+            model.floors = floors(cell.name, rows, count, limits, effort, keep)
+        else:
+            model.purpose += ", first answer"
+            model.minimize()
+        answer = solve(model, limits, effort, keep=limits.steps * keep)
         if answer is not None:
             placement = read_placement(rows, slots, answer, count)
             over = [entry for entry in boundary_demand(placement, routes) if entry["demand"] > entry["tracks"]]
@@ -159,12 +183,13 @@ def place(cell, fingers, rules, limits, effort=None, columns=None, most=None):
                 raise SolveError(f"{cell.name}: placement with {limits.backend} asks {over[0]['demand']} tracks "
                                  f"of {over[0]['tracks']} at position {over[0]['position']}")
             return placement
-    raise SolveError(f"{cell.name}: no placement of {least} to {most} columns routes in the channel "
+    layers = " with Metal2" if metal2 else ""
+    raise Unplaced(f"{cell.name}: no placement of {least} to {most} columns routes in the channel{layers} "
                      f"({limits.backend})" if columns is None else
-                     f"{cell.name}: placement in {count} columns: unsat with {limits.backend}")
+                     f"{cell.name}: placement in {count} columns{layers}: unsat with {limits.backend}")
 
 
-def floors(name, rows, count, limits, effort=None):
+def floors(name, rows, count, limits, effort=None, keep=ROUTING_SHARE):
     """The least value of each objective tier with the channel left out, as floors for the whole model.
 
     The model without the channel holds a subset of the whole model's constraints, so its lexicographic
@@ -172,8 +197,9 @@ def floors(name, rows, count, limits, effort=None):
     without a proof of its own. None where the bound is not proven."""
     relaxed, _ = placement_model(name, rows, count)
     relaxed.purpose = f"placement bound in {count} columns"
+    spent = effort.steps if effort is not None else 0
     try:
-        answer = solve(relaxed, limits, effort, keep=limits.steps * ROUTING_SHARE)
+        answer = solve(relaxed, limits, effort, keep=max(limits.steps * keep, limits.steps * (1 - BOUND_SHARE) - spent))
     except Undecided:
         return None
     if answer is None or not answer.proven:
@@ -183,7 +209,7 @@ def floors(name, rows, count, limits, effort=None):
 
 def placement_model(name, rows, count, routes=None):
     """One-hot columns a finger, sharing, and a relaxed channel routing, all from the nets."""
-    model = Model(name, f"placement in {count} columns")
+    model = Model(name, f"placement in {count} columns" + (" with Metal2" if routes is not None and routes.metal2 else ""))
     at, flip, slot = {}, {}, {}
 
     # COLUMNS AND ORIENTATION
@@ -253,8 +279,9 @@ def placement_model(name, rows, count, routes=None):
     if anchors:
         model.linear([(2, slot[anchors[0]])], hi=count - 1)
 
+    jumpers, nodes = {}, {}
     if routes is not None:
-        _channel_model(model, rows, count, routes, at, flip, holds, occupied, same)
+        jumpers, nodes = _channel_model(model, rows, count, routes, at, flip, holds, occupied, same)
 
     # OBJECTIVE: fewest split columns, then shared columns, runs of one gate net, and few signal regions.
     # Flipping a finger is free: its orientation changes no count that the router ranks.
@@ -290,7 +317,7 @@ def placement_model(name, rows, count, routes=None):
                 regions.append(region)
     model.minimize([(1, v) for v in split.values()], [(-1, v) for v in shared], [(-1, v) for v in runs],
                    [(1, v) for v in regions])
-    return model, {"at": at, "flip": flip}
+    return model, {"at": at, "flip": flip, "jumper": jumpers, "node": nodes}
 
 
 def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
@@ -310,6 +337,40 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
 
     # NODES: one net a node or none, and no other net on the next node of a track
     node, empty = _nodes(model, owners, positions, span)
+
+    # METAL2: jumpers of the signal nets between two of their nodes at one position, with nothing of the
+    # net between the two ends, so that the net's nodes at a position still form one line
+    frame = Frame(routes.rules, len(positions))
+    jumpers = None
+    if routes.metal2:
+        space = spacing(routes.rules, frame)
+        jumpers = add_jumpers(model, nets, positions, node, space, "channel_", empty)
+        for (net, position, low, high), variable in jumpers.jumper.items():
+            for track in range(low + 1, high):
+                model.implies(variable, ~node[net, position, track])
+
+        # The router needs a Metal1 wire at every node, so a jumper's end has a neighbour of its net on
+        # Metal1 or takes the grown pad, which meets M1.d alone
+        for (net, position, end), found in jumpers.ends.items():
+            neighbours = [node[net, position + step, end] for step in (-1, 1) if 0 <= position + step < len(positions)]
+            neighbours += [node[net, position, track] for track in (end - 1, end + 1) if track in span]
+            for variable in found:
+                model.clause([jumpers.grown[net, position, end]] + neighbours, when=[variable])
+
+        # Each pad keeps M1.b from other nets' diffusion contacts. The channel has no contacts of its own, so
+        # it keeps the pad from any other net on a contact track of a diffusion position, stricter than the
+        # router, which lets a wire that is no contact pass there.
+        contact_tracks = {track for options in routes.contacts.values() for track in options}
+        pads = [(variable, net, position, end, space.pad) for (net, position, low, high), variable
+                in jumpers.jumper.items() for end in (low, high)]
+        pads += [(variable, net, position, end, space.grown) for (net, position, end), variable in jumpers.grown.items()]
+        for variable, net, position, end, pad in pads:
+            for k, track, other in sorted(pad.contacts):
+                near = position + k
+                if track == end and other in contact_tracks and 0 <= near < len(positions) and near % 2 == 0:
+                    for owner in owners:
+                        if owner != net:
+                            model.forbid(variable, node[owner, near, other])
 
     # DIFFUSION: a supply on its rail-side contact track, a signal on one of its finger's contact tracks.
     # A net between two fingers only needs none where the two share their diffusion.
@@ -432,7 +493,6 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
             model.clause([~before[net, position - 1], ~after[net, position + 1]] + escape + present)
 
     # PINS: two Via1 landing sites, each on a node of the net with no other net close along its track
-    frame = Frame(routes.rules, len(positions))
     for net in routes.ports:
         lands = []
         for site in landing_sites(routes.rules, frame):
@@ -441,6 +501,10 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
                 model.implies(land, node[net, site.nearest, track])
                 for position in site.clear:
                     model.clause([node[net, position, track], empty[position, track]], when=[land])
+                if jumpers is not None:
+                    for key in landing_clash(routes.rules, frame, site.x, track)[0]:
+                        if key in jumpers.taken:
+                            model.forbid(land, jumpers.taken[key])
                 lands.append(land)
         model.linear([(1, land) for land in lands], lo=2)
 
@@ -455,7 +519,7 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
         model.linear(crossing + blocked, hi=len(tracks))
 
     # CONNECTION: every node of a signal net reaches the net's one root through nodes of the net
-    _tree(model, nets, positions, span, node)
+    _tree(model, nets, positions, span, node, jumpers.jumper if jumpers is not None else {})
 
     # TRACK CHANGES: a net with nodes on both sides of a track boundary joins across it somewhere
     for net in nets:
@@ -471,7 +535,11 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
                 model.implies(join, node[net, position, track])
                 model.implies(join, node[net, position, track + 1])
                 joins.append(join)
+            if jumpers is not None:
+                joins += [variable for (owner, _, low, high), variable in jumpers.jumper.items()
+                          if owner == net and low <= track < high]
             model.clause([~below, ~above] + joins)
+    return (jumpers.jumper if jumpers is not None else {}), node
 
 
 def _nodes(model, nets, positions, span):
@@ -481,7 +549,7 @@ def _nodes(model, nets, positions, span):
     return node, apart(model, node, nets, positions, span)
 
 
-def _tree(model, nets, positions, span, node):
+def _tree(model, nets, positions, span, node, jumper=None):
     """Each net's nodes reach one root. The net grows outward from its root's position: a node left of
     that position may hang on its right neighbour, a node right of it on its left neighbour, and any
     node on a neighbour at its own position, where two nodes never hang on each other. Every node other
@@ -519,6 +587,13 @@ def _tree(model, nets, positions, span, node):
                     if other in span:
                         parent = model.boolean(f"along_{net}_{position}_{track}_{other}")
                         model.implies(parent, node[net, position, other])
+                        vertical[position, track, other] = parent
+                        parents.append(parent)
+                for other in span:
+                    key = (net, position, min(track, other), max(track, other))
+                    if jumper and key in jumper:
+                        parent = model.boolean(f"jumped_{net}_{position}_{track}_{other}")
+                        model.implies(parent, jumper[key])
                         vertical[position, track, other] = parent
                         parents.append(parent)
                 for parent in parents:
@@ -597,4 +672,9 @@ def read_placement(rows, slots, answer, count):
     for (row, k, column), variable in slots["at"].items():
         if answer.values[variable.index]:
             layout[row][column] = (rows[row][k], bool(answer.values[slots["flip"][row, k].index]))
-    return Placement(count, layout)
+    jumpers = channel = None
+    if slots["jumper"]:
+        jumpers = frozenset((net, position) for (net, position, _, _), variable in slots["jumper"].items()
+                            if answer.values[variable.index])
+        channel = frozenset(key for key, variable in slots["node"].items() if answer.values[variable.index])
+    return Placement(count, layout, jumpers, channel)

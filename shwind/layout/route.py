@@ -1,9 +1,10 @@
 """Routing on the Metal1 track grid, with gate contacts, poly links, rail stubs and pin landing sites."""
 
-import math
 from dataclasses import dataclass, field
 
 from .frame import Frame, landing_sites
+from .frame import box_gap as _gap
+from .metal2 import add_jumpers, landing_clash, landing_pads, spacing
 from .model import Model, apart
 from .netlist import SUPPLIES
 from .solve import SolveError, solve
@@ -22,6 +23,8 @@ class Routing:
     links: set = field(default_factory=set)         # indices into Grid.links
     stubs: set = field(default_factory=set)         # (supply net, i)
     landings: dict = field(default_factory=dict)    # net -> [(x of the Metal2 track, t)]
+    jumpers: set = field(default_factory=set)       # (net, i, t, u): Metal2 from track t to u at i
+    grown: set = field(default_factory=set)         # (net, i, t): a jumper's end whose pad meets M1.d alone
     cost: int = 0
     proven: bool = False
 
@@ -58,13 +61,6 @@ class Link:
     pieces: tuple
     track: int
     poly: tuple
-
-
-def _gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    overlap = a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-    return -1 if overlap else math.hypot(dx, dy)
 
 
 def _closer(boxes, others, least):
@@ -125,6 +121,14 @@ class Grid:
         self.heads = self._heads()
         self.links = self._links()
         self.sites = landing_sites(rules, self.frame)
+
+        # Where the placement's channel crossed on Metal2, the router keeps each net near the channel's
+        # nodes of that net and offers Metal2 where the channel took it, one position either side
+        self.jumpers = self.guide = None
+        if placement.jumpers is not None:
+            self.jumpers = {(net, position + step) for net, position in placement.jumpers for step in (-1, 0, 1)}
+            self.guide = {(net, position + step, track + lift) for net, position, track in placement.channel
+                          for step in (-1, 0, 1) for lift in (-1, 0, 1)}
 
     def _routed_nets(self):
         count = {}
@@ -200,6 +204,9 @@ class Grid:
                         links.append(Link((a, b), t, tuple(poly)))
         return links
 
+    def near_channel(self, net, i, t):
+        return self.guide is None or (net, i, t) in self.guide
+
     def reach(self, net):
         """Positions that a net's Metal1 may use: a supply its own diffusion, a signal the whole cell.
 
@@ -222,48 +229,80 @@ class Grid:
         return net_one != net_other and _closer(one.poly, other.poly, rules.rule("Gat.b"))
 
 
-def route(cell, placement, rules, limits, effort=None):
-    """Most contacts, then least wire, where the back end proves it within its steps; the answer says whether it did."""
+class Unrouted(SolveError):
+    """A placement that the routing model proves cannot be routed."""
+
+
+def route(cell, placement, rules, limits, effort=None, metal2=False):
+    """Most contacts, then least Metal2, then least wire, where the back end proves it within its steps; the
+    answer says whether it did. Metal2 jumpers are offered only when metal2 is set."""
     grid = Grid(cell, placement, rules)
-    model, parts = routing_model(cell.name, grid)
+    model, parts = routing_model(cell.name, grid, metal2)
     answer = solve(model, limits, effort)
     if answer is None:
-        raise SolveError(f"{cell.name}: routing in {placement.columns} columns: unsat with {limits.backend}")
+        layers = " with Metal2" if metal2 else ""
+        raise Unrouted(f"{cell.name}: routing in {placement.columns} columns{layers}: unsat with {limits.backend}")
     broken = islands(parts, answer.values)
     if broken:
         raise SolveError(f"{cell.name}: routing with {limits.backend} left {', '.join(broken)} in pieces")
     return grid, read_routing(grid, parts, answer)
 
 
-def routing_model(name, grid):
-    model = Model(name, "routing")
+def routing_model(name, grid, metal2=False):
+    model = Model(name, "routing with Metal2" if metal2 else "routing")
     P, T = grid.positions, len(grid.tracks)
     nets = grid.nets
     node = [(i, t) for i in range(P) for t in range(T)]
-    occ = {(n, i, t): model.boolean(f"occ_{n}_{i}_{t}") for n in nets for (i, t) in node}
-    hor = {(n, i, t): model.boolean(f"h_{n}_{i}_{t}") for n in nets for i in range(P - 1) for t in range(T)}
-    ver = {(n, i, t): model.boolean(f"v_{n}_{i}_{t}") for n in nets for i in range(P) for t in range(T - 1)}
+
+    # REACH: a supply stays on the positions of its own diffusion, a signal within its terminals. Where the
+    # placement routed its channel on Metal2, each signal also stays near the channel's nodes of its net,
+    # and a node out of reach is one variable that is always off, so that nothing is built on it.
+    reach = {n: grid.reach(n) for n in nets}
+    never = None
+    if grid.guide is not None:
+        never = model.boolean("never")
+        model.linear([(1, never)], hi=0)
+
+    def live(n, i, t):
+        return never is None or (i in reach[n] and (n in SUPPLIES or grid.near_channel(n, i, t)))
+
+    occ = {(n, i, t): model.boolean(f"occ_{n}_{i}_{t}") if live(n, i, t) else never for n in nets for (i, t) in node}
+    hor = {(n, i, t): model.boolean(f"h_{n}_{i}_{t}") if occ[n, i, t] is not never and occ[n, i + 1, t] is not never
+           else never for n in nets for i in range(P - 1) for t in range(T)}
+    ver = {(n, i, t): model.boolean(f"v_{n}_{i}_{t}") if occ[n, i, t] is not never and occ[n, i, t + 1] is not never
+           else never for n in nets for i in range(P) for t in range(T - 1)}
+    dead = {key for key, var in occ.items() if never is not None and var is never}
     edges = {n: [] for n in nets}     # net -> (variable, vertex, vertex)
     required = {n: set() for n in nets}
-
-    # REACH: a supply stays on the positions of its own diffusion, a signal within its terminals
     for n in nets:
-        allowed = grid.reach(n)
         for (i, t) in node:
-            if i not in allowed:
+            if i not in reach[n] and occ[n, i, t] is not never:
                 model.linear([(1, occ[n, i, t])], hi=0)
 
     # EXCLUSION: one net a node or none, and a net's node has its own net or nothing on the next node
     # of a track (M1.b)
     empty = apart(model, occ, nets, range(P), range(T))
     for (n, i, t), var in hor.items():
+        if var is never:
+            continue
         model.implies(var, occ[n, i, t])
         model.implies(var, occ[n, i + 1, t])
         edges[n].append((var, ("node", i, t), ("node", i + 1, t)))
     for (n, i, t), var in ver.items():
+        if var is never:
+            continue
         model.implies(var, occ[n, i, t])
         model.implies(var, occ[n, i, t + 1])
         edges[n].append((var, ("node", i, t), ("node", i, t + 1)))
+
+    # METAL2 JUMPERS: an upright Metal2 between two nodes of a signal net, Via1 at both ends
+    jumpers = None
+    if metal2:
+        space = spacing(grid.rules, grid.frame)
+        jumpers = add_jumpers(model, [n for n in nets if n not in SUPPLIES], range(P), occ, space, "route_", empty,
+                              grid.jumpers, dead)
+        for (n, i, t, u), var in jumpers.jumper.items():
+            edges[n].append((var, ("node", i, t), ("node", i, u)))
 
     # DIFFUSION CONTACTS: at least one a region, a supply's from its rail side, a strap between neighbours
     contact = {}
@@ -274,18 +313,20 @@ def routing_model(name, grid):
         required[net].add(("region", row, i))
         options = []
         for t in region.tracks:
+            if occ[net, i, t] is never:
+                continue
             contact[row, i, t] = var = model.boolean(f"c_{row}_{i}_{t}")
             model.implies(var, occ[net, i, t])
             edges[net].append((var, ("region", row, i), ("node", i, t)))
             options.append(var)
         model.clause(options)
-        if net in SUPPLIES:
+        if net in SUPPLIES and options:
             model.linear([(1, options[0])], 1, 1)
             for nearer, farther in zip(options, options[1:]):
                 model.implies(farther, nearer)
         ordered = sorted(region.tracks)
         for low, high in zip(ordered, ordered[1:]):
-            if high == low + 1:
+            if high == low + 1 and (row, i, low) in contact and (row, i, high) in contact:
                 model.clause([~contact[row, i, low], ~contact[row, i, high], ver[net, i, low]])
 
     # GATE CONTACTS AND POLY LINKS
@@ -295,7 +336,7 @@ def routing_model(name, grid):
     head = {}
     for index, candidate in enumerate(grid.heads):
         net = grid.pieces[candidate.piece].net
-        if net not in nets:
+        if net not in nets or occ[net, candidate.place, candidate.track] is never:
             continue
         head[index] = var = model.boolean(f"head_{index}")
         model.implies(var, occ[net, candidate.place, candidate.track])
@@ -325,12 +366,17 @@ def routing_model(name, grid):
         if n in SUPPLY_TRACK:
             t = SUPPLY_TRACK[n] % T
             for i in range(P):
+                if occ[n, i, t] is never:
+                    continue
                 stub[n, i] = var = model.boolean(f"stub_{n}_{i}")
                 model.implies(var, occ[n, i, t])
                 edges[n].append((var, ("node", i, t), ("rail", n)))
             for (row, i), region in grid.regions.items():
                 if region.net == n:
-                    model.linear([(1, stub[n, i])], 1, 1)
+                    if (n, i) in stub:
+                        model.linear([(1, stub[n, i])], 1, 1)
+                    else:
+                        model.clause([])
 
     # DEGREE: whatever is used touches something else of its net
     touching = {}
@@ -343,13 +389,39 @@ def routing_model(name, grid):
     wired = {}
     for (n, i, t), var in hor.items():
         for end in ((n, i, t), (n, i + 1, t)):
-            wired.setdefault(end, []).append(var)
+            if var is not never:
+                wired.setdefault(end, []).append(var)
     for (n, i, t), var in ver.items():
         for end in ((n, i, t), (n, i, t + 1)):
-            wired.setdefault(end, []).append(var)
+            if var is not never:
+                wired.setdefault(end, []).append(var)
     for (n, i), var in stub.items():
         wired.setdefault((n, i, SUPPLY_TRACK[n] % T), []).append(var)
+
+    # A jumper's end grown to M1.d counts as the node's wire. Each pad keeps M1.b from other nets'
+    # diffusion and gate contacts, whose Metal1 reaches further than a wire's.
+    if jumpers is not None:
+        heads_at = {}
+        for index, candidate in head.items():
+            found = grid.heads[index]
+            heads_at.setdefault((found.place, found.track), []).append((grid.pieces[found.piece].net, candidate))
+        pads = [(var, n, i, end, space.pad) for (n, i, t, u), var in jumpers.jumper.items() for end in (t, u)]
+        pads += [(var, n, i, end, space.grown) for (n, i, end), var in jumpers.grown.items()]
+        for (n, i, end), var in jumpers.grown.items():
+            wired.setdefault((n, i, end), []).append(var)
+        for var, n, i, end, pad in pads:
+            for k, track, other in sorted(pad.contacts):
+                for row in ("n", "p"):
+                    if track == end and (row, i + k, other) in contact and grid.regions[row, i + k].net != n:
+                        model.forbid(var, contact[row, i + k, other])
+            for k, track, other in sorted(pad.heads):
+                if track == end:
+                    for net, candidate in heads_at.get((i + k, other), ()):
+                        if net != n:
+                            model.forbid(var, candidate)
     for (n, i, t), var in occ.items():
+        if var is never:
+            continue
         incident = touching.get((n, ("node", i, t)), [])
         if len(incident) < 2 or (n, i, t) not in wired:
             model.linear([(1, var)], hi=0)
@@ -407,6 +479,11 @@ def routing_model(name, grid):
             continue
         for s, site in enumerate(grid.sites):
             for t in range(T):
+                if jumpers is not None:
+                    pads = landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.via_pad)
+                    grown_pads = landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.jumper_pad)
+                if occ[n, site.nearest, t] is never:
+                    continue
                 land[n, s, t] = var = model.boolean(f"land_{n}_{s}_{t}")
                 model.implies(var, occ[n, site.nearest, t])
                 for i in site.clear:
@@ -416,24 +493,45 @@ def routing_model(name, grid):
                     if candidate.track == t and candidate.place in site.clear_heads \
                             and grid.pieces[candidate.piece].net != n:
                         model.forbid(var, other)
+                if jumpers is not None:
+                    near, cuts = landing_clash(grid.rules, grid.frame, site.x, t)
+                    for key in near:
+                        if key in jumpers.taken:
+                            model.forbid(var, jumpers.taken[key])
+                    for key in cuts:
+                        if key in jumpers.cut:
+                            model.forbid(var, jumpers.cut[key])
+                    for (m, i, low, high), jumper in jumpers.jumper.items():
+                        if m != n and any((i, end) in pads for end in (low, high)):
+                            model.forbid(var, jumper)
+                    for (m, i, end), grown in jumpers.grown.items():
+                        if m != n and (i, end) in grown_pads:
+                            model.forbid(var, grown)
         model.linear([(1, v) for (m, _, _), v in land.items() if m == n], lo=2)
     for n in nets:
-        wires = [v for (m, _, _), v in ver.items() if m == n] + [v for (m, _), v in stub.items() if m == n]
+        wires = [v for (m, _, _), v in ver.items() if m == n and v is not never]
+        wires += [v for (m, _), v in stub.items() if m == n]
         spread = model.boolean(f"spread_{n}")
-        model.linear([(1, occ[n, i, t]) for (i, t) in node], lo=3, when=[spread])
+        model.linear([(1, occ[n, i, t]) for (i, t) in node if occ[n, i, t] is not never], lo=3, when=[spread])
         model.clause([spread] + wires)
 
     # LEAVES: only a landing site may end a wire, so that an answer holds no dangling stubs
     for (n, i, t), var in occ.items():
         incident = touching.get((n, ("node", i, t)), [])
-        if len(incident) >= 2:
+        if len(incident) >= 2 and var is not never:
             ends = [v for (m, s, u), v in land.items() if m == n and u == t and grid.sites[s].nearest == i]
             model.linear([(1, v) for v in incident] + [(2, v) for v in ends], lo=2, when=[var])
 
-    # COST: as many contacts as fit, then least wire
-    model.minimize([(-1, v) for v in contact.values()], [(1, v) for v in occ.values()])
+    # COST: as many contacts as fit, then least Metal2, which the block router must go round, then least wire
+    wire = [(1, v) for v in occ.values() if v is not never]
+    if jumpers is None:
+        model.minimize([(-1, v) for v in contact.values()], wire)
+    else:
+        model.minimize([(-1, v) for v in contact.values()], [(1, v) for v in jumpers.taken.values()], wire)
     parts = {"occ": occ, "hor": hor, "ver": ver, "contact": contact, "head": head, "link": link,
-             "stub": stub, "land": land, "edges": edges, "required": required, "root": root}
+             "stub": stub, "land": land, "edges": edges, "required": required, "root": root,
+             "jumper": jumpers.jumper if jumpers is not None else {},
+             "grown": jumpers.grown if jumpers is not None else {}}
     return model, parts
 
 
@@ -479,6 +577,8 @@ def read_routing(grid, parts, answer):
     routing.heads = {index for index, var in parts["head"].items() if on(var)}
     routing.links = {index for index, var in parts["link"].items() if on(var)}
     routing.stubs = {key for key, var in parts["stub"].items() if on(var)}
+    routing.jumpers = {key for key, var in parts["jumper"].items() if on(var)}
+    routing.grown = {key for key, var in parts["grown"].items() if on(var)}
     for (n, s, t), var in sorted(parts["land"].items()):
         if on(var):
             routing.landings.setdefault(n, []).append((grid.sites[s].x, t))

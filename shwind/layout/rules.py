@@ -88,6 +88,15 @@ class RuleTable:
             raise KitError(f"rule '{name}' = {value} is off the {self.grid} nm grid")
         return result
 
+    def area_rule(self, name):
+        """A kit area rule by its deck name, such as 'Mn.d', in nm2."""
+        if not RULE_NAME.match(name):
+            raise KitError(f"not a rule name: '{name}'")
+        value = self._values.get(name.replace(".", "_"))
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"area rule '{name}' is missing or has no usable value: {value!r}")
+        return int(round(value * 1e6))
+
     @cached_property
     def grid(self):
         value = self._values.get("grid")
@@ -285,6 +294,62 @@ class RuleTable:
         """Metal1 under a Via1: width along x and along y."""
         via = self.rule("V1.a")
         return via + 2 * self.rule("V1.c1"), via + 2 * self.rule("V1.c")
+
+    # METAL2 INSIDE A CELL
+
+    @cached_property
+    def via1_enclosure_above(self):
+        """Metal2 enclosure of a Via1 on its sides and at its ends, from the kit's tech LEF.
+
+        The rule values name the side (Mn.c) but not the end, so both are read from the Via1 layer
+        of the tech LEF, and the side must agree with Mn.c."""
+        match = re.search(r"LAYER\s+Via1\b(.*?)END\s+Via1\b", self._tech_lef, re.S)
+        found = re.search(r"ENCLOSURE\s+ABOVE\s+([\d.]+)\s+([\d.]+)\s*;", match.group(1)) if match else None
+        if not found:
+            raise KitError("cannot find the Metal2 enclosure of Via1 in the kit's tech LEF")
+        side, end = nm(float(found.group(1))), nm(float(found.group(2)))
+        if side != self.rule("Mn.c"):
+            raise KitError(f"the tech LEF's Metal2 enclosure of Via1 ({side} nm) differs from Mn.c")
+        if end % self.grid:
+            raise KitError(f"the tech LEF's Metal2 end enclosure of Via1 ({end} nm) is off the grid")
+        return side, end
+
+    @property
+    def metal2_width(self):
+        """A jumper's Metal2 across: the Via1 with its side enclosure, and never under Mn.a."""
+        return max(self.rule("Mn.a"), self.rule("V1.a") + 2 * self.via1_enclosure_above[0])
+
+    @property
+    def metal2_end(self):
+        """A jumper's Metal2 past the centre of its end Via1."""
+        return self.rule("V1.a") // 2 + self.via1_enclosure_above[1]
+
+    @cached_property
+    def jumper_pad(self):
+        """Metal1 under a jumper's Via1: the Via1 pad, grown along y until it meets M1.d alone, so that a
+        jumper's end needs no Metal1 wire of its own. Both halves stay on the grid."""
+        across, along = self.via_pad
+        need = -(-self.area_rule("M1.d") // across)
+        step = 2 * self.grid
+        return across, max(along, -(-need // step) * step)
+
+    def jumper_boxes(self, x, y_low, y_high, grown=(False, False)):
+        """Metal2, the two Via1 cuts and their Metal1 pads of a jumper between two heights at x. An end that
+        is grown takes the pad that meets M1.d alone."""
+        half, end, cut = self.metal2_width // 2, self.metal2_end, self.rule("V1.a") // 2
+        metal2 = (x - half, y_low - end, x + half, y_high + end)
+        cuts = tuple((x - cut, y - cut, x + cut, y + cut) for y in (y_low, y_high))
+        pads = []
+        for y, large in zip((y_low, y_high), grown):
+            pad_x, pad_y = (size // 2 for size in (self.jumper_pad if large else self.via_pad))
+            pads.append((x - pad_x, y - pad_y, x + pad_x, y + pad_y))
+        return metal2, cuts, tuple(pads)
+
+    def jumper_fits(self, y_low, y_high):
+        """Whether a jumper between two track heights meets Mn.d and keeps its two cuts V1.b apart."""
+        metal2, cuts, _ = self.jumper_boxes(0, y_low, y_high)
+        area = (metal2[2] - metal2[0]) * (metal2[3] - metal2[1])
+        return area >= self.area_rule("Mn.d") and cuts[1][1] - cuts[0][3] >= self.rule("V1.b")
 
     @cached_property
     def tracks(self):

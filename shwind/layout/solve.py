@@ -14,7 +14,12 @@ class SolveError(Exception):
 
 
 class Undecided(SolveError):
-    """A model that the back end left undecided within what was left of the cell's allowance."""
+    """A model that the back end left undecided within what was left of the cell's allowance. It carries
+    the calls and steps that it spent, which count against the allowance like any other model's."""
+
+    def __init__(self, message, calls=0, steps=0):
+        super().__init__(message)
+        self.calls, self.steps = calls, steps
 
 
 @dataclass
@@ -55,7 +60,8 @@ class Answer:
 
 def solve(model, limits, effort=None, keep=0):
     """Least-cost answer, or None when the model is infeasible. The model may spend what is left of the
-    cell's allowance after effort, less keep for the models still to come. An undecided model is an error."""
+    cell's allowance after effort, less keep for the models still to come. An undecided model is an error,
+    charged what it spent."""
     model.check()
     spent = effort.steps if effort is not None else 0
     available = limits.steps - spent - keep
@@ -65,7 +71,12 @@ def solve(model, limits, effort=None, keep=0):
                         f"for the models to come)")
     run = _z3 if limits.backend == "z3" else _cpsat
     start = time.process_time()
-    answer, calls, steps = run(model, limits, available)
+    try:
+        answer, calls, steps = run(model, limits, available)
+    except Undecided as error:
+        if effort is not None:
+            effort.add(error.calls, error.steps, model.purpose, time.process_time() - start)
+        raise
     if effort is not None:
         effort.add(calls, steps, model.purpose, time.process_time() - start)
         if answer is not None and not answer.proven:
@@ -75,9 +86,9 @@ def solve(model, limits, effort=None, keep=0):
     return answer
 
 
-def _undecided(model, limits, available, reason):
+def _undecided(model, limits, available, reason, calls=0, steps=0):
     return Undecided(f"{model.title}: undecided by {limits.backend} ({reason}) within {available:g} "
-                      f"{STEP_UNITS[limits.backend]} of the cell's allowance of {limits.steps:g}")
+                     f"{STEP_UNITS[limits.backend]} of the cell's allowance of {limits.steps:g}", calls, steps)
 
 
 def _spread(terms):
@@ -242,7 +253,7 @@ def _z3(model, limits, available):
             else:
                 # z3 names an exhausted rlimit in more than one way, so the count decides.
                 if best is None or spent < budget:
-                    raise _undecided(model, limits, available, solver.reason_unknown())
+                    raise _undecided(model, limits, available, solver.reason_unknown(), calls, spent)
                 proven = False
                 break
         if not proven:
@@ -251,7 +262,7 @@ def _z3(model, limits, available):
             floored = floored and floor is not None and least == floor
             solver.add(bounded(tier, least, least))
     if best is None:
-        raise _undecided(model, limits, available, "no steps left")
+        raise _undecided(model, limits, available, "no steps left", calls, spent)
     best.proven = proven
     return best, calls, spent
 
@@ -319,6 +330,6 @@ def _cpsat(model, limits, available):
     if status == cp_model.INFEASIBLE:
         return None, 1, steps
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise _undecided(model, limits, available, solver.StatusName(status))
+        raise _undecided(model, limits, available, solver.StatusName(status), 1, steps)
     values = [int(solver.Value(term)) for term in terms]
     return Answer(values, model.cost(values), status == cp_model.OPTIMAL), 1, steps
