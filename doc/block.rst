@@ -9,8 +9,9 @@ the kit's DRC and LVS.
 Netlist
 -------
 
-flow/block/shwind_block.v holds each of the eight row cells twice, in two slices, between 27 kit
-flip-flops (sg13g2_dfrbp_1): 19 launch flops on the inputs and 8 capture flops on the outputs.
+flow/block/shwind_block.v holds each of the nine row cells twice, in two slices and three buses,
+between 29 kit flip-flops (sg13g2_dfrbp_1): 20 launch flops on the inputs and 9 capture flops on
+the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -24,20 +25,21 @@ flip-flops (sg13g2_dfrbp_1): 19 launch flops on the inputs and 8 capture flops o
    * - rst_n
      - input
      - the flops' RESET_B
-   * - din[18:0]
+   * - din[19:0]
      - input
-     - one launch flop each, nine to a slice and one for the windmill units' RST
-   * - dout[7:0]
+     - one launch flop each, nine to a slice, one for the windmill units' RST and one for the
+       enables of the third bus
+   * - dout[8:0]
      - output
-     - the capture flops: the two buses, the latches' QN, the lead units' Q and the units' Q
+     - the capture flops: the three buses, the latches' QN, the lead units' Q and the units' Q
 
 In each slice a NOR2 x1 feeds a NOR2 x4, whose other input is the latch's Q; the mux selects
 between that and the windmill unit's Q, and drives one tri-state inverter of the slice's bus. The
 bus's other driver inverts the latch's QN. The two drivers of a bus are enabled from Q and Q_N of
-one flop, so one drives at a time; each bus has one x1 and one x2. The lead unit's Q is the unit's
-LO. Every path through our cells is timed, the latch's and the units' S, R and RST pins included.
-The longest runs from a launch flop's reset through the lead unit's LO to Q, the plain unit's LO
-to Q, the mux and a tri-state inverter to a capture flop.
+one flop, so one drives at a time, and each of these two buses has one x1 and one x2. The third bus
+has the two cmos_tbuf_x4, each driven by the NOR2 x4 of one slice and enabled from Q and Q_N of a
+flop of its own. The lead unit's Q is the unit's LO. Every path through our cells is timed, the
+latch's and the units' S, R and RST pins included.
 
 How the flow takes it
 ---------------------
@@ -79,8 +81,9 @@ Figures
 copies 6_final.odb and 6_final.gds to build/block/ and prints the figures below with ``shwind
 block``, which reads them from the flow's logs and reports and fails on a missing or garbled line,
 on any detailed-routing DRC violation and on negative setup slack. Figures of the run of
-2026-12-23 on the working tree that became the commit after 4c29111, with the Liberty of all eight
-cells (``make block`` with the cells taken as built, so without their regeneration):
+2026-12-24 on the working tree that became the commit after d286cd0, which adds cmos_tbuf_x4, with
+the Liberty of all nine cells. The cells were taken as built just before d286cd0, so we ran the
+commands of the Makefile's ``BLOCK_RUN`` without ``make block``.
 
 .. list-table::
    :header-rows: 1
@@ -88,23 +91,29 @@ cells (``make block`` with the cells taken as built, so without their regenerati
    * - figure
      - value
    * - instances, fill and decap left out
-     - 83: 27 flops, our 16 cells, and the flow's port, repair and clock buffers
+     - 95: 29 flops, our 18 cells, and 48 of the flow's port, repair and clock buffers and clock
+       inverters
    * - fill and decap cells
-     - 331
+     - 351
    * - cell area, utilisation of the core
-     - 2023 um2, 38% of 5343 um2
+     - 2263 um2, 38% of 5879 um2
    * - worst setup slack, typical
-     - 0.25 ns, from rst_n through a capture flop's RESET_B to Q to its output port
+     - 0.23 ns, from rst_n through a capture flop's RESET_B to Q to its output port
    * - slack of the longest path through our cells, typical, from a separate OpenSTA run on the
        final database with global-route parasitics
-     - 0.31 ns: rst_n, a launch flop's RESET_B to Q, cmos_wmlead_x1 LO to Q, cmos_wmunit_x1 LO to
-       Q, cmos_mux2_x2, cmos_tinv_x1, a capture flop
+     - 0.38 ns: rst_n, a launch flop's RESET_B to Q, cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2,
+       cmos_tinv_x2, a capture flop
+   * - slack of the longest path through a cmos_tbuf_x4, same run
+     - 0.51 ns: rst_n, a launch flop's RESET_B to Q, cmos_nor2_x1, cmos_nor2_x4, cmos_tbuf_x4
+       from A, a capture flop
+   * - instances removed by ``eliminate_dead_logic``
+     - none
    * - unconstrained endpoints
      - none (the flow's floorplan check)
    * - detailed-routing DRC
      - 0 after the last iteration
    * - ``signoff run signoff/shwind.toml --only routed``
-     - pass (same run)
+     - pass, 11 of 11 items (same run)
 
 .. list-table::
    :header-rows: 1
@@ -112,29 +121,36 @@ cells (``make block`` with the cells taken as built, so without their regenerati
    * - stage
      - seconds
    * - synth
-     - 0.7
+     - 0.6
    * - floorplan
-     - 1.6
+     - 1.3
    * - place
-     - 2.5
+     - 1.8
    * - cts
-     - 3.1
+     - 2.5
    * - route
-     - 29.9
+     - 41.1
    * - finish
-     - 4.7
+     - 4.0
    * - sum of the stage logs
-     - 42.4
+     - 51.2
    * - the flow's wall time
-     - 75
+     - 78
 
 The stage times are the sums of the "Elapsed time" lines of each stage's logs. The flow's wall
 time also holds what the logs do not time, such as the extra OpenROAD start before each step that
-only prints the version, and make itself. The machine was shared with other runs.
+only prints the version, and make itself. The machine was not reserved for the run.
 
 The same routed database read with the slow Liberty of both libraries in OpenSTA, with the same
-parasitics, leaves -0.25 ns on that path at the 1.5 ns clock. This was a single OpenSTA run outside
-the flow, which does not time the slow corner, and the block has no slow-corner clock to meet.
+parasitics, leaves -0.13 ns on the longest path through our cells and 0.09 ns on that through a
+cmos_tbuf_x4 at the 1.5 ns clock. This was a single OpenSTA run outside the flow, which does not
+time the slow corner, and the block has no slow-corner clock to meet. With the flow's own
+6_final.spef in place of the global-route parasitics, the longest path through our cells at each
+corner leaves 0.43 ns at typical and -0.05 ns at slow.
+
+The run of 2026-12-23, on the working tree that became the commit after 4c29111 with eight cells
+and 83 instances, left 0.25 ns of worst setup slack and 0.31 ns on the longest path through our
+cells.
 
 Open points
 -----------

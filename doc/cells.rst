@@ -86,13 +86,52 @@ folding matches the finger counts of a gate net across the rows.
 cmos_tbuf_x4
 ------------
 
-Not in the library, and it stands on the pending list under its name. Its schematic at the named
-drive is the draft tests/cases/draft_tbuf_x4.spice: Z = A while EN is high, four x1 output stacks
-side by side on Z with their own inner nodes, and four x1 input inverters (A to AN) and four x1
-enable inverters (EN to ENB) in parallel. Neither back end finds a placement for it within the
-allowance of one cell (design review G15), and it is not drawn smaller under its name. The draft
-tests/cases/draft_tbuf_x4_fingers.spice keeps the earlier form with stacks of four fingers a device
-on one inner node.
+Ports A EN Z VDD VSS. Z = A while EN is high, else high impedance. A NAND of A and EN drives the gate
+PG of one output PMOS, and a NOR of A and ENB drives the gate NG of one output NMOS, where ENB comes
+from an enable inverter. While EN is low, PG is high and NG low, so both output devices are off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - N (um)
+     - P (um)
+   * - enable inverter, EN to ENB
+     - 0.35
+     - 0.56
+   * - NAND of A and EN, to PG
+     - 0.56 each, in series
+     - 0.56 each, in parallel
+   * - NOR of A and ENB, to NG
+     - 0.35 each, in parallel
+     - 1.19 each, in series
+   * - output devices on Z
+     - 1.12
+     - 2.38
+
+The drive is that of four x1 stacks. The x1 stack of cmos_tinv_x1 is two 0.56 um NMOS and two
+1.19 um PMOS in series, which conduct about as one device of half the width, so four of them are
+one 1.12 um NMOS and one 2.38 um PMOS. The NAND's series NMOS and the NOR's series PMOS take the x1
+stack widths, and the rest take the x1 minimum.
+
+We drew the cell at that drive in two forms and kept the smaller one:
+
+- The four-stack form (tests/cases/draft_tbuf_x4.spice), four x1 output stacks on their own inner
+  nodes with four x1 input and four x1 enable inverters, has 32 fingers. It does not generate within
+  the allowance of one cell, with Metal2 either (design review G22). Outside the flow CP-SAT placed
+  and routed it in 18 columns (10.08 um), 1.39 times sg13g2_ebufn_4.
+- The predriver form of design review G9 (this cell, and the identical draft
+  tests/cases/draft_tbuf_x4_predriver.spice) has 14 fingers. Metal1 and poly alone route it in no
+  count up to 9 columns and leave 10 undecided, and with four Metal2 jumpers it draws in 8 columns
+  (4.80 um, 18.14 um2) with both back ends. That is the area of sg13g2_ebufn_2 and 0.67 of
+  sg13g2_ebufn_4 (27.22 um2).
+
+The predriver form is slower from the enable to Z, because the enable passes a gate before it reaches
+the output devices, and it overshoots VDD in the fmax fixture below (6.8% of VDD at both points,
+against a limit of 10%). In that fixture the predriver outputs of the copy that turns on and the copy
+that turns off rise together at the hand-over and lift Z through the output devices' gate-drain
+capacitance, while the four-stack form holds static gates on Z. make compare gives its delay and
+energy beside sg13g2_ebufn_2 and sg13g2_ebufn_4 (doc/characterisation_figures.rst).
 
 Enable path at schematic level
 ------------------------------
@@ -127,6 +166,12 @@ top above 90% for at least 20% of the time above VDD/2, no overshoot past 10% of
    * - the same with one 0.56/1.12 um enable inverter
      - 24.4 (pass)
      - 28.4 (pass)
+   * - cmos_tbuf_x4, predriver form
+     - 68.1 (pass)
+     - 69.3 (pass)
+   * - the same with every predriver device at the x1 minimum (0.35/0.56 um)
+     - 63.9 (pass)
+     - 65.8 (pass)
    * - sg13g2_einvn_2
      - 46.4 (pass)
      - 47.6 (pass)
@@ -138,7 +183,14 @@ top above 90% for at least 20% of the time above VDD/2, no overshoot past 10% of
      - 60.0 (pass)
 
 The figures come from ngspice 45 runs of ``python -m shwind.bench.fmax`` on 2026-12-23 at
-schematic level, with the kit's SPICE netlists for its cells. With the x1 enable inverter
+schematic level, with the kit's SPICE netlists for its cells, and the two predriver rows from runs of
+2026-12-24 on the schematic of cmos_tbuf_x4 and a variant of it. Both predriver rows overshoot VDD by
+6.8 to 7.6% of VDD, which the criterion allows up to 10%. The cell's Z crosses VDD/2 94 to 117 ps after
+the LO edge at 3 GHz typical and 150 to 188 ps at 2 GHz slow, the minimum predriver's 108 to 137 and
+174 to 219 ps, and draft_tbuf_x4's 71 to 85 and 115 to 135 ps. We kept the wider predriver for that
+delay. These delays come from the judged cycles' waveforms, read by a short script outside the
+project. At 2.5 GHz slow and 4 GHz typical the minimum predriver still passes (flat
+tops of 57.9 and 58.6%), while draft_tbuf_x4 fails both on its flat top (19.6 and 15.4%). With the x1 enable inverter
 cmos_tinv_x2 also stayed at 91.8% of VDD at 2 GHz slow. The review's figures for the same case
 (91.9% and a 12% flat top) agree within 2 points. Our outputs rise later than they fall in this
 fixture (cmos_tinv_x2 at 2 GHz slow: 147 ps rise, 128 ps fall), and the kit's fall later than they

@@ -3,11 +3,11 @@ Characterisation
 
 Every drawn cell has Liberty at the two corners of the specification,
 lib/shwind_typ_1p20V_25C.lib and lib/shwind_slow_1p08V_125C.lib: the combinational cells
-(cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2, cmos_tinv_x1 and cmos_tinv_x2) and the sequential ones
-(cmos_srlatch_x1, cmos_wmlead_x1 and cmos_wmunit_x1, section Sequential cells below). Both files
-are written by ``shwind characterise`` from ngspice runs on the netlists that ``signoff extract``
-writes (C-only extraction, the same netlist that signoff simulates), with the kit's PSP models of
-each corner. cmos_tbuf_x4 is not drawn (design review G15) and stands on signoff/pending.
+(cmos_nor2_x1, cmos_nor2_x4, cmos_mux2_x2, cmos_tinv_x1, cmos_tinv_x2 and cmos_tbuf_x4) and the
+sequential ones (cmos_srlatch_x1, cmos_wmlead_x1 and cmos_wmunit_x1, section Sequential cells
+below). Both files are written by ``shwind characterise`` from ngspice runs on the netlists that
+``signoff extract`` writes (C-only extraction, the same netlist that signoff simulates), with the
+kit's PSP models of each corner.
 
 The characteriser is the package shwind/characterise/. It reads the output functions from
 cells/functions.toml, and a latch where a cell has one, and finds every timing arc from them: for
@@ -70,8 +70,8 @@ than 1% or 1 ps, and it cut the CPU time by a factor of three.
 
 The Verilog models cells/NAME.v are written by ``shwind models`` from the same functions and the
 committed typical Liberty. Their specify delays are the tables at 50 ps and 10 fF. The three-state
-inverter has the six delays of Verilog, enable for the edges out of z and disable for the edges
-into z.
+cells have the six delays of Verilog, enable for the edges out of z and disable for the edges into
+z.
 
 ``make lib`` extracts, characterises into build/lib/, copies the two files into lib/ and writes the
 Verilog models. CI characterises into build/lib/ only, and signoff's rebuilt check holds the
@@ -228,6 +228,31 @@ Pin capacitance, leakage and energy agreed within signoff's factor of 1.35. sign
 simulate the disable arcs, the recovery and removal of RST, or the energy of the latch's Q and QN,
 and says so in notes; each of these has its own check here (this section and the next).
 
+cmos_tbuf_x4 was characterised with the other eight cells on 2026-12-24 (``signoff extract``,
+``shwind characterise --jobs 6``, then the steps of ``make lib`` after its characterisation), on
+the working tree just before commit d286cd0, which adds the cell's schematic and function. The GDS
+and LEF were those already built from that tree. The Liberty of the other eight cells came out
+unchanged. ``signoff run signoff/shwind.toml --only liberty,arcs,logic`` on that tree passed every
+item:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - items passed, nine cells
+     - of them cmos_tbuf_x4
+   * - liberty
+     - 107 of 107
+     - 11
+   * - arcs
+     - 351 of 351
+     - 30
+   * - logic
+     - 41 of 41
+     - 4
+
+That run did not include rebuilt or the drawn checks.
+
 Second simulations
 ------------------
 
@@ -237,8 +262,9 @@ simulation, an ngspice deck of its own with PULSE sources and ngspice's ``.meas`
 PWL points and waveform code (shwind/characterise/second.py). tests/test_second.py runs these in
 ``make check``. It also checks that rise and fall differ by more than twice the bound wherever
 they differ at all, so that a swapped edge would fail. The table of the second simulations in
-doc/characterisation_figures.rst came from ``make compare`` on the working tree that became commit 7320d6f, in which
-the three-state cell of the second simulations is cmos_tinv_x2, and every figure was within its
+doc/characterisation_figures.rst came from ``make compare`` on the working tree that became commit
+7320d6f, and the compare run of 2026-12-24 (section Kit cells) gave the same table. In it the
+three-state cell of the second simulations is cmos_tinv_x2, and every figure was within its
 bound (energy and hidden power 3% of the rise and fall sum, leakage 1%, capacitance 2%, disable
 delay 3%). The output capacitance of cmos_tinv_x2 with its driver off is 5.48 fF rising and
 4.98 fF falling in both, and tests/test_second.py also runs the output capacitance and disable
@@ -263,26 +289,60 @@ Between grid points
 
 Signoff judges a cell library's tables at grid points. ``make compare`` also simulates every table
 of our cells at the geometric middle of each pair of neighbouring slews and loads, and compares it
-with the Liberty's bilinear value. In ``make compare`` on the working tree that became commit 7320d6f, the worst
-point of every arc at both corners was inside 5% or 2 ps. The worst was the enable fall of
-cmos_tinv_x1 at 453 ps and 1 fF, typical corner (92.9 ps in the table against 97.0 ps), at 0.84
-of the tolerance, and that of cmos_tinv_x2 at the same point was at 0.73. Most of the worst points lie between the two slowest slews.
+with the Liberty's bilinear value. In ``make compare`` on the working tree that became commit
+7320d6f, the worst point of every arc of the five combinational cells at both corners was inside
+5% or 2 ps. The worst was the enable fall of cmos_tinv_x1 at 453 ps and 1 fF, typical corner
+(92.9 ps in the table against 97.0 ps), at 0.84 of the tolerance, and that of cmos_tinv_x2 at the
+same point was at 0.73. Most of the worst points lie between the two slowest slews.
+
+The compare run of 2026-12-24 (section Kit cells) gave the same rows for those five cells. The
+worst points of cmos_tbuf_x4 are at 0.32 (A to Z) and 0.37 (enable) of the tolerance at typical,
+and 0.32 and 0.33 at slow. That run was the first to judge the sequential cells, because
+``make compare`` had stopped on their preset and clear arcs since 4c29111. Those arcs have a rise
+or a fall table only, and ``between_points`` in shwind/characterise/compare.py now judges the tables
+that each arc has (tests/test_second.py). Two clear arcs of cmos_srlatch_x1 are outside the
+tolerance at typical, both in fall_transition at 113 ps and 7.1 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - Liberty (ps)
+     - ngspice (ps)
+     - score
+   * - S to QN (clear)
+     - 84.1
+     - 77.6
+     - 1.69
+   * - R to Q (clear)
+     - 85.0
+     - 78.3
+     - 1.73
+
+At slow the same arcs are at 0.88 and 0.93, and every other arc of the sequential cells at either
+corner is at 0.66 or less. The latch's fall transition bends sharply between the slews of 80 and
+160 ps at loads of 5 to 10 fF. signoff's arcs check passed these tables at its own points. We have
+not changed the grid for it.
 
 Kit cells
 ---------
 
-The same characteriser was run on the kit's extracted sg13g2_nor2_1, sg13g2_nor2_2,
-sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_ebufn_2 and sg13g2_ebufn_4 at one grid point of the kit's own
-tables (the second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
-doc/characterisation_figures.rst, from ``make compare`` on the working tree that became commit 7320d6f; the runs of
-55d72bc, eda6d75, 2533f6d and e8f4a6a gave the same tables for the first five cells. At both corners rising delays agree
-within 9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14%
-(the NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of
-sg13g2_ebufn_2 is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no reason in our setup for either gap (the thresholds, the ramp and the load are as
-the kit's Liberty states them), and it is reported as it is, not tuned. sg13g2_einvn_2 has no
-enable arc for a falling output in the kit's Liberty, so only its rise is compared. Disable arcs
-are not compared, because the kit's disable tables are flat in load and copy their delays into
-their transitions.
+The same characteriser was run on the kit's extracted sg13g2_nor2_1, sg13g2_nor2_2, sg13g2_mux2_1,
+sg13g2_einvn_2, sg13g2_ebufn_2 and sg13g2_ebufn_4 at one grid point of the kit's own tables (the
+second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
+doc/characterisation_figures.rst, from our compare run of 2026-12-24 on the working tree that
+became the commit after d286cd0, with the Liberty of section Sign-off. It ran ``signoff extract``
+on the six kit cells and then ``python -m shwind.characterise.compare --jobs 6``, which is
+``make compare`` without its extract of our cells. The kit tables are the same as those of the run
+on the working tree that became commit 7320d6f, and the runs of 55d72bc, eda6d75, 2533f6d and
+e8f4a6a gave the same tables for the first five cells. At both corners rising delays agree within
+9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14% (the
+NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of sg13g2_ebufn_2
+is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no
+reason in our setup for either gap (the thresholds, the ramp and the load are as the kit's Liberty
+states them), and it is reported as it is, not tuned. sg13g2_einvn_2 has no enable arc for a
+falling output in the kit's Liberty, so only its rise is compared. Disable arcs are not compared,
+because the kit's disable tables are flat in load and copy their delays into their transitions.
 
 At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
 
@@ -301,8 +361,43 @@ At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
   reaches the pull-up through the inverter, and the kit's fall is. The worst edge is 0.93 of the
   kit's at typical (88 against 95 ps) and at slow (130 against 140 ps). It draws 5.1 fJ per enable
   transition against 13.0 fJ.
-- cmos_tbuf_x4 is not drawn (design review G15). The figures of sg13g2_ebufn_2 and sg13g2_ebufn_4,
-  with their areas, are in the table.
+- cmos_tbuf_x4 takes the area of sg13g2_ebufn_2 (18.14 um2) and two thirds of that of
+  sg13g2_ebufn_4 (27.22 um2). From A it is faster than both, at 87 / 88 ps against 99 / 95 ps and
+  98 / 104 ps, for 10.3 fJ per transition against 9.2 and 16.8 fJ. Its enable fall is the slowest
+  edge, at 129 ps against 87 and 90 ps, and its enable rise takes 89 ps against 68 and 55 ps. The
+  enable reaches the output NMOS through the enable inverter and the NOR, whose two PMOS are in
+  series. Its worst edge is 1.30 times that of sg13g2_ebufn_2 at typical (129 against 99 ps) and
+  1.35 times at slow (199 against 147 ps). It draws 8.5 fJ per enable transition against 15.7 and
+  29.2 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc
+     - cmos_tbuf_x4 rise / fall (ps)
+     - sg13g2_ebufn_2 rise / fall (ps)
+     - sg13g2_ebufn_4 rise / fall (ps)
+   * - typical
+     - A to Z
+     - 86.5 / 88.1
+     - 99.2 / 95.3
+     - 98.3 / 104.1
+   * - typical
+     - enable
+     - 89.2 / 129.1
+     - 67.9 / 86.7
+     - 54.8 / 89.6
+   * - slow
+     - A to Z
+     - 130.4 / 132.3
+     - 146.7 / 140.2
+     - 145.9 / 152.9
+   * - slow
+     - enable
+     - 135.7 / 198.7
+     - 98.8 / 128.0
+     - 78.7 / 131.9
 
 Cost
 ----
@@ -313,6 +408,10 @@ plan's 7 minutes for extraction and characterisation (``shwind_plan:ci:character
 five combinational cells took 144 s in the run of 062dc5d. By the run times that the characteriser
 prints, the sequential cells' arc tables took 377 s of CPU, their pulse-width searches 201 s,
 their hidden power 90 s and their release sweeps 45 s. doc/ci.rst gives the whole run.
+cmos_tbuf_x4 added 75 s of CPU at the two corners by the printed run times of the characterisation
+of 2026-12-24 (section Sign-off), which took 249 s of wall time for the nine cells with six jobs at
+once. CI has not run
+the nine cells on two cores.
 
 Known weaknesses
 ----------------
@@ -341,5 +440,6 @@ Known weaknesses
 - Only the typical and slow corners are characterised. The five-corner Liberty of make corners is
   on the pending list.
 - The table index is one grid for every cell, chosen for the benches and a small block, not from a
-  search for sharp bends. Signoff's arcs check found none out of tolerance, and between the grid
-  points bilinear interpolation stays inside signoff's tolerance for a grid point (next section).
+  search for sharp bends. Signoff's arcs check found none out of tolerance. Between the grid
+  points bilinear interpolation stays inside signoff's tolerance for a grid point, except in the
+  fall transitions of the latch's two clear arcs at typical (section Between grid points).

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, B1 when the routed block was first run, and C8 to C10 while the latch and the windmill units were characterised and their Liberty went into the block. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. The architecture plan holds the fix for every R, S, T, U and V row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, B1 when the routed block was first run, and C8 to C10 while the latch and the windmill units were characterised and their Liberty went into the block. G18 to G22 were found while Metal2 was added inside cells and cmos_tbuf_x4 was drawn with it, and C11 and C12 when it was characterised beside the kit's cells. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. W1 to W6 and X1 to X5 come from a sixth round: probes of the landed generator at f873fe3 with changes that were not landed, judged by signoff, and a reading of the plan's changes of 2026-12-24. The architecture plan holds the fix for every R, S, T, U, V, W and X row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
-The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). None of the other runs has been repeated in this project.
+The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). The sixth round's probes ran modified copies of the generator that are kept outside the project; W6 was followed here by the Metal2 layer of the generator, whose figures are our own (doc/generation.rst). None of the other runs has been repeated in this project.
 
 A case is closed when the testbench or run in the last column exists and passes. Where that run is not built yet, the column names its row in the pending list.
 
@@ -225,8 +225,8 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - G15
      - cmos_tbuf_x4 written as four x1 output stacks with their own inner nodes and four x1 input and enable inverters (tests/cases/draft_tbuf_x4.spice, 32 fingers) has no placement within the allowance of one cell with either back end: both prove 16 columns empty and spend the allowance at 17. Probes with CP-SAT at four times the allowance and without the placement bound model (the relaxation that proves the objective's tiers, which is not needed to find a placement) proved 17 and 18 columns empty (101 and 366 deterministic seconds) and left 19 and 20 undecided after 450 deterministic seconds each, so the cell needs at least 19 columns (9.12 um, 1.27 times sg13g2_ebufn_4) on this template. The same probes proved the one-hot mux4 draft empty at 15 columns and left 16 and 17 undecided. A variant with each inverter written as one device at four times the x1 width (28 fingers) was proven empty at 14 to 16 columns and left undecided at 17 and 19. Folding it showed a weakness of the generator: the rule that gives a gate net as many fingers in its lighter row as in the other counts the N stack fingers gated by EN, whose P partners are gated by ENB, and so splits the enable inverter's 2.24 um PMOS into seven fingers; a row is widened past the other row's count. That variant is not in tests/cases and the rule is unchanged. Probes of a variant that also made the two fingers of every stack share their inner node (not adopted, because it cost cmos_tinv_x2 a column) found no placement at 20, 22 or 24 columns within 142 deterministic seconds each. draft_tbuf_x2, the same cell with two stacks, is undecided at 11 columns, while cmos_tinv_x2, which lacks only the input inverters, draws in 8. No count above the least was proven empty, so these cells may be placeable and too costly, or not placeable on this template at all. Our reading, not tested by a run, is that each N stack puts EN on a gate whose column holds ENB in the P row, so that EN and ENB need contacts on the two middle tracks at the same columns, while AN must reach every stack's A gates on the same tracks and the output's N and P regions must be joined across them.
      - serious
-     - None in this work order: a cell that needs 19 or more columns of this template is a change of the row template or of the routing layers, which the plan keeps for a plan change with its own review. cmos_tbuf_x4 stays on the pending list under its name with the error, and it is not drawn smaller. The draft keeps the schematic in ``make benchmark``. The one-hot mux4 draft is in the same state (15 columns proven empty by the probe, 16 undecided).
-     - ``shwind_plan:cell:cmos_tbuf_x4`` and the draft rows of signoff/pending and doc/generation.rst.
+     - A cell that Metal1 and poly cannot route may now cross on Metal2 jumpers inside its outline (G18 to G22). cmos_tbuf_x4 is drawn in the predriver form of G9, in 8 columns with both back ends, and the four-stack form stays a draft that does not generate within the allowance of one cell (G22). The fold rule no longer splits a row past the other row's finger count, so the enable inverter's PMOS of the one-inverter variant takes three fingers, not seven.
+     - signoff run of both configurations with cmos_tbuf_x4; tests/test_generate.py::test_fold_pairs_gate_fingers_up_to_the_other_rows_count_and_no_further and the planted patch fold_row_cap; the draft rows of doc/generation_figures.rst and ``shwind_plan:draft:draft_tbuf_x4``.
    * - G16
      - The placement model let an N gate alone in its column take a contact on the free P track (2.10 um) beside a wide P finger in the next column. The poly that rises to that track passes within Gat.d of the next column's P diffusion, and the router has no such contact, so CP-SAT returned a cmos_tinv_x2 placement in 8 columns whose routing was unsat. The three-stack tri-state inverter of the issue (draft_tinv_x3_shared_p) failed in the same way at 10 columns on the landed generator.
      - serious
@@ -312,5 +312,95 @@ A case is closed when the testbench or run in the last column exists and passes.
      - minor
      - The search judges at the reader's tenth of VDD, and the reader still judges both runs again.
      - tests/test_sequential.py (a run just past and just inside a tenth of VDD); ``make lib``
+   * - W1
+     - All in-cell tracks on one uniform grid at the Metal1 minimum pitch (0.34 um) give at best two N and two P contact rows and shrink the P band to 1.09 um, so every 1.12 to 1.24 um PMOS folds into two fingers. cmos_nor2_x1 took 4 columns (landed 2) and the larger cells were undecided within the allowance.
+     - serious
+     - The in-cell track set stays as it is. A denser grid would be built band by band, never uniform, and it is a study of its own after staged generation.
+     - ``shwind_plan:study:track_set`` in signoff/pending.
+   * - W2
+     - The same grid with the gate tracks kept off the P band drew the einvn_2-style tri-state inverter in 7 columns, but cmos_nor2_x4 took 90 deterministic seconds against 1.9, and cmos_tinv_x2, cmos_mux2_x2 and both units spent the allowance.
+     - moderate
+     - More tracks buy capacity and cost search. Part of the track-set study.
+     - ``shwind_plan:study:track_set``.
+   * - W3
+     - Series fingers held together on their private inner node halve the placement model but find no placement of draft_tbuf_x4 (empty at 18 columns, undecided at 19 to 22) nor of the mux4 draft (empty at 15 to 17, undecided at 18), even as pure feasibility questions.
+     - serious
+     - Cells that the whole-cell model does not solve are generated in stages (the plan's section Layout generation). Staged generation is not built yet. cmos_tbuf_x4 does not need it in the predriver form (G22).
+     - ``shwind_plan:cell:cmos_mux4_x1`` and ``shwind_plan:draft:draft_mux4_onehot`` in signoff/pending.
+   * - W4
+     - Tracks built band by band keep every library cell at its width and draw cmos_mux2_x2 in 8 columns, but cmos_tinv_x2 spends the whole allowance and both units are undecided at 11 columns. A first version let a poly link pass 0.125 um from a gate contact of another net, which the placement model did not see.
+     - moderate
+     - Part of the track-set study. The placement model must know every poly link that a gate-track pair allows.
+     - ``shwind_plan:study:track_set``.
+   * - W5
+     - A NAND3 with the kit's 0.74 um series NMOS folds each NMOS into two fingers on the landed template and has no placement in 6 to 10 columns. With an N band of 0.745 um it draws in 4 columns.
+     - serious
+     - The N band's height is part of the track-set study.
+     - ``shwind_plan:study:track_set``; the held-out schematics at each review.
+   * - W6
+     - One extra routing layer stood in for Metal2 in the placement model's coarse routing: draft_tbuf_x4 placed in 16 columns, the mux4 draft in 16 to 18 and cmos_tinv_x2 in 6 columns instead of 8. Via1 and Metal2 spacing and the block router's access were not modelled.
+     - serious
+     - Metal2 jumpers inside a cell, tried only after Metal1 alone, with the kit's Metal2 and Via1 rules in both the placement and the routing model (doc/generation.rst, section Metal2 inside cells). With the real rules draft_tbuf_x4 has no placement in 16 columns (both back ends prove it), and every library cell that generated before keeps its layout.
+     - tests/test_metal2.py; tests/test_layers.py, which holds every library cell to its layers before Metal2; cmos_tbuf_x4 in both sign-off configurations and in the routed block.
+   * - X1
+     - Split by channel connection, the four stacks of cmos_tbuf_x4 and the four branches of the mux4 stay one 16-finger stage, and each output strap is a Metal1 wall that EN, ENB and AN must cross. Spacer columns add no room for that.
+     - serious
+     - Metal2 jumpers take a diffusion contact over the middle tracks, so a strap no longer has to be a Metal1 wall. A stage's nets to other stages are edge demands, not pin sites, once stages are built.
+     - tests/test_metal2.py::test_wall_crossing_routes_on_metal2_and_not_on_metal1, with both back ends; ``shwind_plan:cell:cmos_mux4_x1`` for the stages.
+   * - X2
+     - Two cores give 960 CPU seconds in the 8-minute generation row and the library spent 624, leaving 336 s for every cell still to come, while a staged cell that descends its objective to the allowance costs about 330 s of z3.
+     - serious
+     - Staged models stop at their first routed answer, and so does the Metal2 placement of a whole cell. The row is judged by a two-core run of the whole library.
+     - The two-core ``make benchmark`` named in doc/generation.rst, section Cost.
+   * - X3
+     - Static NOR latches reached 2.0 GHz slow only at schematic level with 1 fF of wiring, and the extracted preview holds 1.5 GHz, so a width sweep alone cannot meet the binding 2 GHz slow rows.
+     - serious
+     - The latch-loop study includes NOR latches built from the faster gate families of the reference documents, and a rate that no design holds keeps its row with three recorded attempts.
+     - ``shwind_plan:study:latch_loop``.
+   * - X4
+     - With the mode chosen by size, the 17-finger units stay in the whole-cell model, where cmos_wmlead_x1 already spends its z3 allowance, and the latch-loop study's points would mix two generators.
+     - serious
+     - The mode follows the outcome: the whole-cell model within a stated share of the allowance, then stages. The same rule now chooses Metal2: a cell gets Metal2 only when its Metal1 placement has no answer or its Metal1 routing is unsat, and its summary names its layers.
+     - tests/test_generate.py, where a cell out of steps names both its Metal1 and its Metal2 error; ``shwind_plan:cell:cmos_mux4_x1`` for the stages.
+   * - X5
+     - The SCL phases never fall through VDD/2 or 0.45 V, so the divider post script would fail every SCL rate, duty, gap and start row, and no slice placed a restorer.
+     - serious
+     - Each SCL slice drives its phase out through scl_restore_x1.
+     - ``shwind_plan:cell:scl_restore_x1``.
+   * - G18
+     - The coarse routing of the placement model with Metal2 accepted placements that the router could not route. The router needs a Metal1 wire at every node for M1.d, and a jumper's end on an N contact usually has none, since its neighbours on that track are other nets' contacts. A pad grown to meet M1.d alone comes within M1.b of another net's diffusion contact on the next track, and so do jumper ends at gate columns beside the contacts of both diffusion positions.
+     - serious
+     - A jumper rises at a diffusion position and leaves a diffusion contact row. Its end takes the Via1 pad where its node has a Metal1 wire and a pad grown to 290 by 320 nm, which meets M1.d alone, where it has none. The placement model asks each end for a neighbour of its net on Metal1 or the grown pad, and keeps a grown pad from other nets on the contact tracks of the diffusion position, stricter than the router, which lets a wire that is no contact pass there.
+     - tests/test_metal2.py, the pad cases at and one grid step inside M1.b; cmos_tbuf_x4 routes on its first Metal2 placement with both back ends.
+   * - G19
+     - z3 did not find a first routing of draft_tbuf_x4 with Metal2 on a placement of 17 to 20 columns within 200,000,000 steps, where CP-SAT needed a few deterministic seconds, and in one case it needed 326,000,000 steps even with the routing kept near the channel.
+     - serious
+     - On a placement whose channel took Metal2, the router keeps each signal within one position and one track of the channel's nodes of its net and offers jumpers only where the channel took them, one position either side, and the nodes out of reach are left out of the model. That is enough for cmos_tbuf_x4, not for the four-stack draft (G22).
+     - The library run of doc/generation_figures.rst; ``shwind_plan:draft:draft_tbuf_x4``.
+   * - G20
+     - A model left undecided was not charged the steps that it had spent. That was harmless while an undecided model ended the cell, but the Metal2 models that follow an undecided Metal1 placement believed the allowance larger than it was, and draft_tbuf_x4_predriver spent about 92 CP-SAT deterministic seconds that its summary did not show.
+     - moderate
+     - An undecided model carries its calls and steps, and the solver interface charges them like any other model's.
+     - tests/test_solve.py::test_undecided_model_is_charged_what_it_spent, with both back ends; the planted patch undecided_uncharged.
+   * - G21
+     - The placement bound of draft_tbuf_x4 at 16 columns, the relaxation that only saves proofs, spent 72 CP-SAT deterministic seconds, more than the model it bounds.
+     - minor
+     - A placement bound may spend at most a tenth of the allowance, and gives no floors where it does not finish. No library cell's bound spent more than 3% of it.
+     - The per-model figures of the library's summaries in the run of doc/generation_figures.rst.
+   * - G22
+     - cmos_tbuf_x4 as four x1 stacks (32 fingers) still does not generate within the allowance of one cell with Metal2: the Metal1 attempt spends three quarters of the allowance, and the Metal2 placement is undecided at 17 columns. Outside the flow, CP-SAT placed it with Metal2 in 18 columns and routed it in 3 deterministic seconds (10.08 um, clean in drc and lvs), while z3 found no routing of the same kind of placement within 200,000,000 steps.
+     - serious
+     - cmos_tbuf_x4 takes the predriver form of G9 at the same drive: each output device as wide as four x1 stacks in series. It has 14 fingers and draws in 8 columns (4.80 um) with both back ends, the area of sg13g2_ebufn_2. The four-stack form stays a draft and on the pending list. doc/cells.rst gives the comparison.
+     - ``shwind_plan:draft:draft_tbuf_x4``; the fmax fixture runs of doc/cells.rst; cmos_tbuf_x4 in both sign-off configurations.
+   * - C11
+     - ``make compare`` stopped with a KeyError on the first preset or clear arc of the latch and the units, which have a rise or a fall table only, from 4c29111, when those cells entered cells/functions.toml, until this work. The comparison between grid points asked every arc for all four tables.
+     - moderate
+     - The comparison between grid points judges the tables that each arc has.
+     - tests/test_second.py, a preset arc with its rise tables only; the compare run named in doc/characterisation.rst
+   * - C12
+     - Judged between grid points for the first time, two clear arcs of cmos_srlatch_x1 are outside 5% or 2 ps at the typical corner, both in fall_transition at 113 ps and 7.1 fF: S to QN 84.1 ps in the Liberty against 77.6 ps simulated, and R to Q 85.0 against 78.3. The fall transition bends sharply between the slews of 80 and 160 ps at loads of 5 to 10 fF. signoff's arcs check, which judges grid points, passes them.
+     - minor
+     - None yet. A point would be added to the latch's slew grid where it bends, which the characteriser's grid does not do per cell.
+     - The between-points table of doc/characterisation.rst; this row.
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

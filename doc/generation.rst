@@ -93,6 +93,14 @@ signoff/shwind_cpsat.toml. Both configurations include the same locked limits.
 Placement
 ---------
 
+A device folds into as few equal fingers as its band allows. A gate net then gets as many fingers in
+its lighter row as in the other, where the widths allow, so that its N and P fingers can pair up in
+columns, but never so many that a row has more fingers than the other row. Before that cap the enable
+inverter's 2.24 um PMOS of a four-stack tri-state buffer with one enable inverter was split into seven
+fingers to pair with the EN gates of the N stacks, whose P partners take ENB (design review G15,
+tests/cases/draft_tbuf_x4_one_inverter.spice). The cap changes no library cell and folds three drafts
+into fewer fingers.
+
 Each finger takes exactly one column in its row, and a row holds one finger a column.
 Neighbouring fingers in a row must meet on one diffusion net, whatever their orientation. A
 column holds one gate net, or one in each row with the poly cut between the rows.
@@ -194,6 +202,84 @@ the track. The router must give every signal port two landing sites, and draws t
 drawing then counts the landing points again on the finished pin shape, as a block router would,
 and refuses the cell if any signal pin offers fewer than two or has its sites on more than one
 Metal1 piece. The table below gives the count for every pin.
+
+Metal2 inside cells
+-------------------
+
+Every net with N and P diffusion is a Metal1 strap across the middle tracks, and the nets that must
+cross such a strap have only poly under it (design review G9, X1). A cell that Metal1 and poly cannot
+route may therefore use Metal2 inside its outline, as the kit's sg13g2_sdfbbp_1 does. The generator
+tries Metal1 and poly alone first, exactly as before, and adds Metal2 only when that placement has no
+answer, unsat at every column count or undecided, or when the Metal1 routing of its placement is
+unsat. Every library cell that generated before keeps its layout, which tests/test_layers.py holds
+layer for layer against tests/cases/library_layers.json (written by that module from the GDS of the
+run before Metal2).
+
+A jumper is an upright Metal2 strip at one grid position, with a Via1 at each end on a Metal1 node of
+its net. It rises at a diffusion position and leaves a diffusion contact row (0.84 um, or 2.52 or
+2.94 um) for another track, so that a strap can pass over the middle tracks in Metal2 and leave them to
+the nets that cross it. Jumpers at the gate columns beside two diffusion positions would have a
+contact of another net within reach of both pads, and they doubled the models.
+
+.. list-table:: Rules of a jumper, read by name from the kit's rule values
+   :header-rows: 1
+
+   * - rule
+     - value (nm)
+     - use
+   * - V1.a, V1.b
+     - 190, 220
+     - Via1 size, and the space between any two Via1 of jumpers
+   * - Mn.c, and the end enclosure of the tech LEF's Via1 layer
+     - 5, 50
+     - Metal2 around a Via1 at its sides and at its ends. The rule values name only the side, so both
+       are read from the tech LEF and the side must agree with Mn.c.
+   * - Mn.a
+     - 200
+     - Metal2 width, never less than the Via1 with its side enclosure
+   * - Mn.b
+     - 210
+     - space between Metal2 of two nets on one position, and between any Metal2 on neighbouring positions
+   * - Mn.d
+     - 144,000 nm2
+     - a jumper's Metal2 area, so a jumper spans at least two tracks
+   * - V1.c, V1.c1
+     - 10, 50
+     - the Metal1 pad under a Via1, 290 by 210 nm, as the kit's Via1_XY
+   * - M1.d
+     - 90,000 nm2
+     - the pad grown to 290 by 320 nm where the node has no Metal1 wire of its own
+   * - M1.b
+     - 180
+     - each pad against other nets' wires, diffusion contacts and gate contacts; the grown pad reaches
+       another net's diffusion contact on the next track
+
+The kit has no end-of-line rule for Metal2, so none is modelled. Which pairs of shapes come too close
+is computed once from these rules on the grid (shwind/layout/metal2.py), and a pair that does becomes
+a constraint. With the kit's values, two jumpers at one position keep one free track between their
+Metal2, and jumpers two positions apart never meet.
+
+The placement model's coarse routing holds jumpers with the same rules, as a vertical link between two
+nodes of a net at one position with no node of the net between them, so that a net's nodes at a
+position still form one line for its tree. The router needs a Metal1 wire at every node for M1.d, so
+the placement model asks each jumper's end for a neighbour of its net on Metal1 or the grown pad. It
+keeps the grown pad from every other net on a contact track of the diffusion position, which is
+stricter than the router, where a wire of another net that is no contact may pass (design review
+G18). The Metal2 placement stops at its first answer in the fewest columns, without the objective
+tiers, so that a cell whose Metal1 attempt has spent most of the allowance can still be placed. Its
+placement bound is not solved. Where the placement's channel took Metal2, the router keeps each signal
+within one position and one track of the channel's nodes of its net and offers jumpers only where the
+channel took them, one position either side (G19). The router's objective takes as many contacts as
+fit, then the least Metal2, because the block router must go round it, then the least wire.
+
+A signal pin still offers two Via1 landing points, and a landing point counts only where the block
+router's Via1 with its Metal2 along the column (Via1_XY) keeps Mn.b from the cell's Metal2 and V1.b from
+its Via1. A pin may be more than one Metal1 piece when its net's own Metal2 or poly joins them inside
+the cell, and each piece then carries the pin's label. The LEF lists the cell's Via1 and Metal2 as
+obstructions, never as pins.
+
+A cell's summary names its layers, the number of its jumpers, and, where Metal2 was added, the error
+that Metal1 alone ended with. An error of a cell that Metal2 does not serve either gives both errors.
 
 Cost
 ----
@@ -529,6 +615,30 @@ The allowance and the back ends' bookkeeping are tested on small models and cell
   (two edits), the tier weight, the N gate contact of a cut column, the Gat.d check of one band,
   the landing-site clearance (two edits, one of them at exactly M1.b), and the upper bound of an
   integer that starts above zero in the z3 translation.
+
+Metal2 is tested in tests/test_metal2.py and tests/test_layers.py:
+
+- tests/cases/wall_crossing.spice holds two inverters of A between two inverters of B. In the order
+  B A A B, B and W must cross the strap of Y. On that fixed placement the routing is unsat on Metal1
+  and routes with Metal2, with both back ends, and the drawing keeps Mn.a, Mn.b and V1.b, encloses
+  every Via1 in both metals and gives every pin two landing points.
+- For Mn.b, V1.b, Mn.d and M1.b (both pads against a diffusion contact on the next track), a fresh
+  rule table with the rule set to the gap of the nearest pair keeps the pair, and one grid step more
+  refuses it. A model of two jumpers of two nets on one position is solved by both back ends at the
+  gap and proven unsat one grid step past it. Mn.a one grid step above the Via1 and its enclosure
+  widens the strip to it.
+- A pin whose landing points lie under the cell's own Metal2, or next to its Via1, offers none, and a
+  landing beside a Metal2 strip is kept at exactly Mn.b and refused one grid step inside it.
+- The LEF of the drawn wall_crossing lists its Via1 and Metal2 under OBS and in no pin.
+- Every library cell of both back ends draws the same shapes, layer for layer, as the run before
+  Metal2, and moving one shape changes the digest of its layer only.
+
+The fold cap is tested on draft_tbuf_x4_one_inverter, whose rows fold to 14 fingers each. An edit
+of a random draw of thirty (seed 20261225) that pytest did not catch, ``<=`` to ``<`` where z3's
+descent checks that the allowance is spent, would give z3 an rlimit of 0, which z3 reads as no limit.
+tests/test_solve.py::test_z3_stops_when_the_allowance_is_spent_to_exactly_zero now catches it, and it
+is a planted patch (allowance_spent_exactly), as are fold_row_cap, landing_under_metal2,
+undecided_uncharged and metal2_space_edge with their tests.
 
 Sign-off
 --------

@@ -178,6 +178,27 @@ def test_middles_lie_between_neighbours():
     assert compare.middles((0.01, 0.04, 0.16)) == (0.02, 0.08)
 
 
+def test_a_preset_arc_is_judged_between_grid_points_on_its_rise_tables(cells, monkeypatch):
+    library = liberty.read(TYPICAL)
+    arc = next(item for item in functions.arcs(cells["cmos_srlatch_x1"])
+               if (item.output, item.pin, item.kind) == ("Q", "S", "preset"))
+    timing = next(item for item in library.one("cell", arc.cell).one("pin", "Q").all("timing")
+                  if item.attributes.get("related_pin") == "S")
+    grid = (compare.middles(run.SLEWS_NS), compare.middles(run.LOADS_PF))
+
+    def simulated(name, share):
+        return [[liberty.lookup(library, timing.one(name), slew, load) * share for load in grid[1]]
+                for slew in grid[0]]
+    # the asserting edge only, its transitions 3% off the Liberty
+    tables = {arc: {"cell_rise": simulated("cell_rise", 1.0),
+                    "rise_transition": simulated("rise_transition", 1.03),
+                    "rise_power": [[0.0] * len(grid[1]) for _ in grid[0]]}}
+    monkeypatch.setattr(compare, "run_arcs", lambda *args: tables)
+    [(found, value, (table, *_))] = compare.between_points([], None, None, TYPICAL, None, None, 1)
+    assert found == arc and table == "rise_transition"
+    assert 0.5 < value < 0.6
+
+
 # KIT GROUPS AND THE ARCS SIMULATED BESIDE THEM
 
 KIT_TWO_PINS = """library (kit) {

@@ -6,7 +6,7 @@ BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 REPO_DIR := $(abspath $(BLOCK_DIR)/../..)
 
 # SHWIND CELLS
-COMBINATIONAL_CELLS = cmos_nor2_x1 cmos_nor2_x4 cmos_mux2_x2 cmos_tinv_x1 cmos_tinv_x2
+COMBINATIONAL_CELLS = cmos_nor2_x1 cmos_nor2_x4 cmos_mux2_x2 cmos_tinv_x1 cmos_tinv_x2 cmos_tbuf_x4
 SEQUENTIAL_CELLS = cmos_srlatch_x1 cmos_wmlead_x1 cmos_wmunit_x1
 ROW_CELLS = $(COMBINATIONAL_CELLS) $(SEQUENTIAL_CELLS)
 

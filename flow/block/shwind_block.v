@@ -2,13 +2,15 @@
 module shwind_block (
   input         clk,
   input         rst_n,
-  input  [18:0] din,
-  output [7:0]  dout
+  input  [19:0] din,
+  output [8:0]  dout
 );
 
-  wire [1:0] a, b, s, enable, enable_n, latch_set, latch_reset, lead_low, wind_set, wind_reset;
+  wire [2:0] enable, enable_n;
+  wire [1:0] a, b, s, latch_set, latch_reset, lead_low, wind_set, wind_reset;
   wire       wind_rst;
-  wire [1:0] nor_small, nor_large, mux_out, bus, latch_q, latch_qn, lead_q, unit_q;
+  wire [2:0] bus;
+  wire [1:0] nor_small, nor_large, mux_out, latch_q, latch_qn, lead_q, unit_q;
 
   // LAUNCH FLOPS
   sg13g2_dfrbp_1 a_reg0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(a[0]), .Q_N());
@@ -30,6 +32,7 @@ module shwind_block (
   sg13g2_dfrbp_1 wind_set_reg1 (.CLK(clk), .RESET_B(rst_n), .D(din[16]), .Q(wind_set[1]), .Q_N());
   sg13g2_dfrbp_1 wind_reset_reg1 (.CLK(clk), .RESET_B(rst_n), .D(din[17]), .Q(wind_reset[1]), .Q_N());
   sg13g2_dfrbp_1 wind_rst_reg (.CLK(clk), .RESET_B(rst_n), .D(din[18]), .Q(wind_rst), .Q_N());
+  sg13g2_dfrbp_1 enable_reg2 (.CLK(clk), .RESET_B(rst_n), .D(din[19]), .Q(enable[2]), .Q_N(enable_n[2]));
 
   // SLICES
   cmos_srlatch_x1 latch0 (.S(latch_set[0]), .R(latch_reset[0]), .Q(latch_q[0]), .QN(latch_qn[0]));
@@ -52,6 +55,8 @@ module shwind_block (
   cmos_tinv_x2 bus_other0 (.A(latch_qn[0]), .EN(enable_n[0]), .Z(bus[0]));
   cmos_tinv_x2 bus_main1 (.A(mux_out[1]), .EN(enable[1]), .Z(bus[1]));
   cmos_tinv_x1 bus_other1 (.A(latch_qn[1]), .EN(enable_n[1]), .Z(bus[1]));
+  cmos_tbuf_x4 bus_main2 (.A(nor_large[0]), .EN(enable[2]), .Z(bus[2]));
+  cmos_tbuf_x4 bus_other2 (.A(nor_large[1]), .EN(enable_n[2]), .Z(bus[2]));
 
   // CAPTURE FLOPS
   sg13g2_dfrbp_1 out_reg0 (.CLK(clk), .RESET_B(rst_n), .D(bus[0]), .Q(dout[0]), .Q_N());
@@ -62,5 +67,6 @@ module shwind_block (
   sg13g2_dfrbp_1 out_reg5 (.CLK(clk), .RESET_B(rst_n), .D(lead_q[1]), .Q(dout[5]), .Q_N());
   sg13g2_dfrbp_1 out_reg6 (.CLK(clk), .RESET_B(rst_n), .D(unit_q[0]), .Q(dout[6]), .Q_N());
   sg13g2_dfrbp_1 out_reg7 (.CLK(clk), .RESET_B(rst_n), .D(unit_q[1]), .Q(dout[7]), .Q_N());
+  sg13g2_dfrbp_1 out_reg8 (.CLK(clk), .RESET_B(rst_n), .D(bus[2]), .Q(dout[8]), .Q_N());
 
 endmodule

@@ -143,7 +143,9 @@ def between_points(cells, corner, netlists, library_path, root, pdk_root, proces
                       and item.attributes.get("timing_type") == arc.kind
                       and item.attributes.get("when", "") == arc.when)
         entries = []
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        # A preset arc has its rise tables only, a clear arc its fall tables
+        for name in [name for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                     if name in found]:
             for row, slew_ns in enumerate(grid[0]):
                 for column, load_pf in enumerate(grid[1]):
                     simulated = found[name][row][column]

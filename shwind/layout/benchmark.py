@@ -20,7 +20,7 @@ from . import rules as rule_table
 from .solve import BACKENDS
 
 GROWTH_COLUMNS = ("cell", "solver", "devices", "fingers", "result", "steps", "CPU (s)")
-COLUMNS = ("cell", "solver", "columns", "width (um)", "routing cost", "least", "calls", "steps", "CPU (s)",
+COLUMNS = ("cell", "solver", "columns", "width (um)", "layers", "routing cost", "least", "calls", "steps", "CPU (s)",
            "contacts drawn of those that fit", "Via1 landing points per pin")
 AREA_COLUMNS = ("cell", "solver", "area (um2)", "nearest kit cells", "kit area (um2)", "ratio")
 MISS_COLUMNS = ("cell", "solver", "CPU (s)", "error")
@@ -34,6 +34,8 @@ PARTNERS = {
     "cmos_tinv_x1": ("sg13g2_einvn_2",),
     "cmos_tinv_x2": ("sg13g2_einvn_2",),
     "cmos_tbuf_x4": ("sg13g2_ebufn_4",),
+    "draft_tbuf_x4_predriver": ("sg13g2_ebufn_4",),
+    "draft_tbuf_x4_one_inverter": ("sg13g2_ebufn_4",),
     "cmos_mux2_x2": ("sg13g2_mux2_1",),
     # a unit of kit cells: a latch of a three- and a two-input NOR, and the output NOR
     "cmos_wmlead_x1": ("sg13g2_nor3_1", "sg13g2_nor2_1", "sg13g2_nor2_2"),
@@ -165,7 +167,10 @@ def summaries(folders):
 def rows(folders):
     found = []
     for data in summaries(folders):
-        found.append((data["cell"], data["solver"], str(data["columns"]), f"{data['width_um']:.2f}",
+        layers = data["layers"]
+        if data["metal2_jumpers"]:
+            layers += f", {data['metal2_jumpers']} jumpers"
+        found.append((data["cell"], data["solver"], str(data["columns"]), f"{data['width_um']:.2f}", layers,
                       str(data["routing_cost"]), "yes" if data["routing_proven_least"] else "no",
                       str(data["solver_calls"]), steps(data),
                       f"{data['cpu_seconds']:.1f}",

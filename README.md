@@ -3,7 +3,9 @@
 Windmill-divider and switch-driver test structures for an IHP SG13G2 shuttle tile. The cells are
 generated from schematic netlists (cells/NAME.spice). A placement and a routing model are built
 once as a constraint list and solved by either of two back ends, z3 or OR-Tools CP-SAT, and the
-result is drawn with klayout.db in the kit's layers. GDS and LEF go to build/ (z3) and
+result is drawn with klayout.db in the kit's layers. Cells route on Metal1 and poly, and a cell that
+those cannot route crosses on Metal2 jumpers inside its outline, which its LEF lists as obstructions
+(doc/generation.rst). GDS and LEF go to build/ (z3) and
 build/cpsat/ (CP-SAT). The GDS is never committed; the z3 LEF is committed under lef/ for users of
 the library. The combinational cells are characterised with
 ngspice on the netlists that `signoff extract` writes, into Liberty at the typical and slow corners
@@ -110,11 +112,11 @@ Yosys and KLayout on PATH for the routed block.
 
 signoff/shwind.toml points its two corners at the committed Liberty and holds it and the committed
 LEF equal, in the rebuilt check, to what CI has just characterised into build/lib/ and generated
-into build/lef/. liberty and arcs pass for all eight drawn cells at both corners, the latch and
+into build/lef/. liberty and arcs pass for all nine drawn cells at both corners, the latch and
 the windmill units with their latch groups, set and clear arcs and pulse widths. signoff does not
 simulate the recovery and removal of RST against LO, and says so in a note; doc/characterisation.rst
 gives our own definition and the sweep that sets them. The routed block times every path through
-the eight cells (doc/block.rst).
+the nine cells (doc/block.rst).
 
 ## Cells
 
@@ -128,6 +130,7 @@ the eight cells (doc/block.rst).
 | cmos_mux2_x2 | X = S ? A1 : A0 | A0 A1 S X VDD VSS | 5.28 | 19.96 | sg13g2_mux2_1 | 18.14 |
 | cmos_tinv_x1 | Z = !A while EN, else high impedance | A EN Z VDD VSS | 2.88 | 10.89 | sg13g2_einvn_2 | 16.33 |
 | cmos_tinv_x2 | Z = !A while EN, else high impedance, two x1 stacks | A EN Z VDD VSS | 4.80 | 18.14 | sg13g2_einvn_2 | 16.33 |
+| cmos_tbuf_x4 | Z = A while EN, else high impedance, NAND and NOR predriver, Metal2 jumpers | A EN Z VDD VSS | 4.80 | 18.14 | sg13g2_ebufn_2, sg13g2_ebufn_4 | 18.14, 27.22 |
 
 Ports are listed in the order of the schematic and the Verilog model. Both back ends give the same
 widths. The areas are signoff's figures from the run named in doc/generation.rst, which also gives
@@ -135,7 +138,7 @@ the solver effort of each cell and the Via1 landing points of every pin. doc/cel
 cell's devices and sizing. Every signal pin offers at least two places where a block router's Via1
 lands on a crossing of the Metal1 and Metal2 tracks of the kit's tech LEF.
 
-cmos_tbuf_x4 of the plan is not in the library. Its schematic at the named drive, four x1 output
-stacks with four x1 input and enable inverters, is the draft tests/cases/draft_tbuf_x4.spice, and
-neither back end finds a placement for it within the allowance of one cell (doc/design_review.rst,
-G15). It stays on the pending list under its name.
+cmos_tbuf_x4 has the drive of four x1 stacks in the predriver form, with one output device of each
+kind as wide as four x1 stacks in series. Written as four x1 stacks (tests/cases/draft_tbuf_x4.spice)
+it does not generate within the allowance of one cell, and doc/cells.rst gives why the predriver form
+was chosen (doc/design_review.rst, G22).
