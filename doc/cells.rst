@@ -130,8 +130,37 @@ The predriver form is slower from the enable to Z, because the enable passes a g
 the output devices, and it overshoots VDD in the fmax fixture below (6.8% of VDD at both points,
 against a limit of 10%). In that fixture the predriver outputs of the copy that turns on and the copy
 that turns off rise together at the hand-over and lift Z through the output devices' gate-drain
-capacitance, while the four-stack form holds static gates on Z. make compare gives its delay and
-energy beside sg13g2_ebufn_2 and sg13g2_ebufn_4 (doc/characterisation_figures.rst).
+capacitance, while the four-stack form holds static gates on Z.
+
+.. list-table:: Extracted cells at 50 ps and 10 fF, rise / fall delay (ps) and energy (fJ)
+   :header-rows: 1
+
+   * - corner, arc
+     - cmos_tbuf_x4, 18.14 um2
+     - sg13g2_ebufn_2, 18.14 um2
+     - sg13g2_ebufn_4, 27.22 um2
+   * - typical, A to Z
+     - 86.5 / 88.1, 10.31
+     - 99.2 / 95.3, 9.22
+     - 98.3 / 104.1, 16.78
+   * - typical, enable
+     - 89.2 / 129.1, 8.53
+     - 67.9 / 86.7, 15.74
+     - 54.8 / 89.6, 29.20
+   * - slow, A to Z
+     - 130.4 / 132.3, 8.42
+     - 146.7 / 140.2, 7.48
+     - 145.9 / 152.9, 13.48
+   * - slow, enable
+     - 135.7 / 198.7, 6.92
+     - 98.8 / 128.0, 12.37
+     - 78.7 / 131.9, 22.93
+
+The figures come from our characteriser on the extracted cells in the compare run of 2026-12-24 named
+in doc/characterisation.rst (doc/characterisation_figures.rst holds the tables). From A it is faster
+than both kit cells. From the enable it is the slowest of the three, and its enable fall is 1.49
+times that of sg13g2_ebufn_2 at typical: the enable passes the x1 inverter and then the NOR's two
+series PMOS before NG rises. It draws about half the energy per enable edge of sg13g2_ebufn_2.
 
 Enable path at schematic level
 ------------------------------

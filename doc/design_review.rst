@@ -340,7 +340,7 @@ A case is closed when the testbench or run in the last column exists and passes.
    * - W6
      - One extra routing layer stood in for Metal2 in the placement model's coarse routing: draft_tbuf_x4 placed in 16 columns, the mux4 draft in 16 to 18 and cmos_tinv_x2 in 6 columns instead of 8. Via1 and Metal2 spacing and the block router's access were not modelled.
      - serious
-     - Metal2 jumpers inside a cell, tried only after Metal1 alone, with the kit's Metal2 and Via1 rules in both the placement and the routing model (doc/generation.rst, section Metal2 inside cells). With the real rules draft_tbuf_x4 has no placement in 16 columns (both back ends prove it), and every library cell that generated before keeps its layout.
+     - Metal2 jumpers inside a cell, tried only after Metal1 alone, with the kit's Metal2 and Via1 rules in both the placement and the routing model (doc/generation.rst, section Metal2 inside cells). With the real rules both back ends proved draft_tbuf_x4 empty at 16 columns in runs outside the flow with jumpers from the N contact row only, and every library cell that generated before keeps its layout. Metal2 also draws five drafts that Metal1 did not (doc/generation.rst, section Drafts).
      - tests/test_metal2.py; tests/test_layers.py, which holds every library cell to its layers before Metal2; cmos_tbuf_x4 in both sign-off configurations and in the routed block.
    * - X1
      - Split by channel connection, the four stacks of cmos_tbuf_x4 and the four branches of the mux4 stay one 16-finger stage, and each output strap is a Metal1 wall that EN, ENB and AN must cross. Spacer columns add no room for that.
@@ -351,7 +351,7 @@ A case is closed when the testbench or run in the last column exists and passes.
      - Two cores give 960 CPU seconds in the 8-minute generation row and the library spent 624, leaving 336 s for every cell still to come, while a staged cell that descends its objective to the allowance costs about 330 s of z3.
      - serious
      - Staged models stop at their first routed answer, and so does the Metal2 placement of a whole cell. The row is judged by a two-core run of the whole library.
-     - The two-core ``make benchmark`` named in doc/generation.rst, section Cost.
+     - The two-core ``make benchmark`` named in doc/generation.rst, section Cost, which took 525.6 s with cmos_tbuf_x4, over the row's 480 s (``shwind_plan:ci:generation_time``).
    * - X3
      - Static NOR latches reached 2.0 GHz slow only at schematic level with 1 fF of wiring, and the extracted preview holds 1.5 GHz, so a width sweep alone cannot meet the binding 2 GHz slow rows.
      - serious
@@ -388,7 +388,7 @@ A case is closed when the testbench or run in the last column exists and passes.
      - A placement bound may spend at most a tenth of the allowance, and gives no floors where it does not finish. No library cell's bound spent more than 3% of it.
      - The per-model figures of the library's summaries in the run of doc/generation_figures.rst.
    * - G22
-     - cmos_tbuf_x4 as four x1 stacks (32 fingers) still does not generate within the allowance of one cell with Metal2: the Metal1 attempt spends three quarters of the allowance, and the Metal2 placement is undecided at 17 columns. Outside the flow, CP-SAT placed it with Metal2 in 18 columns and routed it in 3 deterministic seconds (10.08 um, clean in drc and lvs), while z3 found no routing of the same kind of placement within 200,000,000 steps.
+     - cmos_tbuf_x4 as four x1 stacks (32 fingers) still does not generate within the allowance of one cell with Metal2: the Metal1 attempt spends most of the allowance, and the Metal2 placement is undecided at 16 columns with what is left. Outside the flow, CP-SAT placed it with Metal2 in 18 columns and routed it in 3 deterministic seconds (10.08 um, clean in drc and lvs), while z3 found no routing of the same kind of placement within 200,000,000 steps.
      - serious
      - cmos_tbuf_x4 takes the predriver form of G9 at the same drive: each output device as wide as four x1 stacks in series. It has 14 fingers and draws in 8 columns (4.80 um) with both back ends, the area of sg13g2_ebufn_2. The four-stack form stays a draft and on the pending list. doc/cells.rst gives the comparison.
      - ``shwind_plan:draft:draft_tbuf_x4``; the fmax fixture runs of doc/cells.rst; cmos_tbuf_x4 in both sign-off configurations.

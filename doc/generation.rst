@@ -288,12 +288,11 @@ The plan gives generation 8 minutes on two cores for every cell and slice with b
 (architecture plan, section Sign-off and CI; design review V1 raised it from 5). ``make benchmark``
 runs the library exactly as ``make cells`` does (``shwind cells --solver both --jobs 2``) held to
 two cores, and records its wall time. In the run named in section Figures, on CPU 0 and 1 of the
-8-core host, the eight cells with both back ends took 312.4 s of wall time and 624.2 s of CPU,
-against 480 s and the 960 s of CPU that two cores give in that time. The library of the previous
-note, seven cells, took 220.0 s and 421.2 s. cmos_tinv_x2 adds 94 s of CPU, and most of the rest
-is the cost of the new rule of design review G16 on the windmill units (cmos_wmlead_x1 179 s
-against 143 s with z3, cmos_wmunit_x1 113 s against 83 s, and 89 s against 74 s for cmos_wmlead_x1
-with CP-SAT).
+8-core host, the nine cells with both back ends took 525.6 s of wall time and 1035.1 s of CPU,
+against 480 s and the 960 s of CPU that two cores give in that time. The row is over its budget by
+46 s, and it stands on the pending list (``shwind_plan:ci:generation_time``). The eight cells of the
+run before took 312.4 s and 624.2 s, and each of them spent exactly the same steps in this run, as
+tests/test_layers.py requires of their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -305,26 +304,40 @@ with CP-SAT).
      - its placement / routing steps
      - its CPU (s)
    * - z3
-     - 1,617,324,214 rlimit steps
-     - 433.4
+     - 2,154,537,453 rlimit steps
+     - 695.2
      - cmos_wmlead_x1
      - 173,282,593 / 426,738,180
-     - 179.5
+     - 211.4
    * - cpsat
-     - 210.797 deterministic seconds
-     - 182.7
-     - cmos_wmlead_x1
-     - 97.818 / 2.585
-     - 88.8
+     - 330.102 deterministic seconds
+     - 328.0
+     - cmos_tbuf_x4
+     - 119.185 / 0.120
+     - 102.9
+
+cmos_tbuf_x4 adds 268 s of CPU, and most of it is its Metal1 attempt. Metal1 and poly alone leave no
+placement in 7 to 9 columns, and the model of 10 columns spends the rest of the placement's share of
+the allowance undecided: 369,997,026 z3 steps (101.6 s) and 92.754 CP-SAT deterministic seconds
+(71.9 s). CP-SAT, given the same model on its own with the whole allowance and stopped at its first
+answer, proved 10 columns empty in 113.6 deterministic seconds. The Metal2 attempt then places it in
+8 columns at its first answer and routes it with four jumpers in 87,213,239 z3 steps (30.1 s) and
+6.803 CP-SAT deterministic seconds (7.6 s). No rule that we found shortens the Metal1 attempt of
+this cell and leaves every other cell as it was: every library cell's Metal1 placement must keep up
+to 65% of the allowance (cmos_wmlead_x1 with CP-SAT, which also needs 81 deterministic seconds for
+its first answer with the objective), and the first check of z3 needs up to 41% (cmos_wmunit_x1).
+Staged generation, with the whole-cell model held to a stated share, is the plan's answer
+(``shwind_plan:cell:cmos_mux4_x1``).
 
 The allowance of one cell is 600,000,000 rlimit steps for z3 and 150 deterministic seconds for
-CP-SAT, as before; no allowance was raised. cmos_wmlead_x1 now spends the whole z3 allowance: its
-placement is proven least, and its routing descent stops at the allowance with a routing cost of
--35821, one above the least that CP-SAT proves (-35822), so its summary lists the routing as not
-proven least. Because z3 counts steps, not seconds, that answer is the same on every machine. It is
-the only library cell with a model not proven least. The allowance bounds a cell, not the library:
-the library fits because what it spends does, and 168 s of the 480 s are left on two cores for
-cmos_tbuf_x4, the mux4, the SCL cells and the slices.
+CP-SAT, as before; no allowance was raised. A model that ends undecided is now charged the steps it
+spent (design review G20), and a placement bound may spend a tenth of the allowance (G21); neither
+changes a step of a library cell that generated before. cmos_wmlead_x1 spends the whole z3
+allowance: its placement is proven least, and its routing descent stops at the allowance with a
+routing cost of -35821, one above the least that CP-SAT proves (-35822), so its summary lists the
+routing as not proven least. Because z3 counts steps, not seconds, that answer is the same on every
+machine. It is the only library cell with a model not proven least. The placement of cmos_tbuf_x4
+is the first answer of its Metal2 model, which has no objective, so it is not the least placement.
 
 Before the issue of that note the cost had come down from about 13 minutes in four ways (design
 review G13). The z3 back end descends
@@ -365,16 +378,16 @@ plots the CPU against the fingers
 .. image:: generation_growth.png
    :alt: CPU seconds of each cell and draft against its finger count, both back ends
 
-Against the fingers, the library's CPU grows from about a second at 4 fingers to 28 to 66 s for
-cmos_tinv_x2 at 12 and 39 to 179 s for the windmill units at 17, z3 taking two to four times the
+Against the fingers, the library's CPU grows from about a second at 4 fingers to 42 to 88 s for
+cmos_tinv_x2 at 12 and 54 to 211 s for the windmill units at 17, z3 taking two to four times the
 CPU of CP-SAT. Cells of nearly one finger count differ far more: with CP-SAT, cmos_nor2_x4 takes
-3.6 s at 16 fingers of 4 devices and cmos_wmlead_x1 89 s at 17 fingers of 14 devices. The device
+6.5 s at 16 fingers of 4 devices and cmos_wmlead_x1 98 s at 17 fingers of 14 devices. The device
 count, which sets the number of gate nets and diffusion nets to route, is the better guide, and
-neither is a close one. Every draft that does not generate stops at its allowance or at a model it
-cannot decide, which is where the open markers lie. The tri-state buffers are the wall: draft_tbuf_x2
-(16 fingers) is undecided at 11 columns, draft_tbuf_x4 (32 fingers) at 17 with the allowance spent,
-and the one-hot mux4 draft (26 fingers) at 15. The order rule of design review V2 lets the mux4
-draft prove 14 columns empty, where it was undecided at 14 before, but no placement is found.
+neither is a close one. A cell that needs Metal2 pays for its Metal1 attempt first: cmos_tbuf_x4
+takes 103 and 166 s at 14 fingers, and the drafts that draw with Metal2 92 to 174 s. Every draft
+that does not generate stops at its allowance or at a model it cannot decide, which is where the open
+markers lie. The largest tri-state buffers and the mux4 are the wall: draft_tbuf_x4 (32 fingers),
+draft_tbuf_x4_one_inverter (28) and the one-hot mux4 draft (26) do not generate with Metal2 either.
 
 Figures
 -------
@@ -382,13 +395,11 @@ Figures
 .. include:: generation_figures.rst
 
 The tables are written by the benchmark target and name their run in the first line. This run was
-``make benchmark JOBS=4`` on 2026-12-23 on the working tree that became commit e8f4a6a, whose
-cells, generator and allowances are those of this note. The library ran first, held to CPU 0 and 1,
-exactly as ``make cells`` runs it, while the characterisation and a sign-off run of the same cells
-ran held to CPU 4 to 7. The drafts ran after it, four at a time, beside ``make compare`` on CPU 4
-to 7. The
-step counts and routing costs are the same on every run, and the CPU seconds are each cell's own
-process on that machine. The area table takes the z3 cell where both back ends drew one, and both
+``make benchmark JOBS=6`` on 2026-12-24 on the working tree of commit 01bff90, whose cells,
+generator and allowances are those of this note. The library ran first, held to CPU 0 and 1,
+exactly as ``make cells`` runs it, while pytest ran on CPU 2 to 7 for its first six minutes. The
+drafts ran after it, six at a time, with nothing else running. The step counts and routing costs are
+the same on every run, and the CPU seconds are each cell's own process on that machine. The area table takes the z3 cell where both back ends drew one, and both
 give the same widths. Every model of every library cell proved its least cost within the allowance, except the z3
 routing of cmos_wmlead_x1 (section Cost).
 The first table holds the drafts that generate, the third the misses, with the CPU that each spent
@@ -416,8 +427,11 @@ enable inverters, takes 8 columns with both back ends, 18.14 um2 or 1.11 times s
 output's Metal1 round the enable nets: the output rises from the N row to the P row near the right
 end of the cell, over an empty column, and one N stack's inner node crosses the other empty column
 in Metal1. The kit's sg13g2_ebufn_2 and sg13g2_ebufn_4 take 18.14 and 27.22 um2 from the kit's
-cell LEF. cmos_tbuf_x4 has no area to set beside them, because it is not drawn (design review
-G15).
+cell LEF. cmos_tbuf_x4 takes 8 columns with both back ends, 18.14 um2, the area of sg13g2_ebufn_2
+and 0.67 of sg13g2_ebufn_4, with four jumpers. Both back ends place it the same way, and in both one
+jumper lifts the strap of Z from its N contact on a grown pad, while the other three carry ENB, NG and
+PG, each the output of a predriver gate, from their diffusion over the middle tracks. It draws 18 of
+the 19 contacts that fit.
 
 Drafts
 ------
@@ -463,55 +477,97 @@ table, and has a row on the pending list.
    * - draft_tbuf_x4_fingers
      - cmos_tbuf_x4 at its named drive with input and enable inverters and four fingers a stack
        device on one inner node, the earlier draft
+   * - draft_tbuf_x4_predriver
+     - cmos_tbuf_x4 in its predriver form, the same devices as the library cell under its draft name
+   * - draft_tbuf_x4_one_inverter
+     - cmos_tbuf_x4 as four x1 stacks with the input and the enable inverter each one device at four
+       times the x1 widths (28 fingers), the variant of design review G15
    * - draft_mux4_onehot
      - a one-hot mux4 of 26 devices: four tri-state inverter branches at the x1 sizes on one node,
        each with its own select inverter, and an output inverter
 
 The NOR2 and latch drafts generate with both back ends at the widths of their library cells, and
-so do three of the tri-state drafts written as parallel stacks: draft_tinv_x2_en_outer in 8
-columns, as cmos_tinv_x2, draft_tinv_x2_p_pair in 9, and draft_tinv_x3_shared_p in 10 (z3 leaves
-the last one's routing not proven least at its allowance). The other seven do not generate with
-either back end within the allowance of one cell. Place tries the column counts from the widest
-row up and stops at the first that it cannot decide, so each miss also says that every smaller
-count had no answer.
+so do three of the tri-state drafts written as parallel stacks on Metal1 alone:
+draft_tinv_x2_en_outer in 8 columns, as cmos_tinv_x2, draft_tinv_x2_p_pair in 8 and
+draft_tinv_x3_shared_p in 10 (z3 leaves the last one's routing not proven least at its allowance).
+draft_tinv_x2_p_pair took 9 columns before the fold cap, which gives its enable inverter's PMOS two
+fingers where it took three.
+
+Metal2 draws five drafts that Metal1 and poly did not. Each of them left its Metal1 placement
+undecided at the column count in the second column below, and each drew in fewer columns with
+Metal2 than that count.
 
 .. list-table::
    :header-rows: 1
 
    * - draft
-     - no placement (unsat) in
-     - undecided at
-   * - draft_mux2_aoi
-     - 7 to 9 columns (both)
-     - 10 columns (both)
-   * - draft_tinv_three_finger
-     - 8 to 12 columns (both)
-     - 13 (both)
-   * - draft_tinv_x2
-     - 5 to 9 columns (both)
-     - 10 (both)
+     - Metal1 undecided at
+     - drawn with Metal2
    * - draft_tbuf_x2
-     - 8 to 10 columns (both)
-     - 11 (both)
-   * - draft_tbuf_x4
-     - 16 columns (both)
-     - 17, with the allowance spent (both)
+     - 11 columns (both)
+     - 9 columns, 5.28 um (both), two jumpers with CP-SAT and four with z3
    * - draft_tbuf_x4_fingers
-     - 12 to 14 columns (both)
-     - 15 (both)
+     - 15 (CP-SAT), 14 (z3)
+     - 11 columns, 6.24 um (both), six jumpers, 0.87 of sg13g2_ebufn_4
+   * - draft_tbuf_x4_predriver
+     - 10 (both)
+     - 8 columns, 4.80 um (both), four jumpers, as cmos_tbuf_x4
+   * - draft_tinv_x2
+     - 10 (both)
+     - 6 columns, 3.84 um with z3, two jumpers, 0.89 of sg13g2_einvn_2; CP-SAT's first Metal2
+       placement in 6 columns does not route
+   * - draft_mux2_aoi
+     - 10 (both)
+     - 8 columns, 4.80 um with CP-SAT, two jumpers, the area of sg13g2_mux2_1; z3's first Metal2
+       placement in 8 columns does not route
+   * - draft_tinv_three_finger
+     - 13 (CP-SAT), 12 (z3)
+     - 9 columns, 5.28 um with z3, three jumpers; CP-SAT's first Metal2 placement in 9 columns does not
+       route
+
+draft_tinv_x2 and draft_tbuf_x4_fingers have N stacks of several fingers on one inner node, which
+design review G10 showed to close a Metal1 ring round the output on this template. Metal2 lifts the
+output's strap over the ring, so these schematics draw. The plan still writes the named tri-state
+drives as parallel stacks.
+
+Three misses come from the first Metal2 placement, which is taken without ranking and need not route
+(draft_tinv_x2 and draft_tinv_three_finger with CP-SAT, draft_mux2_aoi with z3): the placement model's
+coarse routing still accepts what the router refuses there. We have not found what. Four drafts do
+not generate at all within the allowance of one cell. Their errors are in the third table, and each
+gives the Metal1 error and then the Metal2 one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - draft
+     - Metal1
+     - Metal2
+   * - draft_tbuf_x4
+     - undecided at 17 columns (both), after 16 unsat
+     - undecided at 16 columns with what the Metal1 attempt left (18.75 CP-SAT deterministic seconds,
+       75,000,000 z3 steps)
+   * - draft_tbuf_x4_one_inverter
+     - undecided at 15 columns (both)
+     - undecided at 14 columns with what was left
    * - draft_mux4_onehot
-     - 13 and 14 columns (both)
-     - 15, with the allowance spent (both)
+     - undecided at 15 columns (both), after 13 and 14 unsat
+     - undecided at 14 (CP-SAT) and 15 (z3) with what was left
+   * - draft_mux2_aoi, draft_tinv_x2, draft_tinv_three_finger
+     - see above
+     - the first placement does not route with one back end
 
 The placement model holds what every routing on the track grid needs, except that it refuses the S
-of design review G7, so these unsat results say that no layout of this generator fits in those
-widths. For the drafts with one inner node a stack, design review G10 gives the reason that we
-expect no width to route, which these runs agree with but do not prove. For the tri-state buffers
-written as parallel stacks, probe runs outside the allowance (shwind.layout.place.place with the
-column count fixed, the placement bound model left out and 600 deterministic seconds of CP-SAT, run on
-2026-12-23 on the tree of ccddd78) proved draft_tbuf_x4 empty at 17 and 18 columns and left 19 and 20
-undecided, and proved draft_mux4_onehot empty at 15 columns and left 16 and 17 undecided. Design
-review G15 gives what is known.
+of design review G7 and, with Metal2, keeps a grown pad from other nets on contact tracks (G18), so
+the Metal1 unsat results say that no layout of this generator fits in those widths on Metal1 and poly.
+Probe runs outside the allowance before Metal2 (shwind.layout.place.place with the column count fixed,
+the placement bound model left out and 600 deterministic seconds of CP-SAT, run on 2026-12-23 on the
+tree of ccddd78) proved draft_tbuf_x4 empty at 17 and 18 columns and left 19 and 20 undecided, and
+proved draft_mux4_onehot empty at 15 columns and left 16 and 17 undecided. With Metal2, a CP-SAT run
+outside the flow with the column count fixed and 100 deterministic seconds, on the working tree before
+d286cd0 (jumpers then from the N contact row only), proved draft_tbuf_x4 empty at 16 columns, and
+z3 proved the same. Another such run, with the jumpers of this note, placed it in 18 columns and
+routed it (10.08 um, clean in drc and lvs), and z3 found no routing of that kind of placement within
+200,000,000 steps (design review G22).
 
 Faults
 ------

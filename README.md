@@ -28,9 +28,10 @@ one machine therefore never run each other's code.
 `make cells` runs `shwind cells --solver both --jobs 2`: each cell with each back end in a process
 of its own, two at a time, the cells with the most devices first. Each cell has an allowance of
 solver steps over all of its models (600,000,000 z3 rlimit steps, or 150 CP-SAT deterministic
-seconds); a cell that spends it without a routed answer is an error that names it. The plan's
-budget for this step is 5 minutes on two cores, and doc/generation.rst names the run that measured
-it.
+seconds); a cell that spends it without a routed answer is an error that names it. A cell tries
+Metal1 and poly first and Metal2 only when they do not serve, and its summary in build/cells names its
+layers. The plan's budget for this step is 8 minutes on two cores. doc/generation.rst names the run
+that measured it, which took 525.6 s with cmos_tbuf_x4, and the overrun stands on signoff/pending.
 
 CI runs `.ci/run`, which calls `make check` with a fresh empty HOME and prints signoff/pending.
 doc/ci.rst gives the wall time of each step in a two-core run.
