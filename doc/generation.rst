@@ -212,8 +212,9 @@ route may therefore use Metal2 inside its outline, as the kit's sg13g2_sdfbbp_1 
 tries Metal1 and poly alone first, exactly as before, and adds Metal2 only when that placement has no
 answer, unsat at every column count or undecided, or when the Metal1 routing of its placement is
 unsat. Every library cell that generated before keeps its layout, which tests/test_layers.py holds
-layer for layer against tests/cases/library_layers.json (written by that module from the GDS of the
-run before Metal2).
+layer for layer against tests/cases/library_layers.json. That module wrote the file from the GDS of
+the run before Metal2 and wrote it again, with cmos_tbuf_x4 added, from the cells of d286cd0, with
+the same digests for the other eight.
 
 A jumper is an upright Metal2 strip at one grid position, with a Via1 at each end on a Metal1 node of
 its net. It rises at a diffusion position and leaves a diffusion contact row (0.84 um, or 2.52 or
@@ -687,7 +688,8 @@ Metal2 is tested in tests/test_metal2.py and tests/test_layers.py:
   landing beside a Metal2 strip is kept at exactly Mn.b and refused one grid step inside it.
 - The LEF of the drawn wall_crossing lists its Via1 and Metal2 under OBS and in no pin.
 - Every library cell of both back ends draws the same shapes, layer for layer, as the run before
-  Metal2, and moving one shape changes the digest of its layer only.
+  Metal2 (cmos_tbuf_x4 as at d286cd0), every cell of signoff/shwind.toml has its digests, and moving
+  one shape changes the digest of its layer only.
 
 The fold cap is tested on draft_tbuf_x4_one_inverter, whose rows fold to 14 fingers each. An edit
 of a random draw of thirty (seed 20261225) that pytest did not catch, ``<=`` to ``<`` where z3's
