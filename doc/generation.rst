@@ -365,7 +365,7 @@ CI step times
 
 doc/ci.rst gives the wall time of each step of ``make check`` in the latest two-core run of
 ``.ci/run``, beside the plan's budget for each step. In that run the generation of every cell with
-both back ends took 377 s against the plan's 8 minutes.
+both back ends took 568 s against the plan's 8 minutes.
 
 Growth
 ~~~~~~
@@ -702,22 +702,18 @@ Sign-off
 --------
 
 The sign-off figures of this section come from one run of ``.ci/run`` on a clean clone of commit
-acdebd3 with an empty HOME, on 2026-12-23, held to two cores of the 8-core host with ``taskset -c
-0,1`` and nothing else running. doc/ci.rst gives a later run, in which the routed check passes too. The whole job took 14 minutes 18 seconds, against the 60-minute limit, and 515 pytest
-cases passed.
+7a4dda6 with an empty HOME, on 2026-12-24, held to two cores of the 8-core host with ``taskset -c
+0,1`` and nothing else running. The whole job took 32 minutes, against the 60-minute limit, and 680
+pytest cases passed (doc/ci.rst gives each step).
 
-- ``signoff run signoff/shwind.toml`` ended in SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef,
-  original, logic, rebuilt and faults passed for all eight cells (cmos_nor2_x1, cmos_nor2_x4,
-  cmos_srlatch_x1, cmos_wmlead_x1, cmos_wmunit_x1, cmos_mux2_x2, cmos_tinv_x1 and cmos_tinv_x2),
-  and the three faults were caught, tinv_polarity on cmos_tinv_x2. liberty and arcs passed every
-  item of the five combinational cells at both corners. routed, spec, and the liberty and arcs
-  items of the three sequential cells stand on the pending list.
+- ``signoff run signoff/shwind.toml`` ended in SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+  original, routed, logic, liberty, arcs, rebuilt and faults passed for all nine cells
+  (cmos_nor2_x1, cmos_nor2_x4, cmos_srlatch_x1, cmos_wmlead_x1, cmos_wmunit_x1, cmos_mux2_x2,
+  cmos_tinv_x1, cmos_tinv_x2 and cmos_tbuf_x4), and the three faults were caught. spec stands on
+  the pending list (the divider benches), and lock was not applicable in the clone, which has no
+  locked files beside it.
 - ``signoff run signoff/shwind_cpsat.toml --only drc,abutment,lvs,pex,lef,original,logic,faults``
-  ended in SIGNOFF PARTIAL, with all eight named checks passing for the same eight cells and the
+  ended in SIGNOFF PARTIAL, with all eight named checks passing for the same nine cells and the
   three faults caught.
 
-Nothing here is signed off, because only SIGNOFF PASS is. The run of the previous note, of
-2b28800 on the same host, took 8 minutes 47 seconds on two cores with seven cells and no
-characterisation.
-doc/characterisation.rst names a later CI run, which has the characterise step and passes liberty
-and arcs for the combinational cells.
+Nothing here is signed off, because only SIGNOFF PASS is.
