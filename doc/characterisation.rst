@@ -407,11 +407,11 @@ In the CI run of ee7ef63, held to two cores, the characterise step (``signoff ex
 plan's 7 minutes for extraction and characterisation (``shwind_plan:ci:characterise_time``). The
 five combinational cells took 144 s in the run of 062dc5d. By the run times that the characteriser
 prints, the sequential cells' arc tables took 377 s of CPU, their pulse-width searches 201 s,
-their hidden power 90 s and their release sweeps 45 s. doc/ci.rst gives the whole run.
+their hidden power 90 s and their release sweeps 45 s.
 cmos_tbuf_x4 added 75 s of CPU at the two corners by the printed run times of the characterisation
 of 2026-12-24 (section Sign-off), which took 249 s of wall time for the nine cells with six jobs at
-once. CI has not run
-the nine cells on two cores.
+once. The two-core CI run of 7a4dda6 extracted and characterised the nine cells in 593 s, against
+the plan's 7 minutes (doc/ci.rst).
 
 Known weaknesses
 ----------------
