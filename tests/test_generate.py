@@ -685,16 +685,27 @@ def test_width_off_the_grid_is_refused(table, tmp_path):
 
 
 def layers(path):
+    """Each layer's merged shapes and labels. The shapes are merged while the layout is read: a region
+    that only iterates the layout's shapes comes back empty once the layout is gone."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     result = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        region = kdb.Region(top.begin_shapes_rec(index))
+        region = kdb.Region(top.begin_shapes_rec(index)).merged()
         texts = sorted(str(shape.text) for shape in top.shapes(index).each() if shape.is_text())
         result[info.layer, info.datatype] = (region, texts)
     return result
+
+
+def test_layer_reader_keeps_the_shapes_after_the_layout_is_gone(table, tmp_path):
+    generated, _ = generate(INVERTER, table, limits("cpsat"))
+    path = tmp_path / "tiny_inverter.gds"
+    generated.layout.write(str(path))
+    found = layers(path)
+    metal = found[table.layer("Metal1.drawing")][0]
+    assert metal.count() >= 3 and metal.area() > 0
 
 
 @pytest.mark.parametrize("backend", BACKENDS)

@@ -9,25 +9,20 @@ import pytest
 
 from shwind.layout import rules
 
+from test_generate import layers
+
 ROOT = Path(__file__).parents[1]
 DIGESTS = Path(__file__).parent / "cases" / "library_layers.json"
 FOLDERS = {"z3": ROOT / "build" / "gds", "cpsat": ROOT / "build" / "cpsat" / "gds"}
 
 
 def digests(path):
-    """A hash of each layer's merged shapes and of each layer's labels, by layer and datatype."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
+    """A hash of each layer's merged shapes and of its labels, by layer and datatype."""
     found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        region = kdb.Region(top.begin_shapes_rec(index)).merged()
-        polygons = sorted(str(polygon) for polygon in region.each())
-        texts = sorted(f"{text.string}@{text.x},{text.y}" for text in kdb.Texts(top.begin_shapes_rec(index)).each())
+    for (layer, datatype), (region, texts) in layers(path).items():
+        polygons = sorted(str(polygon) for polygon in region.merged().each())
         if polygons or texts:
-            text = "\n".join(polygons + texts)
-            found[f"{info.layer}/{info.datatype}"] = hashlib.sha256(text.encode()).hexdigest()[:16]
+            found[f"{layer}/{datatype}"] = hashlib.sha256("\n".join(polygons + texts).encode()).hexdigest()[:16]
     return found
 
 

@@ -72,6 +72,7 @@ CAUGHT_BY = {
     "landing_under_metal2": ["tests/test_metal2.py::test_pin_whose_landings_lie_under_its_own_metal2_is_refused"],
     "undecided_uncharged": ["tests/test_solve.py::test_undecided_model_is_charged_what_it_spent"],
     "metal2_space_edge": ["tests/test_metal2.py::test_metal2_of_two_nets_on_one_position_at_and_inside_mn_b"],
+    "layer_reader_lazy": ["tests/test_generate.py::test_layer_reader_keeps_the_shapes_after_the_layout_is_gone"],
 }
 
 
