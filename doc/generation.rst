@@ -691,9 +691,10 @@ Metal2 is tested in tests/test_metal2.py and tests/test_layers.py:
   Metal2 (cmos_tbuf_x4 as at d286cd0), every cell of signoff/shwind.toml has its digests, and moving
   one shape changes the digest of its layer only.
 
-The layer reader that these tests and those of section Cost share keeps each layer's shapes merged
-while the layout is open. Before, it kept regions that only iterated the layout, and those were
-empty by the time they were compared (design review G23). The fold cap is tested on
+tests/test_layers.py shares its layer reader with the tests of one layout under two hash seeds and
+of cells solved side by side. The reader keeps each layer's shapes merged while the layout is open.
+Before, it kept regions that only iterated the layout, and those were empty by the time they were
+compared (design review G23). The fold cap is tested on
 draft_tbuf_x4_one_inverter, whose rows fold to 14 fingers each. An edit
 of a random draw of thirty (seed 20261225) that pytest did not catch, ``<=`` to ``<`` where z3's
 descent checks that the allowance is spent, would give z3 an rlimit of 0, which z3 reads as no limit.
