@@ -336,7 +336,7 @@ A case is closed when the testbench or run in the last column exists and passes.
      - A NAND3 with the kit's 0.74 um series NMOS folds each NMOS into two fingers on the landed template and has no placement in 6 to 10 columns. With an N band of 0.745 um it draws in 4 columns.
      - serious
      - The N band's height is part of the track-set study.
-     - ``shwind_plan:study:track_set``; the held-out schematics at each review.
+     - ``shwind_plan:study:track_set``. The NAND3 of W5 was not run in this work.
    * - W6
      - One extra routing layer stood in for Metal2 in the placement model's coarse routing: draft_tbuf_x4 placed in 16 columns, the mux4 draft in 16 to 18 and cmos_tinv_x2 in 6 columns instead of 8. Via1 and Metal2 spacing and the block router's access were not modelled.
      - serious

@@ -58,16 +58,15 @@ def generate(schematic, rules, limits):
     except (place.Unplaced, Undecided) as error:
         layers, reason = "Metal1 and Metal2", str(error)
         left = max(limits.steps - effort.steps, 0) / limits.steps
-        with _after(reason):
+        with _after(reason, cell.name):
             placement = place.place(cell, fingers, rules, limits, effort, metal2=True,
                                     keep=left * METAL2_ROUTING_SHARE, ranked=False)
     try:
-        grid, routing = route.route(cell, placement, rules, limits, effort, metal2=layers != "Metal1")
+        with _after(reason, cell.name) if reason else contextlib.nullcontext():
+            grid, routing = route.route(cell, placement, rules, limits, effort, metal2=reason is not None)
     except route.Unrouted as error:
-        if layers != "Metal1":
-            raise SolveError(f"{reason}; with Metal2: {_unnamed(error, cell.name)}") from None
         layers, reason = "Metal1 and Metal2", str(error)
-        with _after(reason):
+        with _after(reason, cell.name):
             grid, routing = route.route(cell, placement, rules, limits, effort, metal2=True)
     layout, frame = draw.draw(cell, placement, grid, routing, rules)
     seconds = time.process_time() - start
@@ -78,18 +77,14 @@ def generate(schematic, rules, limits):
 
 
 @contextlib.contextmanager
-def _after(reason):
-    """A Metal2 model's error, put after the reason why Metal1 alone did not serve."""
+def _after(reason, name):
+    """A Metal2 model's error, put after the reason why Metal1 alone did not serve, with the cell named once."""
     try:
         yield
     except SolveError as error:
-        name = reason.split(":", 1)[0]
-        raise SolveError(f"{reason}; with Metal2: {_unnamed(error, name)}") from None
-
-
-def _unnamed(error, name):
-    text = str(error)
-    return text[len(name) + 2:] if text.startswith(f"{name}: ") else text
+        text = str(error)
+        text = text[len(name) + 2:] if text.startswith(f"{name}: ") else text
+        raise SolveError(f"{reason}; with Metal2: {text}") from None
 
 
 def _contacts(grid, routing):

@@ -493,16 +493,19 @@ def _channel_model(model, rows, count, routes, at, flip, holds, occupied, same):
             model.clause([~before[net, position - 1], ~after[net, position + 1]] + escape + present)
 
     # PINS: two Via1 landing sites, each on a node of the net with no other net close along its track
+    sites = landing_sites(routes.rules, frame)
+    above = {(site.x, track): landing_clash(routes.rules, frame, site.x, track)[0]
+             for site in sites for track in span} if jumpers is not None else {}
     for net in routes.ports:
         lands = []
-        for site in landing_sites(routes.rules, frame):
+        for site in sites:
             for track in span:
                 land = model.boolean(f"land_{net}_{site.x}_{track}")
                 model.implies(land, node[net, site.nearest, track])
                 for position in site.clear:
                     model.clause([node[net, position, track], empty[position, track]], when=[land])
                 if jumpers is not None:
-                    for key in landing_clash(routes.rules, frame, site.x, track)[0]:
+                    for key in above[site.x, track]:
                         if key in jumpers.taken:
                             model.forbid(land, jumpers.taken[key])
                 lands.append(land)

@@ -474,14 +474,18 @@ def routing_model(name, grid, metal2=False):
 
     # PIN LANDING SITES: a Via1 pad on a node of the port, with no other net close along its track
     land = {}
+    above = {}
+    if jumpers is not None:
+        for s, site in enumerate(grid.sites):
+            for t in range(T):
+                above[s, t] = (*landing_clash(grid.rules, grid.frame, site.x, t),
+                               landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.via_pad),
+                               landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.jumper_pad))
     for n in nets:
         if n not in grid.ports:
             continue
         for s, site in enumerate(grid.sites):
             for t in range(T):
-                if jumpers is not None:
-                    pads = landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.via_pad)
-                    grown_pads = landing_pads(grid.rules, grid.frame, site.x, t, grid.rules.jumper_pad)
                 if occ[n, site.nearest, t] is never:
                     continue
                 land[n, s, t] = var = model.boolean(f"land_{n}_{s}_{t}")
@@ -494,7 +498,7 @@ def routing_model(name, grid, metal2=False):
                             and grid.pieces[candidate.piece].net != n:
                         model.forbid(var, other)
                 if jumpers is not None:
-                    near, cuts = landing_clash(grid.rules, grid.frame, site.x, t)
+                    near, cuts, pads, grown_pads = above[s, t]
                     for key in near:
                         if key in jumpers.taken:
                             model.forbid(var, jumpers.taken[key])
