@@ -38,9 +38,14 @@ than 1% or 1 ps, and it cut the CPU time by a factor of three.
    * - figure
      - definition
    * - index
-     - input slews 10, 20, 40, 80, 160, 320 and 640 ps; loads 0.5, 2, 5, 10, 20, 40 and 80 fF of
-       external capacitance. The slews reach from the LO edges of the benches to a slow block
-       net, and the loads from one gate to a phase line with its wiring.
+     - input slews 10, 20, 40, 80, 160, 320 and 640 ps; loads 0.5, 2, 5, 10, 20, 40 and 80 fF,
+       simulated as a capacitor on the output. The slews reach from the LO edges of the benches to
+       a slow block net, and the loads from one gate to a phase line with its wiring. A
+       three-state output's tables are indexed by that load plus the output's own capacitance
+       with the driver off, ``rise_capacitance`` in the rise tables and ``fall_capacitance`` in
+       the fall tables, as the kit's are, because OpenSTA adds a driving pin's capacitance to its
+       net before it looks a table up. Its ``max_capacitance`` is 80 fF plus the smaller of the
+       two.
    * - delay and slew
      - 50% of VDD in and out; output slew from 20 to 80%, as in the kit's libraries. Each table
        entry is the side state with the greatest delay at that point, and its slew.
@@ -68,8 +73,72 @@ than 1% or 1 ps, and it cut the CPU time by a factor of three.
      - the supply energy of an input edge that moves no output, one value per slew, the mean over
        such side states, on the input pin. Each edge starts from the operating point.
 
+The own capacitance of each three-state output is below, with one stage of each cell timed by
+OpenSTA on the committed Liberty beside the extracted cell in ngspice (input at 50 ps, 10 fF on Z,
+tests/test_tristate_timing.py). The Liberty came from ``shwind characterise --jobs 6`` of
+2026-12-24 on the working tree that followed ab86e63. Every delay agrees within 0.3% and every
+slew within 1.7%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - Z rise / fall (fF)
+     - A to Z, OpenSTA (ps)
+     - A to Z, ngspice (ps)
+     - EN to Z, OpenSTA (ps)
+     - EN to Z, ngspice (ps)
+   * - cmos_tinv_x1
+     - typical
+     - 2.85 / 2.60
+     - 89.1 / 93.1
+     - 89.0 / 93.0
+     - 119.7 / 90.4
+     - 119.9 / 90.4
+   * - cmos_tinv_x2
+     - typical
+     - 5.48 / 4.98
+     - 60.6 / 63.8
+     - 60.6 / 63.7
+     - 88.0 / 65.1
+     - 88.3 / 65.2
+   * - cmos_tbuf_x4
+     - typical
+     - 2.68 / 2.68
+     - 86.6 / 88.0
+     - 86.5 / 88.1
+     - 89.1 / 129.1
+     - 89.1 / 129.1
+   * - cmos_tinv_x1
+     - slow
+     - 2.89 / 2.64
+     - 131.1 / 143.4
+     - 131.1 / 143.4
+     - 180.7 / 139.5
+     - 180.6 / 139.6
+   * - cmos_tinv_x2
+     - slow
+     - 5.49 / 4.99
+     - 86.1 / 94.2
+     - 86.1 / 94.1
+     - 130.0 / 96.8
+     - 129.9 / 96.9
+   * - cmos_tbuf_x4
+     - slow
+     - 2.76 / 2.76
+     - 130.5 / 132.3
+     - 130.4 / 132.3
+     - 135.6 / 198.8
+     - 135.7 / 198.7
+
+The ngspice side is a deck of its own with PULSE and PWL sources and ``.meas``
+(``stage_figures`` and ``enable_figures`` in shwind/characterise/second.py). An enable edge starts
+with Z held by its load at the other rail.
+
 The Verilog models cells/NAME.v are written by ``shwind models`` from the same functions and the
-committed typical Liberty. Their specify delays are the tables at 50 ps and 10 fF. The three-state
+committed typical Liberty. Their specify delays are the tables at 50 ps and 10 fF of external
+load, looked up as OpenSTA does. The three-state
 cells have the six delays of Verilog, enable for the edges out of z and disable for the edges into
 z.
 
@@ -252,6 +321,13 @@ item:
      - 4
 
 That run did not include rebuilt or the drawn checks.
+
+signoff's arcs check places a table's whole load index on the output as external capacitance, so
+for the three-state tables (section Runs) it simulates a heavier load than the table's point and
+fails their delay and slew items (41 of the 48 items
+in ``signoff run signoff/shwind.toml --only liberty,arcs,rebuilt,logic`` on the tree of the table
+above, which passed every other item). Those items stand on signoff/pending as
+rows whose reason starts with 'tool:', and the OpenSTA comparison above stands in for them.
 
 Second simulations
 ------------------

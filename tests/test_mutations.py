@@ -73,6 +73,9 @@ CAUGHT_BY = {
     "undecided_uncharged": ["tests/test_solve.py::test_undecided_model_is_charged_what_it_spent"],
     "metal2_space_edge": ["tests/test_metal2.py::test_metal2_of_two_nets_on_one_position_at_and_inside_mn_b"],
     "layer_reader_lazy": ["tests/test_generate.py::test_layer_reader_keeps_the_shapes_after_the_layout_is_gone"],
+    # the three-state tables' load index
+    "own_load_edge": ["tests/test_tristate_timing.py::test_three_state_tables_are_indexed_by_external_load_plus_own_capacitance_of_their_edge",
+                      "tests/test_tristate_timing.py::test_opensta_times_a_three_state_cell_at_its_external_load"],
 }
 
 

@@ -149,7 +149,7 @@ def between_points(cells, corner, netlists, library_path, root, pdk_root, proces
             for row, slew_ns in enumerate(grid[0]):
                 for column, load_pf in enumerate(grid[1]):
                     simulated = found[name][row][column]
-                    value = liberty.lookup(library, timing.one(name), slew_ns, load_pf)
+                    value = liberty.lookup_external(library, pin, timing, name, slew_ns, load_pf)
                     entries.append((score(value, simulated), (name, slew_ns, load_pf, value, simulated)))
         rows.append((arc, *worst(entries)))
     return rows

@@ -171,3 +171,18 @@ def lookup(library, group, first, second):
     corner = values[row:row + 2, column:column + 2]
     return float((1 - x) * (1 - y) * corner[0, 0] + x * (1 - y) * corner[1, 0]
                  + (1 - x) * y * corner[0, 1] + x * y * corner[1, 1])
+
+
+def own_capacitance(pin_group, table_name):
+    """The capacitance of an output pin that OpenSTA adds to its net before it looks up a table of the
+    given edge: rise_capacitance or fall_capacitance, else capacitance, else none."""
+    edge = "rise" if "rise" in table_name else "fall"
+    for name in (f"{edge}_capacitance", "capacitance"):
+        if name in pin_group.attributes:
+            return float(pin_group.attributes[name])
+    return 0.0
+
+
+def lookup_external(library, pin_group, timing, table_name, slew, load):
+    """A table of an output pin's timing or power group at an external load, as OpenSTA times it."""
+    return lookup(library, timing.one(table_name), slew, load + own_capacitance(pin_group, table_name))

@@ -1,5 +1,6 @@
 """The characterisation of a library at its corners, and the Liberty text that it gives."""
 
+import copy
 import dataclasses
 import json
 from pathlib import Path
@@ -243,10 +244,27 @@ def _latch(cell):
             "var1": names[cell.latch.var1], "var2": names[cell.latch.var2]}
 
 
+def own_load_index(cells, loads):
+    """The cells with each three-state output's tables indexed as OpenSTA looks them up: the external load
+    plus the pin's own capacitance of the table's edge, which OpenSTA adds to the net. The simulated
+    points are the external loads."""
+    cells = copy.deepcopy(cells)
+    for cell in cells:
+        for pin in cell["outputs"]:
+            if not pin["three_state"]:
+                continue
+            own = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
+            pin["max_capacitance"] = loads[-1] + min(own.values())
+            for group in pin["timing"] + pin["power"]:
+                for table in group["tables"]:
+                    table["index_2"] = [load + own["rise" if "rise" in table["name"] else "fall"] for load in loads]
+    return cells
+
+
 def liberty_text(data, corner, grid=GRID):
     return TEMPLATES.get_template("library.lib.j2").render(
-        library=library_name(corner), corner=corner, slews=grid[0], loads=grid[1], cells=data["cells"],
-        constraint_slews=constraints.CONSTRAINT_SLEWS_NS)
+        library=library_name(corner), corner=corner, slews=grid[0], loads=grid[1],
+        cells=own_load_index(data["cells"], grid[1]), constraint_slews=constraints.CONSTRAINT_SLEWS_NS)
 
 
 def write(path, text):

@@ -165,6 +165,99 @@ def charge(cell, pin, side, load_pf, corner, netlist, models, init, folder, load
     return Job(f"second {cell.name} charge {pin}", Path(folder), deck, [], init)
 
 
+def stage(cell, arc, corner, netlist, models, init, folder, slew_ns, load_pf):
+    """Delay (at 50%) and slew (20 to 80%) of the output's rise and fall from one combinational arc, in ps:
+    the input a straight ramp of the given 20 to 80% time, the other inputs at the arc's first side state,
+    and an external load."""
+    ramp = run.ramp(slew_ns)
+    pin, output = arc.pin.lower(), arc.output.lower()
+    sources = [_pulse("vin", pin, 0, corner.vdd, ramp), *_levels(cell, dict(arc.sides[0]), corner.vdd),
+               f"cload {output} 0 {load_pf * 1e-12:g}"]
+    half, low, high = (share * corner.vdd for share in (0.5, run.SLEW_LOW, run.SLEW_HIGH))
+    edges = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    control = [f"tran {run.STEP_LEAST:g} {DELAY + 2 * HALF:g}",
+               f"meas tran first trig v({pin}) val={half:g} rise=1 targ v({output}) val={half:g} {edges[0]}=1",
+               f"meas tran second trig v({pin}) val={half:g} fall=1 targ v({output}) val={half:g} {edges[1]}=1",
+               f"meas tran up trig v({output}) val={low:g} rise=1 targ v({output}) val={high:g} rise=1",
+               f"meas tran down trig v({output}) val={high:g} fall=1 targ v({output}) val={low:g} fall=1",
+               f"let {edges[0]}_delay = first * 1e12",
+               f"let {edges[1]}_delay = second * 1e12",
+               "let rise_slew = up * 1e12",
+               "let fall_slew = down * 1e12",
+               *_print(["rise_delay", "fall_delay", "rise_slew", "fall_slew"])]
+    deck = _deck(cell, corner, netlist, models, sources, control,
+                 f"{cell.name} {arc.pin} to {arc.output} into {load_pf * 1e3:g} fF")
+    return Job(f"second {cell.name} stage {arc.pin}", Path(folder), deck, [], init)
+
+
+STAGE_FIGURES = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
+
+
+def stage_figures(cell, pin, corner, netlists, root, pdk_root, slew_ns, load_pf):
+    """Delay and slew in ps of each output edge of the extracted cell from one input, through its first
+    combinational arc."""
+    arc, _ = _first_arc_side(cell, pin)
+    netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}: run signoff extract first")
+    job = stage(cell, arc, corner, netlist, run.models_lib(pdk_root), run.spiceinit(pdk_root), root, slew_ns,
+                load_pf)
+    results = _run(job)
+    missing = [name for name in STAGE_FIGURES if name not in results]
+    if missing:
+        raise CharacteriseError(f"{job.name}: ngspice printed no {', '.join(missing)}")
+    return {name: results[name] for name in STAGE_FIGURES}
+
+
+def enable(cell, arc, side, corner, netlist, models, init, folder, slew_ns, load_pf):
+    """Delay and slew in ps of the output edge that an enable arc drives from one side state, the output held
+    by its external load at the other rail until the enable's straight ramp turns the driver on."""
+    ramp = run.ramp(slew_ns)
+    pin, output = arc.pin.lower(), arc.output.lower()
+    start = 0 if arc.sense == "positive_unate" else 1
+    driven = next(item for item in cell.outputs if item.name == arc.output).function({**side, arc.pin: 1 - start})
+    edge = "rise" if driven else "fall"
+    sources = [f"vin {pin} 0 pwl(0 {start * corner.vdd:g} {DELAY:.6g} {start * corner.vdd:g} {DELAY + ramp:.6g} "
+               f"{(1 - start) * corner.vdd:g})", *_levels(cell, side, corner.vdd, skip=(arc.pin,)),
+               f"cload {output} 0 {load_pf * 1e-12:g}", f".ic v({output})={0 if driven else corner.vdd:g}"]
+    half, low, high = (share * corner.vdd for share in (0.5, run.SLEW_LOW, run.SLEW_HIGH))
+    first, second = (low, high) if driven else (high, low)
+    control = [f"tran {run.STEP_LEAST:g} {DELAY + run.window(slew_ns, load_pf):g}",
+               f"meas tran moved trig v({pin}) val={half:g} {'rise' if start == 0 else 'fall'}=1 "
+               f"targ v({output}) val={half:g} {edge}=1",
+               f"meas tran edge trig v({output}) val={first:g} {edge}=1 targ v({output}) val={second:g} {edge}=1",
+               f"let {edge}_delay = moved * 1e12",
+               f"let {edge}_slew = edge * 1e12",
+               *_print([f"{edge}_delay", f"{edge}_slew"])]
+    deck = _deck(cell, corner, netlist, models, sources, control,
+                 f"{cell.name} {arc.pin} enables {arc.output} into {load_pf * 1e3:g} fF when {condition(side)}")
+    return Job(f"second {cell.name} enable {arc.pin} when {condition(side)}", Path(folder), deck, [], init)
+
+
+def enable_figures(cell, pin, corner, netlists, root, pdk_root, slew_ns, load_pf):
+    """Delay and slew in ps of each output edge of the extracted cell through the enable arc of one pin, each
+    edge from the one side state that drives it."""
+    arc = next((item for item in cell_arcs(cell) if item.pin == pin and item.kind == "three_state_enable"), None)
+    if arc is None:
+        raise CharacteriseError(f"{cell.name}: no enable arc from {pin}")
+    netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}: run signoff extract first")
+    models, init = run.models_lib(pdk_root), run.spiceinit(pdk_root)
+    found = {}
+    for index, side in enumerate(arc.sides):
+        job = enable(cell, arc, dict(side), corner, netlist, models, init, Path(root) / f"enable_{index}", slew_ns,
+                     load_pf)
+        results = _run(job)
+        if set(results) & set(found):
+            raise CharacteriseError(f"{job.name}: a second side state drives the same edge")
+        found.update(results)
+    missing = [name for name in STAGE_FIGURES if name not in found]
+    if missing:
+        raise CharacteriseError(f"{cell.name} enable from {pin}: ngspice printed no {', '.join(missing)}")
+    return {name: found[name] for name in STAGE_FIGURES}
+
+
 def disable(cell, pin, side, corner, netlist, models, init, folder, enabled_level):
     """Time from the enable's 50% crossing to the held output's current at a tenth of its enabled value."""
     ramp = run.ramp(SLEW_NS)
@@ -230,7 +323,7 @@ def checks(switching, tristate, corner, netlists, library_path, root, pdk_root):
     fall = results["two"]
     total = abs(rise) + abs(fall)
     for name, value in (("rise_power", rise), ("fall_power", fall)):
-        table = liberty.lookup(library, power.one(name), SLEW_NS, LOAD_PF) * 1e3
+        table = liberty.lookup_external(library, output, power, name, SLEW_NS, LOAD_PF) * 1e3
         check = Check("energy", cell.name, f"{name} from {pin}", table, value * 1e15, "fJ", 0.03)
         check.scale = total * 1e15
         found.append(check)
@@ -296,7 +389,7 @@ def checks(switching, tristate, corner, netlists, library_path, root, pdk_root):
         results = _run(disable(cell, enable.pin, state, corner, netlist, models, init, root / f"disable_{index}",
                                enabled_level))
         found.append(Check("disable delay", cell.name, f"{table} from {enable.pin} when {condition(state)}",
-                           liberty.lookup(library, timing.one(table), SLEW_NS, LOAD_PF) * 1e3,
+                           liberty.lookup_external(library, pin_group, timing, table, SLEW_NS, LOAD_PF) * 1e3,
                            results["delay"] * 1e3, "ps", 0.03))
     return found
 
@@ -319,8 +412,9 @@ def latch_checks(cell, corner, netlists, library_path, root, pdk_root):
         side = dict(arc.sides[0])
         results = _run(latch_energy(cell, arc, side, corner, netlist, models, init, Path(root) / f"latch_{kind}"))
         value = results["one"] - (LOAD_PF * 1e-12 * corner.vdd * results["moved"] if kind == "preset" else 0.0)
-        power = _power(group.one("pin", arc.output), arc.pin)
+        output = group.one("pin", arc.output)
+        power = _power(output, arc.pin)
         found.append(Check("latch energy", cell.name, f"{table} of {arc.output} from {arc.pin}",
-                           liberty.lookup(library, power.one(table), SLEW_NS, LOAD_PF) * 1e3, value * 1e15,
-                           "fJ", 0.03))
+                           liberty.lookup_external(library, output, power, table, SLEW_NS, LOAD_PF) * 1e3,
+                           value * 1e15, "fJ", 0.03))
     return found

@@ -8,13 +8,13 @@ from . import liberty
 from .functions import Expression
 from .run import TEMPLATES, CharacteriseError
 
-# The delays of the model: Liberty at one input slew and load
+# The delays of the model: Liberty at one input slew and external load, as OpenSTA times them
 SLEW_NS = 0.05
 LOAD_PF = 0.01
 
 
-def _delay(library, timing, name):
-    value = liberty.lookup(library, timing.one(name), SLEW_NS, LOAD_PF)
+def _delay(library, pin, timing, name):
+    value = liberty.lookup_external(library, pin, timing, name, SLEW_NS, LOAD_PF)
     if value < 0:
         raise CharacteriseError(f"{name} of {timing.attribute('related_pin')} is negative at the model's point")
     return f"{value:.4f}"
@@ -74,8 +74,8 @@ def paths(library, cell):
             related = timing.attribute("related_pin")
             kind = timing.attributes.get("timing_type", "combinational")
             if kind == "combinational":
-                path = f"({related} => {output.name}) = ({_delay(library, timing, 'cell_rise')}, " \
-                       f"{_delay(library, timing, 'cell_fall')});"
+                path = f"({related} => {output.name}) = ({_delay(library, pin, timing, 'cell_rise')}, " \
+                       f"{_delay(library, pin, timing, 'cell_fall')});"
                 when = timing.attributes.get("when")
                 lines.append(f"if ({Expression(when).verilog()}) {path}" if when else path)
             elif kind in ("three_state_enable", "three_state_disable"):
@@ -84,17 +84,18 @@ def paths(library, cell):
                 # The pin asserts by rising, and the output goes one way only
                 table, level = ("cell_rise", "1") if kind == "preset" else ("cell_fall", "0")
                 lines.append(f"(posedge {related} => ({output.name} : 1'b{level})) = "
-                             f"{_delay(library, timing, table)};")
+                             f"{_delay(library, pin, timing, table)};")
             else:
                 raise CharacteriseError(f"{cell.name}: timing type {kind} has no Verilog form here")
         for related, kinds in enables.items():
             if set(kinds) != {"three_state_enable", "three_state_disable"}:
                 raise CharacteriseError(f"{cell.name}: {related} has no pair of enable and disable arcs")
             on, off = kinds["three_state_enable"], kinds["three_state_disable"]
-            rise, fall = _delay(library, on, "cell_rise"), _delay(library, on, "cell_fall")
+            rise, fall = _delay(library, pin, on, "cell_rise"), _delay(library, pin, on, "cell_fall")
 
             # Verilog's six delays: 01, 10, 0z, z1, 1z, z0
-            values = (rise, fall, _delay(library, off, "cell_rise"), rise, _delay(library, off, "cell_fall"), fall)
+            values = (rise, fall, _delay(library, pin, off, "cell_rise"), rise, _delay(library, pin, off, "cell_fall"),
+                      fall)
             lines.append(f"({related} => {output.name}) = ({', '.join(values)});")
     return lines
 

@@ -113,8 +113,11 @@ Yosys and KLayout on PATH for the routed block.
 
 signoff/shwind.toml points its two corners at the committed Liberty and holds it and the committed
 LEF equal, in the rebuilt check, to what CI has just characterised into build/lib/ and generated
-into build/lef/. liberty and arcs pass for all nine drawn cells at both corners, the latch and
-the windmill units with their latch groups, set and clear arcs and pulse widths. signoff does not
+into build/lef/. liberty passes for all nine drawn cells at both corners, the latch and the
+windmill units with their latch groups, set and clear arcs and pulse widths, and so does arcs,
+except the delay and slew tables of the three-state cells, whose load index signoff reads
+otherwise than OpenSTA does. Those stand on signoff/pending as tool rows (doc/characterisation.rst,
+section Sign-off). signoff does not
 simulate the recovery and removal of RST against LO, and says so in a note; doc/characterisation.rst
 gives our own definition and the sweep that sets them. The routed block times every path through
 the nine cells (doc/block.rst).
