@@ -80,29 +80,21 @@ def cells():
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
 @pytest.mark.parametrize("name", TRISTATE)
-def test_opensta_times_one_tristate_stage_as_the_extracted_cell(cells, name, corner, tmp_path):
+@pytest.mark.parametrize("pin", ["A", "EN"])
+def test_opensta_times_one_tristate_stage_as_the_extracted_cell(cells, name, corner, pin, tmp_path):
     cell = cells[name]
     netlists = ROOT / "build" / "extracted"
     assert (netlists / f"{name}.spice").is_file(), "run make extract first"
-    enable = next(arc for arc in functions.arcs(cell) if arc.kind == "three_state_enable")
-    tied = {enable.pin: 1 if enable.sense == "positive_unate" else 0}
-    timed = opensta_stage(tmp_path, ROOT / "lib" / f"shwind_{corner.name}.lib", cell, "A", tied)
-    simulated = second.stage_figures(cell, "A", corner, netlists, tmp_path / "ngspice", os.environ["PDK_ROOT"],
-                                     SLEW_NS, LOAD_PF)
-    failed = [f"{figure}: OpenSTA {timed[figure]:.1f} ps, ngspice {simulated[figure]:.1f} ps"
-              for figure in second.STAGE_FIGURES if not within(timed[figure], simulated[figure])]
-    assert not failed
-
-
-@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
-@pytest.mark.parametrize("name", TRISTATE)
-def test_opensta_times_one_tristate_enable_as_the_extracted_cell(cells, name, corner, tmp_path):
-    cell = cells[name]
-    netlists = ROOT / "build" / "extracted"
-    assert (netlists / f"{name}.spice").is_file(), "run make extract first"
-    timed = opensta_stage(tmp_path, ROOT / "lib" / f"shwind_{corner.name}.lib", cell, "EN", {}, ENABLED)
-    simulated = second.enable_figures(cell, "EN", corner, netlists, tmp_path / "ngspice", os.environ["PDK_ROOT"],
-                                      SLEW_NS, LOAD_PF)
+    library_path = ROOT / "lib" / f"shwind_{corner.name}.lib"
+    if pin == "EN":
+        timed = opensta_stage(tmp_path, library_path, cell, pin, {}, ENABLED)
+        figures = second.enable_figures
+    else:
+        enable = next(arc for arc in functions.arcs(cell) if arc.kind == "three_state_enable")
+        timed = opensta_stage(tmp_path, library_path, cell, pin,
+                              {enable.pin: 1 if enable.sense == "positive_unate" else 0})
+        figures = second.stage_figures
+    simulated = figures(cell, pin, corner, netlists, tmp_path / "ngspice", os.environ["PDK_ROOT"], SLEW_NS, LOAD_PF)
     failed = [f"{figure}: OpenSTA {timed[figure]:.1f} ps, ngspice {simulated[figure]:.1f} ps"
               for figure in second.STAGE_FIGURES if not within(timed[figure], simulated[figure])]
     assert not failed
