@@ -25,8 +25,8 @@ def within(timed, simulated):
 
 
 def dcalc_figures(report, edges=DRIVEN):
-    """Delay and slew in ps of each output edge from report_dcalc, taken from the arcs whose transition edges
-    names: exactly one to a rise and one to a fall, each with one delay and one slew, or it fails."""
+    """Delay and slew in ps of each output edge from report_dcalc, from the arcs whose output transition is a
+    key of edges: exactly one to a rise and one to a fall, each with one delay and one slew, or it fails."""
     found = {}
     edge = None
     started = False
@@ -51,8 +51,8 @@ def dcalc_figures(report, edges=DRIVEN):
 
 
 # ONE STAGE IN OPENSTA
-# The cell alone, enabled by a constant, its input at a straight ramp and a port load on its output.
-# OpenSTA adds the output pin's own capacitance to the net before it looks a table up.
+# The cell alone, its other inputs tied or left as free ports, the timed input at a straight ramp and a port
+# load on its output. OpenSTA adds the output pin's own capacitance to the net before it looks a table up.
 
 def opensta_stage(folder, library_path, cell, pin, tied, edges=DRIVEN):
     output = cell.outputs[0].name
