@@ -193,10 +193,10 @@ def stage(cell, arc, corner, netlist, models, init, folder, slew_ns, load_pf):
 STAGE_FIGURES = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
 
 
-def stage_figures(cell, pin, corner, netlists, root, pdk_root, slew_ns, load_pf):
+def stage_figures(cell, pin, corner, netlists, root, pdk_root, slew_ns, load_pf, sense=None):
     """Delay and slew in ps of each output edge of the extracted cell from one input, through its first
-    combinational arc."""
-    arc, _ = _first_arc_side(cell, pin)
+    combinational arc, or its first of the given sense. The input rests low before its first edge."""
+    arc, _ = _first_arc_side(cell, pin, sense)
     netlist = (Path(netlists) / f"{cell.name}.spice").resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"no extracted netlist {netlist}: run signoff extract first")
@@ -292,11 +292,11 @@ def _power(pin_group, related):
     raise CharacteriseError(f"no internal power from {related}")
 
 
-def _first_arc_side(cell, pin):
+def _first_arc_side(cell, pin, sense=None):
     for arc in cell_arcs(cell):
-        if arc.pin == pin and arc.kind == "combinational":
+        if arc.pin == pin and arc.kind == "combinational" and sense in (None, arc.sense):
             return arc, dict(arc.sides[0])
-    raise CharacteriseError(f"{cell.name}: no arc from {pin}")
+    raise CharacteriseError(f"{cell.name}: no {sense or 'combinational'} arc from {pin}")
 
 
 def checks(switching, tristate, corner, netlists, library_path, root, pdk_root):
