@@ -3,9 +3,9 @@
 module cmos_mux2_x2 (input A0, input A1, input S, output X);
   assign X = (~S & A0) | (S & A1);
   specify
-    (A0 => X) = (0.1411, 0.1310);
+    (A0 => X) = (0.1411, 0.1346);
     (A1 => X) = (0.1187, 0.1222);
-    if (~A0 & A1) (S => X) = (0.1102, 0.1038);
-    if (A0 & ~A1) (S => X) = (0.1715, 0.1594);
+    if (~A0 & A1) (S => X) = (0.1102, 0.1050);
+    if (A0 & ~A1) (S => X) = (0.1715, 0.1651);
   endspecify
 endmodule

@@ -32,6 +32,28 @@ missing crossing, a missing or short data file and a run that ends early. The la
 1/400 of the window, between 1 and 10 ps. Against a fixed 1 ps step it moved no table entry by more
 than 1% or 1 ps, and it cut the CPU time by a factor of three.
 
+A point of a combinational arc has two runs. The first starts the input at the level from which
+its first edge makes the output rise, and the input rises and falls once; the second starts it at
+the other level and makes the first edge only. So the output rises from the operating point, and
+it falls both from the operating point and one window after it rose. A rise entry is the rise from
+the operating point. A fall entry is the slower of the two falls, each taken from the slowest side
+state, and its slew comes with it. The fall's energy is that of the fall from the operating point,
+whose supply current before the edge is the leakage. Enable, preset and clear arcs have one run a
+point and take only its first edge, from the operating point. In the run of section Sign-off the
+fall one window after a rise was nowhere slower than the fall from the operating point by 0.001 ps
+or more. The fall from the operating point is the slower by 2.1 to 7.8 ps from A0 of cmos_mux2_x2,
+0.3 to 3.3 ps from S when !A0 & A1 and 3.8 to 7.6 ps from S when A0 & !A1 at typical, and by 2.8
+to 12.4, 0.6 to 4.7 and 4.9 to 13.4 ps at slow. There the inner node that drives X, as it rises,
+also charges nodes that float while the input rests, and a rest lets them leak down. From S when
+A0 & !A1, at typical, 10 ps and 0.5 fF, the node between the two PMOS pairs stood at 0.19 V after a
+rest and at 0.46 V one window after S fell, and the node between the NMOS of S and of A1 at 0 and
+0.59 V (a short ngspice deck on the extracted netlist, outside the tests). At that point the fall
+from S is 113.1 ps at typical and 182.3 ps at slow, where the fall one window after a rise gives
+105.5 and 168.9 ps. tests/test_settled_edge.py simulates that edge from
+a rest at both corners beside the committed Liberty, and the planted edits
+tests/mutations/second_edge_only and energy_any_edge are each caught by a named test in
+tests/test_mutations.py.
+
 .. list-table::
    :header-rows: 1
 
@@ -48,7 +70,7 @@ than 1% or 1 ps, and it cut the CPU time by a factor of three.
        two.
    * - delay and slew
      - 50% of VDD in and out; output slew from 20 to 80%, as in the kit's libraries. Each table
-       entry is the side state with the greatest delay at that point, and its slew.
+       entry is the side state and run with the greatest delay at that point, and its slew.
    * - enable
      - the output starts held by its load at the rail opposite the one it is driven to
    * - disable
@@ -67,8 +89,9 @@ than 1% or 1 ps, and it cut the CPU time by a factor of three.
      - the power of every source at the operating point, for every input state. Inputs that sit at
        VDD feed gate leakage, which is up to a quarter of the total at the typical corner.
    * - energy
-     - the supply energy of each output edge, less leakage and less the charge that the supply put
-       into the load, as an ``internal_power`` table of the output for each related pin
+     - the supply energy of each output edge from the operating point, less leakage and less the
+       charge that the supply put into the load, as an ``internal_power`` table of the output for
+       each related pin
    * - hidden power
      - the supply energy of an input edge that moves no output, one value per slew, the mean over
        such side states, on the input pin. Each edge starts from the operating point.
@@ -322,6 +345,16 @@ item:
 
 That run did not include rebuilt or the drawn checks.
 
+The Liberty committed now, and the Verilog models written from it, came from ``shwind cells
+--solver both --jobs 6``, ``signoff extract``, ``shwind characterise --jobs 6`` and the steps of
+``make lib`` of 2026-12-24 on the working tree that followed 31c097b. Against the Liberty of
+31c097b its delay and slew tables moved in the fall tables of cmos_mux2_x2 alone (section Runs),
+apart from changes of 0.02 ps or less in a few fall entries of the NORs and the three-state cells,
+and every output fall energy is now the fall's from the operating point. ``signoff run
+signoff/shwind.toml --only liberty,arcs,rebuilt,logic`` on that tree passed liberty (107 items),
+logic (41) and rebuilt (11), and 310 of the 351 items of arcs. The 41 that failed are the
+three-state delay and slew items below.
+
 signoff's arcs check places a table's whole load index on the output as external capacitance, so
 for the three-state tables (section Runs) it simulates a heavier load than the table's point and
 fails their delay and slew items (41 of the 48 items
@@ -339,7 +372,9 @@ PWL points and waveform code (shwind/characterise/second.py). tests/test_second.
 ``make check``. It also checks that rise and fall differ by more than twice the bound wherever
 they differ at all, so that a swapped edge would fail. The table of the second simulations in
 doc/characterisation_figures.rst came from ``make compare`` on the working tree that became commit
-7320d6f, and the compare run of 2026-12-24 (section Kit cells) gave the same table. In it the
+7320d6f, and the compare run of section Kit cells gave the same table but for the fall energy of
+cmos_nor2_x1, now the fall's from the operating point: -0.147 fJ in the Liberty against -0.148 fJ
+in the second simulation, where the fall one window after a rise had given -0.160 fJ. In it the
 three-state cell of the second simulations is cmos_tinv_x2, and every figure was within its
 bound (energy and hidden power 3% of the rise and fall sum, leakage 1%, capacitance 2%, disable
 delay 3%). The output capacitance of cmos_tinv_x2 with its driver off is 5.48 fF rising and
@@ -371,7 +406,8 @@ with the Liberty's bilinear value. In ``make compare`` on the working tree that 
 (92.9 ps in the table against 97.0 ps), at 0.84 of the tolerance, and that of cmos_tinv_x2 at the
 same point was at 0.73. Most of the worst points lie between the two slowest slews.
 
-The compare run of 2026-12-24 (section Kit cells) gave the same rows for those five cells. The
+The compare run of section Kit cells gave the same rows for those five cells but cmos_mux2_x2,
+whose worst points moved by 0.02 of the tolerance or less, with its falls from the operating point. The
 worst points of cmos_tbuf_x4 are at 0.32 (A to Z) and 0.37 (enable) of the tolerance at typical,
 and 0.32 and 0.33 at slow. That run was the first to judge the sequential cells, because
 ``make compare`` had stopped on their preset and clear arcs since 4c29111. Those arcs have a rise
@@ -407,11 +443,14 @@ The same characteriser was run on the kit's extracted sg13g2_nor2_1, sg13g2_nor2
 sg13g2_einvn_2, sg13g2_ebufn_2 and sg13g2_ebufn_4 at one grid point of the kit's own tables (the
 second slew, 96.6 ps, and the second load), beside the kit's Liberty. The tables are in
 doc/characterisation_figures.rst, from our compare run of 2026-12-24 on the working tree that
-became the commit after d286cd0, with the Liberty of section Sign-off. It ran ``signoff extract``
-on the six kit cells and then ``python -m shwind.characterise.compare --jobs 6``, which is
-``make compare`` without its extract of our cells. The kit tables are the same as those of the run
-on the working tree that became commit 7320d6f, and the runs of 55d72bc, eda6d75, 2533f6d and
-e8f4a6a gave the same tables for the first five cells. At both corners rising delays agree within
+followed 31c097b, with the Liberty of section Sign-off. It ran ``signoff extract`` on the six kit
+cells and then ``python -m shwind.characterise.compare --jobs 6``, which is ``make compare``
+without its extract of our cells. The kit tables are those of the compare runs of 7320d6f and of
+the commit after d286cd0 (and, for the first five cells, of 55d72bc, eda6d75, 2533f6d and
+e8f4a6a), except the falls of sg13g2_mux2_1, which now come from the slower of its two falls as
+ours do (section Runs): its falling delays came 0.1 to 1.1 points of the percentage nearer the
+kit's Liberty, and its falling slews moved by up to 3.2 points, nearer but for two that moved 0.1
+points away. At both corners rising delays agree within
 9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14% (the
 NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of sg13g2_ebufn_2
 is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no
@@ -428,7 +467,7 @@ At 50 ps and 10 fF, typical corner (the partner table of the same file and run):
 - cmos_nor2_x4 is faster than sg13g2_nor2_2 (51 / 54 ps against 73 / 44 ps) in 1.67 times the area.
 - cmos_mux2_x2 is slower than sg13g2_mux2_1 from A0 to a rising X (141 against 117 ps) and from S
   when A0 & !A1 (171 against 161 ps), although its name gives it twice the drive (design review C5).
-  Its worst arc (171.6 ps) is still faster than the kit cell's worst (182.7 ps).
+  Its worst arc (171.6 ps) is still faster than the kit cell's worst (184.3 ps).
 - cmos_tinv_x1 has half the drive of sg13g2_einvn_2 and two thirds of its area, and it is slower
   (89 / 93 ps against 63 / 52 ps from A).
 - cmos_tinv_x2 takes 1.11 times the area of sg13g2_einvn_2 (18.14 against 16.33 um2). From A it
@@ -487,7 +526,10 @@ their hidden power 90 s and their release sweeps 45 s.
 cmos_tbuf_x4 added 75 s of CPU at the two corners by the printed run times of the characterisation
 of 2026-12-24 (section Sign-off), which took 249 s of wall time for the nine cells with six jobs at
 once. The two-core CI run of 7a4dda6 extracted and characterised the nine cells in 593 s, against
-the plan's 7 minutes (doc/ci.rst).
+the plan's 7 minutes (doc/ci.rst). The run from the other level at each point of a combinational
+arc (section Runs) adds 17% of CPU: the characterisation of the nine cells took 1441 s of CPU
+against 1228 s without it, two runs of ``shwind characterise --jobs 4`` side by side on one host on
+2026-12-24, one on the working tree that followed 31c097b and one on 31c097b.
 
 Known weaknesses
 ----------------
@@ -507,7 +549,7 @@ Known weaknesses
   fall_capacitance agree within 0.1%, and the fanout-of-four load moves them by less than 1%. The
   Miller charge is in both, because the window holds the whole switching of the output. Whether
   that closes the ring error of design review R5 is for the ring benches, which are not built.
-- The tables are from the first edge after the operating point, and a cell switching at speed
+- The energy tables are from the edge after the operating point, and a cell switching at speed
   draws a little less (3% for cmos_nor2_x1). Hidden power starts from the operating point too. An
   inner node that leaked down during a long rest is recharged there, and at speed it would not be.
 - The disable delay is a definition of ours, which signoff does not simulate. The second

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, B1 when the routed block was first run, and C8 to C10 while the latch and the windmill units were characterised and their Liberty went into the block. G18 to G23 were found while Metal2 was added inside cells and cmos_tbuf_x4 was drawn with it, and C11 and C12 when it was characterised beside the kit's cells. C13 was found when OpenSTA timed a three-state stage against its extracted cell. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. W1 to W6 and X1 to X5 come from a sixth round: probes of the landed generator at f873fe3 with changes that were not landed, judged by signoff, and a reading of the plan's changes of 2026-12-24. The architecture plan holds the fix for every R, S, T, U, V, W and X row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
+The windmill divider, its cells and their test structures were searched for failing cases in three rounds of review of the architecture plan. R1 to R12 come from the first round, S1 to S5 from the second and T1 to T5 from the third. G1 to G5 were found while the generator was made to place and route the latch and the tri-state inverter, and G6 to G9 while it was made to place the mux, the tri-state buffer and the windmill units, G10 while the tri-state cells were drafted at their named drive, G11 to G14 while the generation was brought within its budget, and G15 to G17 while the switch drivers were drawn as parallel stacks. C1 to C6 were found while the combinational cells were characterised, C7 in the sizing studies, B1 when the routed block was first run, and C8 to C10 while the latch and the windmill units were characterised and their Liberty went into the block. G18 to G23 were found while Metal2 was added inside cells and cmos_tbuf_x4 was drawn with it, and C11 and C12 when it was characterised beside the kit's cells. C13 was found when OpenSTA timed a three-state stage against its extracted cell, and C14 when the mux's select edge was simulated from a rest. U1 to U5 come from a fourth round of review, which read the plan's changes for the drive rule, the generation budget and the CP-SAT configuration, and V1 to V4 from a fifth, which read the change to parallel stacks with the evidence gathered for it and ran schematic-level ngspice on the fmax fixture. W1 to W6 and X1 to X5 come from a sixth round: probes of the landed generator at f873fe3 with changes that were not landed, judged by signoff, and a reading of the plan's changes of 2026-12-24. The architecture plan holds the fix for every R, S, T, U, V, W and X row (sections The windmill divider, Cells, Sizing studies, Slice template and divider macro, Benches and figures, fmax criterion, Test tile and Sign-off and CI), and the generator holds the fix for the G rows that have one.
 
 The rows rest on different evidence. The first round worked its cases through with short ngspice runs on schematic-level netlists of the kit's models, with no wiring, and the figures in R1 to R12 come from those runs. The second round read the plan and the specification without simulating, so S1 to S5 rest on reading alone, and so do U1 to U5 and V2 and V4. The third round ran schematic-level ngspice on a stand-in divider of kit cells (sg13g2_nor3_1 forcing gates, sg13g2_or2_2 LO gates and a retimer of two sg13g2_dfrbp_1 and one sg13g2_dlhq_1) with 10 fF on each phase and no wiring, and the figures in T1 to T5 come from those runs. The fifth round ran schematic-level ngspice on the fmax fixture, and its V3 case was run again here with shwind/bench/fmax.py (doc/cells.rst). The sixth round's probes ran modified copies of the generator that are kept outside the project; W6 was followed here by the Metal2 layer of the generator, whose figures are our own (doc/generation.rst). None of the other runs has been repeated in this project.
 
@@ -412,5 +412,10 @@ A case is closed when the testbench or run in the last column exists and passes.
      - serious
      - Their tables are indexed by external load plus Z's capacitance of each edge.
      - tests/test_tristate_timing.py; the planted patch own_load_edge.
+   * - C14
+     - From rest, cmos_mux2_x2 fell from S 7 to 8% slower than its table, taken one window after a rise.
+     - minor
+     - Each fall entry is the slower of that fall and the fall from rest.
+     - tests/test_settled_edge.py; planted patches second_edge_only and energy_any_edge.
 
 The third round also ran the SCL bias at one fixed IREF and found it sound. At 100 uA, with a 2 um / 0.13 um mirror and 4 kOhm of rppd, the swing was 0.354 V typical and 0.362 V slow. The mirror current falls by about 8% as the VDS of the tail drops to 0.33 V, and that offsets the 12% rise of rppd.

@@ -457,21 +457,27 @@ ONE_POINT = ((0.04,), (0.01,))
 OUTPUT_EDGES = {"rise": (30e-12, 100e-12), "fall": (40e-12, 50e-12)}
 
 
-def write_point(job, point, reach=1.0):
-    arc, start = job.extra["arc"], job.extra["start"]
+def write_point(job, point, reach=1.0, later=(0.0, 0.0), drawn=(0.0, 0.0)):
+    """The run's data file. later holds what the first edge of a run and its second edge add to the delay,
+    drawn the charge that the supply gives beyond leakage over each, as a triangle of current."""
+    arc, start = job.extra["arc"], point["start"]
     t0, t1, stop = point["times"]
     ramp = run.ramp(point["slew"])
-    pin = [(0, start), (t0, start), (t0 + ramp, 1 - start), (t1, 1 - start), (t1 + ramp, start), (stop, start)]
+    pin = [(0, start), (t0, start), (t0 + ramp, 1 - start), (t1, 1 - start), (t1 + ramp, start)]
+    pin = [corner for corner in pin if corner[0] < stop] + [(stop, start if point["edges"] == 2 else 1 - start)]
     rising = (1 - start) if arc.sense == "positive_unate" else start
-    output = [(0, 1 - rising)]
-    for begin, level in ((t0, rising), (t1, 1 - rising)):
+    output, supply = [(0, 1 - rising)], [(0, 0.0)]
+    for begin, level, extra, charge in ((t0, rising, later[0], drawn[0]),
+                                        (t1, 1 - rising, later[1], drawn[1]))[:point["edges"]]:
         late, span = OUTPUT_EDGES["rise" if level else "fall"]
-        middle = begin + ramp / 2 + late
+        middle = begin + ramp / 2 + late + extra
         output += [(middle - span / 2, output[-1][1]), (middle + span / 2, level * reach)]
+        supply += [(middle - span / 2, 0.0), (middle, -2 * charge / span), (middle + span / 2, 0.0)]
     output.append((stop, output[-1][1]))
-    time = numpy.unique(numpy.concatenate([numpy.linspace(0, stop, 801), [t for t, _ in pin + output]]))
+    supply.append((stop, 0.0))
+    time = numpy.unique(numpy.concatenate([numpy.linspace(0, stop, 801), [t for t, _ in pin + output + supply]]))
     columns = [ramps(time, [(t, value * VDD) for t, value in pin]),
-               ramps(time, [(t, value * VDD) for t, value in output]), numpy.full(len(time), -1e-6)]
+               ramps(time, [(t, value * VDD) for t, value in output]), ramps(time, supply) - 1e-6]
     job.folder.mkdir(parents=True, exist_ok=True)
     (job.folder / point["file"]).write_text("".join(
         " ".join(f"{t:.9e} {column[index]:.9e}" for column in columns) + "\n" for index, t in enumerate(time)))
@@ -490,6 +496,32 @@ def test_arc_tables_time_each_output_edge_of_either_sense(tmp_path, cells, name,
     tables = run.arc_tables(job, VDD)
     assert {key: round(rows[0][0], 6) for key, rows in tables.items() if "power" not in key} == {
         "cell_rise": 0.03, "rise_transition": 0.06, "cell_fall": 0.04, "fall_transition": 0.03}
+
+
+def test_a_combinational_point_runs_from_either_level(tmp_path, cells):
+    job = run.arc_job(cells["char_nor2"], arc_of(cells, "char_nor2", "A"), CORNER, CASES / "char_nor2.spice",
+                      "models.lib", "", tmp_path, ONE_POINT)
+    assert [(point["start"], point["edges"]) for point in job.extra["points"]] == [(1, 2), (0, 1)]
+    both, first = (point["times"] for point in job.extra["points"])
+    assert first == (both[0], both[1], both[1])
+    assert "alterparam vstart=1.2\nalterparam vother=0\n" in job.deck
+    assert "alterparam vstart=0\nalterparam vother=1.2\n" in job.deck
+
+
+# The nor2's input falls first and its output rises from the operating point; the input's rise comes
+# second in that run and first in the other, so the fall table is the slower of the two.
+# Its energy is the edge's from rest whichever is slower: 2 fC drawn over the first edge of a run, 5 fC over
+# the second.
+@pytest.mark.parametrize("later, expected", [((10e-12, 0.0), {"cell_rise": 0.04, "cell_fall": 0.05}),
+                                             ((0.0, 10e-12), {"cell_rise": 0.03, "cell_fall": 0.05})])
+def test_arc_tables_take_the_slower_of_the_edge_from_rest_and_the_second_edge(tmp_path, cells, later, expected):
+    arc = arc_of(cells, "char_nor2", "A")
+    job = run.arc_job(cells["char_nor2"], arc, CORNER, CASES / "char_nor2.spice", "models.lib", "", tmp_path, ONE_POINT)
+    for point in job.extra["points"]:
+        write_point(job, point, later=later, drawn=(2e-15, 5e-15))
+    tables = run.arc_tables(job, VDD)
+    assert {key: round(tables[key][0][0], 6) for key in expected} == expected
+    assert tables["fall_power"][0][0] == pytest.approx(2e-15 * VDD * 1e12, rel=1e-3)
 
 
 def test_arc_tables_refuse_an_output_short_of_its_rail(tmp_path, cells):

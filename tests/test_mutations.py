@@ -76,6 +76,10 @@ CAUGHT_BY = {
     # the three-state tables' load index
     "own_load_edge": ["tests/test_tristate_timing.py::test_three_state_tables_are_indexed_by_external_load_plus_own_capacitance_of_their_edge",
                       "tests/test_tristate_timing.py::test_opensta_times_a_three_state_cell_at_its_external_load"],
+    # each input edge of a combinational arc has a run from the operating point
+    "second_edge_only": ["tests/test_characterise.py::test_a_combinational_point_runs_from_either_level",
+                         "tests/test_characterise.py::test_arc_tables_take_the_slower_of_the_edge_from_rest_and_the_second_edge"],
+    "energy_any_edge": ["tests/test_characterise.py::test_arc_tables_take_the_slower_of_the_edge_from_rest_and_the_second_edge"],
 }
 
 

@@ -473,5 +473,6 @@ def test_a_clear_arc_starts_with_its_pin_low(cells, tmp_path):
     job = run.arc_job(cell, arc, CORNER, CASES / "char_unit.spice", Path("models.lib"), "", tmp_path / "arc",
                       ((0.04,), (0.01,)))
     assert job.extra["start"] == 0
-    assert "vstart=0 vother=1.2" in job.deck
+    assert {(point["start"], point["edges"]) for point in job.extra["points"]} == {(0, 2)}
+    assert "vstart=0 vother=1.2" in job.deck and "alterparam vstart=1.2" not in job.deck
     assert ".ic v(xdut.e)={ic_iq}" in job.deck and "alterparam ic_iq=0" in job.deck

@@ -200,15 +200,22 @@ def table_deck(cell, corner, netlist, models, pin, output, start, sides, points,
         state=state_nodes(cell), others=others, least_load=f"{LOADS_PF[0] * 1e-12:.6g}")
 
 
-def _point(index, slew_ns, load_pf, side, vdd, out0=0.0, cell=None, base=SETTLE_BASE):
+def _point(index, slew_ns, load_pf, side, vdd, out0=0.0, cell=None, base=SETTLE_BASE, start=None, edges=2):
+    """One run of the deck. With a start level the input begins there, and with one edge the run ends
+    when the first edge's window does."""
     # The times as the deck prints them, so that every window ends inside the run
     t0, t1, stop = (float(f"{time:.6g}") for time in point_times(slew_ns, load_pf, base))
+    if edges == 1:
+        stop = t1
     step = min(STEP_MOST, max(STEP_LEAST, (t1 - t0) * STEP_SHARE))
-    return {"file": f"point_{index}.txt", "ramp": f"{ramp(slew_ns):.6g}", "t0": f"{t0:.6g}",
-            "t1": f"{t1:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.3g}", "load": f"{load_pf * 1e-12:.6g}",
-            "out0": f"{out0:g}", "side": {name: level(value, vdd) for name, value in side if name != "IQ"},
-            "ic": initial_state(cell, side, vdd),
-            "slew": slew_ns, "load_pf": load_pf, "times": (t0, t1, stop), "side_state": side}
+    point = {"file": f"point_{index}.txt", "ramp": f"{ramp(slew_ns):.6g}", "t0": f"{t0:.6g}",
+             "t1": f"{t1:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.3g}", "load": f"{load_pf * 1e-12:.6g}",
+             "out0": f"{out0:g}", "side": {name: level(value, vdd) for name, value in side if name != "IQ"},
+             "ic": initial_state(cell, side, vdd), "edges": edges,
+             "slew": slew_ns, "load_pf": load_pf, "times": (t0, t1, stop), "side_state": side}
+    if start is not None:
+        point.update(vstart=level(start, vdd), vother=level(1 - start, vdd), start=start)
+    return point
 
 
 # ARC TABLES
@@ -217,12 +224,16 @@ ASYNCHRONOUS = ("preset", "clear")
 def arc_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
     """The arc's whole table at one corner, every side state, slew and load, in one process. An enable
     arc starts with the driver off and the output held by its load at the rail opposite to where the
-    enable drives it."""
+    enable drives it. A combinational arc has two runs a point: one from the start level with both
+    edges, and one from the other level with its first edge only, so that each input edge has a run
+    in which it is the first edge after the operating point."""
     points = []
     enable = arc.kind == "three_state_enable"
     # A pin that clears or presets the latch asserts by rising, whichever way the output goes
     start = 0 if arc.sense == "positive_unate" or arc.kind in ASYNCHRONOUS else 1
+    both = arc.kind == "combinational"
     output = next(item for item in cell.outputs if item.name == arc.output)
+    base = SETTLE_LATCH if arc.kind in ASYNCHRONOUS else SETTLE_BASE
     for side in arc.sides:
         state = dict(side)
         out0 = 0.0
@@ -231,8 +242,10 @@ def arc_job(cell, arc, corner, netlist, models, init, folder, grid=GRID):
             out0 = 0.0 if driven else corner.vdd
         for slew_ns in grid[0]:
             for load_pf in grid[1]:
-                points.append(_point(len(points), slew_ns, load_pf, side, corner.vdd, out0, cell,
-                                     SETTLE_LATCH if arc.kind in ASYNCHRONOUS else SETTLE_BASE))
+                points.append(_point(len(points), slew_ns, load_pf, side, corner.vdd, out0, cell, base, start))
+                if both:
+                    points.append(_point(len(points), slew_ns, load_pf, side, corner.vdd, out0, cell, base,
+                                         1 - start, edges=1))
     deck = table_deck(cell, corner, netlist, models, arc.pin, arc.output, start, True, points,
                       [f"v({arc.pin.lower()})", f"v({arc.output.lower()})", "i(vvdd)"],
                       loaded=True, floating=enable, title=f"{arc.key} at {corner.name}")
@@ -262,19 +275,20 @@ def _edge_figures(waves, pin, output, pin_edge, out_edge, vdd, begin, end, load_
 
 def _candidates(job, vdd):
     """Delay, slew and energy of every edge of every point, keyed by output edge and grid point, each with
-    the point's side state."""
-    arc, start = job.extra["arc"], job.extra["start"]
+    the point's side state and whether the edge is the first of its run, from the operating point."""
+    arc = job.extra["arc"]
     pin, output = arc.pin.lower(), arc.output.lower()
     enable = arc.kind == "three_state_enable"
-    first_edge = "rise" if start == 0 else "fall"
-    second_edge = "fall" if start == 0 else "rise"
     candidates = {}
     for point in job.extra["points"]:
+        start = point["start"]
+        first_edge = "rise" if start == 0 else "fall"
+        second_edge = "fall" if start == 0 else "rise"
         waves = measure.read_wrdata(job.folder / point["file"], [pin, output, "vdd"])
         t0, t1, stop = point["times"]
         if waves.time[-1] < stop * 0.999:
             raise MeasureError(f"{waves.origin}: run ends at {waves.time[-1]:.4g} s, before {stop:.4g} s")
-        edges = [(first_edge, t0, t1), (second_edge, t1, stop)]
+        edges = [(first_edge, t0, t1), (second_edge, t1, stop)][:point["edges"]]
         if arc.kind in ASYNCHRONOUS:
             # Only the asserting edge moves the output: the release leaves the stored value
             edges = [(first_edge, t0, t1, "rise" if arc.kind == "preset" else "fall")]
@@ -289,19 +303,21 @@ def _candidates(job, vdd):
         for pin_edge, begin, end, out_edge in edges:
             figures = _edge_figures(waves, pin, output, pin_edge, out_edge, vdd, begin, end,
                                     point["load_pf"], out_edge == "rise")
-            candidates.setdefault((out_edge, key), []).append((figures[0], figures, point["side_state"]))
+            candidates.setdefault((out_edge, key), []).append((figures[0], figures, point["side_state"],
+                                                               begin == t0))
     return candidates
 
 
 def arc_tables(job, vdd):
-    """cell_rise, rise_transition, cell_fall, fall_transition and the two energies of one arc, each point
-    from the side state with the greatest delay for that output edge. An enable run yields the enable
-    tables only: its second edge turns the driver off."""
-    candidates = {key: [(value, figures) for value, figures, _ in found]
-                  for key, found in _candidates(job, vdd).items()}
+    """cell_rise, rise_transition, cell_fall, fall_transition and the two energies of one arc. Delay and slew
+    of each point come from the side state and run with the greatest delay for that output edge, the
+    energy from the slowest of the edges that start at the operating point, whose supply current before
+    the edge is the leakage. An enable run yields the enable tables only: its second edge turns the
+    driver off."""
     tables = {}
-    for (out_edge, key), found in candidates.items():
-        _, (time_delay, time_slew, energy) = measure.slowest(found)
+    for (out_edge, key), found in _candidates(job, vdd).items():
+        _, (time_delay, time_slew, _) = measure.slowest([(value, figures) for value, figures, _, _ in found])
+        _, (_, _, energy) = measure.slowest([(value, figures) for value, figures, _, rest in found if rest])
         tables.setdefault(f"cell_{out_edge}", {})[key] = time_delay * 1e9
         tables.setdefault(f"{out_edge}_transition", {})[key] = time_slew * 1e9
         tables.setdefault(f"{out_edge}_power", {})[key] = energy * 1e12
@@ -323,7 +339,7 @@ def slowest_sides(job, vdd):
     """The side states of a screening run that are the slowest at one of its points for one output edge."""
     kept = []
     for found in _candidates(job, vdd).values():
-        _, _, side = max(found, key=lambda candidate: candidate[0])
+        _, _, side, _ = max(found, key=lambda candidate: candidate[0])
         if side not in kept:
             kept.append(side)
     order = {side: index for index, side in enumerate(job.extra["arc"].sides)}
