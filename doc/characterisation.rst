@@ -537,6 +537,9 @@ Known weaknesses
 - The pulse widths are taken with 0.5 fF on every output. The latch's Q and QN are its storage
   nodes, so a heavier load on them lengthens the least pulse, and Liberty's ``min_pulse_width``
   has no load index to say so.
+- The tables of a cell with two outputs are taken with 0.5 fF on the other output. The latch's
+  preset arcs (S to Q, R to QN) pass through that output, since Q rises only after QN has fallen
+  and QN only after Q has fallen, so a load on it makes them slower than the tables.
 - The recovery and removal of RST are 0 because the cell alone is never disturbed by the release.
   They do not hold the divider's release window, which belongs to the LO input gates and the lead
   slice's retimer (``shwind_plan:slice:retimer``, ``shwind_plan:bench:lead_margin``).
