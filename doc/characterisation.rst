@@ -32,27 +32,27 @@ missing crossing, a missing or short data file and a run that ends early. The la
 1/400 of the window, between 1 and 10 ps. Against a fixed 1 ps step it moved no table entry by more
 than 1% or 1 ps, and it cut the CPU time by a factor of three.
 
-A point of a combinational arc has two runs. The first starts the input at the level from which
-its first edge makes the output rise, and the input rises and falls once; the second starts it at
-the other level and makes the first edge only. So the output rises from the operating point, and
-it falls both from the operating point and one window after it rose. A rise entry is the rise from
-the operating point. A fall entry is the slower of the two falls, each taken from the slowest side
+A point of a combinational arc has two runs. The first starts the input at the level from which its
+first edge makes the output rise, and the input rises and falls once; the second starts it at the
+other level and makes the first edge only. So the output rises from the operating point, and it
+falls both from the operating point and one window after it rose. A rise entry is the rise from the
+operating point. A fall entry is the slower of the two falls, each taken from the slowest side
 state, and its slew comes with it. The fall's energy is that of the fall from the operating point,
 whose supply current before the edge is the leakage. Enable, preset and clear arcs have one run a
-point and take only its first edge, from the operating point. In the run of section Sign-off the
-fall one window after a rise was nowhere slower than the fall from the operating point by 0.001 ps
-or more. The fall from the operating point is the slower by 2.1 to 7.8 ps from A0 of cmos_mux2_x2,
-0.3 to 3.3 ps from S when !A0 & A1 and 3.8 to 7.6 ps from S when A0 & !A1 at typical, and by 2.8
-to 12.4, 0.6 to 4.7 and 4.9 to 13.4 ps at slow. There the inner node that drives X, as it rises,
-also charges nodes that float while the input rests, and a rest lets them leak down. From S when
-A0 & !A1, at typical, 10 ps and 0.5 fF, the node between the two PMOS pairs stood at 0.19 V after a
-rest and at 0.46 V one window after S fell, and the node between the NMOS of S and of A1 at 0 and
-0.59 V (a short ngspice deck on the extracted netlist, outside the tests). At that point the fall
-from S is 113.1 ps at typical and 182.3 ps at slow, where the fall one window after a rise gives
-105.5 and 168.9 ps. tests/test_settled_edge.py simulates that edge from
-a rest at both corners beside the committed Liberty, and the planted edits
-tests/mutations/second_edge_only and energy_any_edge are each caught by a named test in
-tests/test_mutations.py.
+point and take only its first edge, from the operating point. In the run of section Sign-off, read
+from its data files by a short script outside the tests, the fall one window after a rise was
+nowhere slower than the fall from the operating point by 0.001 ps or more. The fall from the
+operating point is the slower by 2.1 to 7.8 ps from A0 of cmos_mux2_x2, 0.3 to 3.3 ps from S when
+!A0 & A1 and 3.8 to 7.6 ps from S when A0 & !A1 at typical, and by 2.8 to 12.4, 0.6 to 4.7 and 4.9
+to 13.4 ps at slow. There the inner node that drives X, as it rises, also charges nodes that float
+while the input rests, and a rest lets them leak down. From S when A0 & !A1, at typical, 10 ps and
+0.5 fF, the node between the two PMOS pairs stood at 0.19 V after a rest and at 0.46 V 333 ps after
+S fell, about one window, and the node between the NMOS of S and of A1 at 0 and 0.59 V (a short
+ngspice deck on the extracted netlist, outside the tests). At that point the fall from S is 113.1
+ps at typical and 182.3 ps at slow, where the fall one window after a rise gives 105.5 and 168.9
+ps. tests/test_settled_edge.py simulates that edge from a rest at both corners beside the committed
+Liberty, and the planted edits tests/mutations/second_edge_only and energy_any_edge are each caught
+by a named test in tests/test_mutations.py.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +407,8 @@ with the Liberty's bilinear value. In ``make compare`` on the working tree that 
 same point was at 0.73. Most of the worst points lie between the two slowest slews.
 
 The compare run of section Kit cells gave the same rows for those five cells but cmos_mux2_x2,
-whose worst points moved by 0.02 of the tolerance or less, with its falls from the operating point. The
-worst points of cmos_tbuf_x4 are at 0.32 (A to Z) and 0.37 (enable) of the tolerance at typical,
+whose worst points moved by 0.02 of the tolerance or less, with its falls from the operating point.
+The worst points of cmos_tbuf_x4 are at 0.32 (A to Z) and 0.37 (enable) of the tolerance at typical,
 and 0.32 and 0.33 at slow. That run was the first to judge the sequential cells, because
 ``make compare`` had stopped on their preset and clear arcs since 4c29111. Those arcs have a rise
 or a fall table only, and ``between_points`` in shwind/characterise/compare.py now judges the tables
@@ -446,13 +446,13 @@ doc/characterisation_figures.rst, from our compare run of 2026-12-24 on the work
 followed 31c097b, with the Liberty of section Sign-off. It ran ``signoff extract`` on the six kit
 cells and then ``python -m shwind.characterise.compare --jobs 6``, which is ``make compare``
 without its extract of our cells. The kit tables are those of the compare runs of 7320d6f and of
-the commit after d286cd0 (and, for the first five cells, of 55d72bc, eda6d75, 2533f6d and
-e8f4a6a), except the falls of sg13g2_mux2_1, which now come from the slower of its two falls as
-ours do (section Runs): its falling delays came 0.1 to 1.1 points of the percentage nearer the
-kit's Liberty, and its falling slews moved by up to 3.2 points, nearer but for two that moved 0.1
-points away. At both corners rising delays agree within
-9% and rising slews within 7%. Falling delays are faster than the kit's Liberty by up to 14% (the
-NORs by 10 to 14%), and falling slews of the NORs by up to 19%. The enable fall of sg13g2_ebufn_2
+the commit after d286cd0 (and, for the first five cells, of 55d72bc, eda6d75, 2533f6d and e8f4a6a),
+except the falls of sg13g2_mux2_1, which now come from the slower of its two falls as ours do
+(section Runs): its falling delays came 0.1 to 1.1 points of the percentage nearer the kit's
+Liberty, and its falling slews moved by up to 3.2 points, nearer but for two that moved 0.1 points
+away. At both corners rising delays agree within 9% and rising slews within 7%. Falling delays are
+faster than the kit's Liberty by up to 14% (the NORs by 10 to 14%), and falling slews of the NORs
+by up to 19%. The enable fall of sg13g2_ebufn_2
 is 30% faster at typical and 35% at slow, and that of sg13g2_ebufn_4 30% and 34%. We found no
 reason in our setup for either gap (the thresholds, the ramp and the load are as the kit's Liberty
 states them), and it is reported as it is, not tuned. sg13g2_einvn_2 has no enable arc for a
